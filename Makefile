@@ -1,0 +1,56 @@
+BUILD     := build
+VLNGGEN   := /usr/local/share/ngspice/scripts/vlnggen
+CTRL_RTL  := rtl/hustune_ctrl_cosim.sv rtl/hustune_ctrl.sv
+COSIM_LIB := $(BUILD)/ctrl/hustune_ctrl.so
+
+# Each name is one file under tests/cases, run by the rule for its kind.
+SV_TESTS    := ctrl_tb ctrl_reset_tb
+SPICE_TESTS := ctrl_cosim
+PY_TESTS    :=
+TESTS       ?= $(SV_TESTS) $(SPICE_TESTS) $(PY_TESTS)
+
+.PHONY: all cosim test clean logic-reset $(addprefix test-,$(TESTS))
+
+all: cosim
+
+# COSIMULATION LIBRARY
+# vlnggen names its output after a source ending in .v, so with .sv sources it
+# writes .so and _obj_dir, which are renamed here.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(CTRL_RTL)
+	rm -rf $(BUILD)/ctrl
+	mkdir -p $(BUILD)/ctrl
+	cd $(BUILD)/ctrl && ngspice $(VLNGGEN) -- --top-module hustune_ctrl_cosim -Wall \
+	    $(addprefix $(CURDIR)/,$(CTRL_RTL)) < /dev/null > vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	test -f $(BUILD)/ctrl/.so || (cat $(BUILD)/ctrl/vlnggen.log; false)
+	mv $(BUILD)/ctrl/.so $@
+	mv $(BUILD)/ctrl/_obj_dir $(BUILD)/ctrl/obj
+
+# TESTS
+test: $(addprefix test-,$(TESTS))
+	@echo "all $(words $(TESTS)) tests passed"
+
+$(addprefix test-,$(SV_TESTS)): test-%: tests/cases/%.sv rtl/hustune_ctrl.sv
+	mkdir -p $(BUILD)/tests
+	iverilog -g2012 -Wall -o $(BUILD)/tests/$* $^
+	vvp -n $(BUILD)/tests/$*
+
+$(addprefix test-,$(SPICE_TESTS)): test-%: tests/cases/%.sp $(COSIM_LIB)
+	mkdir -p $(BUILD)/tests
+	ngspice -b $< > $(BUILD)/tests/$*.log 2>&1 || (cat $(BUILD)/tests/$*.log; false)
+	grep -q "^$*: pass" $(BUILD)/tests/$*.log
+	@grep "^$*: pass" $(BUILD)/tests/$*.log
+
+$(addprefix test-,$(PY_TESTS)): test-%: tests/cases/%.py
+	python3 -m pytest -q $<
+
+clean:
+	rm -rf $(BUILD)/ctrl $(BUILD)/tests
+
+# SIGNOFF LOGIC BENCH
+# prints unknown_outputs for the logic_reset row
+logic-reset:
+	mkdir -p $(BUILD)/tests
+	iverilog -g2012 -Wall -o $(BUILD)/tests/ctrl_reset_tb tests/cases/ctrl_reset_tb.sv rtl/hustune_ctrl.sv
+	vvp -n $(BUILD)/tests/ctrl_reset_tb

@@ -1,0 +1,128 @@
+Dead zone of the phase detector driven by the two comparators
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+vground vss 0 0
+ibiassine ibias_sine vss 10u
+ibiasref ibias_ref vss 10u
+vpol pol_source vss 0
+rpol pol_source pol 1k
+
+* FILTER OUTPUT: 10 MHz, 200 mV peak differential, from its minimum, rising crossing at 25 ns
+vsinep sinep_source vss sin(0.45 0.1 10meg 0 0 270)
+vsinen sinen_source vss sin(0.45 -0.1 10meg 0 0 270)
+rsinep sinep_source sinep 100 ; OTA output resistance estimate
+rsinen sinen_source sinen 100
+
+* REFERENCE: divider edge, 1 ns ramps; its rising edge is moved by alter below
+vrefp refp_source vss pulse(0.35 0.55 24.5n 1n 1n 50n 200n)
+vrefn refn_source vss pulse(0.55 0.35 24.5n 1n 1n 50n 200n)
+rrefp refp_source refp 1k ; divider Thevenin resistance
+rrefn refn_source refn 1k
+
+* COMPARATORS AND DETECTOR
+xcompsine sinep sinen pol a ibias_sine vdd vss hustune_comp
+xcompref refp refn pol b ibias_ref vdd vss hustune_comp
+xdetector a b up dn vdd vss hustune_pd
+ca a vss 3f ; wire estimate
+cb b vss 3f ; wire estimate
+
+* CONTROLLER INPUT LOAD
+xloadupn upb up vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xloadupp upb up vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xloaddnn dnb dn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xloaddnp dnb dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+cup up vss 5f ; wire estimate
+cdn dn vss 5f ; wire estimate
+
+* Both flip-flops start cleared, as the reset of the previous cycle leaves them.
+.ic v(xdetector.qa)=0 v(xdetector.qb)=0 v(xdetector.saa)={vdd} v(xdetector.sab)={vdd}
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(sinep) v(sinen) v(refp) v(refn) v(up) v(dn)
+let half = @vsupply[dc] / 2
+let failed = 0
+
+* The reference rising edge is centred at 25 ns + shift, where the sine rises.
+* A positive shift means the sine leads (expect up), a negative one that it lags (expect dn).
+let d_result = vector(2)
+let side = 0
+while side lt 2
+  if side = 0
+    let lo = 0.05e-9
+    let hi = 3e-9
+  else
+    let lo = -0.05e-9
+    let hi = -3e-9
+  end
+  let lead_lo = 0
+  let lead_hi = 0
+  let step = 0
+  while step lt 10
+
+    * ENDPOINTS FIRST, THEN BISECTION
+    if step = 0
+      let shift = lo
+    else
+      if step = 1
+        let shift = hi
+      else
+        let shift = (lo + hi) / 2
+      end
+    end
+    let start = 25e-9 + shift - 0.5e-9
+    alter @vrefp[pulse] = [ 0.35 0.55 $&start 1n 1n 50n 200n ]
+    alter @vrefn[pulse] = [ 0.55 0.35 $&start 1n 1n 50n 200n ]
+    tran 0.5n 32n
+
+    let t_sine = -1
+    let t_ref = -1
+    let peak = -1
+    meas tran t_sine when v(sinep)=v(sinen) rise=1 from=15n > /dev/null
+    meas tran t_ref when v(refp)=v(refn) rise=1 from=15n > /dev/null
+    if side = 0
+      meas tran peak max v(up) from=20n to=32n > /dev/null
+    else
+      meas tran peak max v(dn) from=20n to=32n > /dev/null
+    end
+    if t_sine lt 0 or t_ref lt 0 or peak lt 0
+      let failed = 1
+    end
+    let lead = abs(t_ref - t_sine)
+    let pulse = peak gt half
+
+    * the short end must give no pulse and the long end one
+    if step = 0 and pulse
+      let failed = 1
+    end
+    if step = 1 and not pulse
+      let failed = 1
+    end
+    if step = 0 or (step gt 1 and not pulse)
+      let lo = shift
+      let lead_lo = lead
+    end
+    if step = 1 or (step gt 1 and pulse)
+      let hi = shift
+      let lead_hi = lead
+    end
+    destroy all
+    let step = step + 1
+  end
+  let d_result[side] = (lead_lo + lead_hi) / 2
+  let side = side + 1
+end
+
+if failed = 0
+  let d_lead_ns = d_result[0] * 1e9
+  let d_lag_ns = d_result[1] * 1e9
+  echo "d_lead_ns = $&d_lead_ns"
+  echo "d_lag_ns = $&d_lag_ns"
+else
+  echo "deadzone search failed: an endpoint or a measure did not behave"
+end
+.endc
+.end

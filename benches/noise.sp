@@ -1,0 +1,67 @@
+hustune filter output noise, 1 kHz to 30 MHz, codes 0, 16 and 31
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vcm vcm 0 0.45
+ibf ibf 0 10u
+vsel sel 0 0
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+
+* SOURCE AND LOAD
+vfp fsp 0 dc 0.45 ac 1
+vfn fsn 0 dc 0.45
+rfsp fsp finp 100
+rfsn fsn finn 100
+xrftp vcm ftp 0 rsil w=0.5u l=1967u
+xrftn vcm ftn 0 rsil w=0.5u l=1967u
+xfilt finp finn ftp ftn sel foutp foutn b0 b1 b2 b3 b4 vcm ibf vdd 0 hustune_filter
+cadcp foutp 0 0.5p
+cadcn foutn 0 0.5p
+
+.options method=gear reltol=1e-4
+* Nodesets at vcm help the slow corner's operating point, which otherwise falls back to a transient.
+.nodeset v(xfilt.o1p)=0.45 v(xfilt.o1n)=0.45 v(xfilt.o2p)=0.45 v(xfilt.o2n)=0.45 v(foutp)=0.45 v(foutn)=0.45 v(xfilt.a1p)=0.45 v(xfilt.a1n)=0.45 v(xfilt.a2p)=0.45 v(xfilt.a2n)=0.45 v(xfilt.a3p)=0.45 v(xfilt.a3n)=0.45
+.csparam vddc = {vdd}
+
+.control
+set num_threads=1
+let worst = 0
+let failures = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+let bit4 = 0
+let vb = vddc
+foreach code 0 16 31
+  let bit0 = {$code} % 2
+  let bit1 = floor({$code}/2) % 2
+  let bit2 = floor({$code}/4) % 2
+  let bit3 = floor({$code}/8) % 2
+  let bit4 = floor({$code}/16) % 2
+  alter vb0 dc = $&bit0 * $&vb
+  alter vb1 dc = $&bit1 * $&vb
+  alter vb2 dc = $&bit2 * $&vb
+  alter vb3 dc = $&bit3 * $&vb
+  alter vb4 dc = $&bit4 * $&vb
+  noise v(foutp,foutn) vfp dec 20 1k 30meg
+  * integrated totals sit in the second noise plot
+  let vn = -1
+  let vn = onoise_total*1e6
+  if vn < 0
+    let failures = failures + 1
+  end
+  if vn > worst
+    let worst = vn
+  end
+end
+if failures > 0
+  let worst = 1e9
+end
+echo "vn_uvrms = $&worst"
+.endc
+.end

@@ -1,0 +1,234 @@
+hustune filter stability: loop gain of every OTA inside the filter, and the 135-degree and -3 dB points
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vcm vcm 0 0.45
+vcm1 vcm1 0 dc 0.45 ac 0
+vcm2 vcm2 0 dc 0.45 ac 0
+vcm3 vcm3 0 dc 0.45 ac 0
+rcm vcm vcmf 10
+ib1 ib1 0 10u
+ib2 ib2 0 10u
+ib3 ib3 0 10u
+ibf ibf 0 10u
+vsel sel 0 0
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+
+* PROBED COPY OF THE FILTER
+* The loops are broken at each OTA output by Middlebrook's double injection, so the filter is repeated
+* here from its cells with a probe at every OTA output. It must follow hustune_filter.
+vsp sp 0 dc 0.45
+vsn sn 0 dc 0.45
+rsp sp inp 100
+rsn sn inn 100
+xrip inp sip 0 rsil w=1u l=720u
+xrin inn sin 0 rsil w=1u l=720u
+xsspn sip vdd a1p 0 sg13_lv_nmos w=48u l=0.5u ng=4 as={48u*0.3u} ad={48u*0.3u} ps={2*(48u+0.3u)} pd={2*(48u+0.3u)}
+xsspp sip 0 a1p vdd sg13_lv_pmos w=24u l=0.5u ng=2 as={24u*0.3u} ad={24u*0.3u} ps={2*(24u+0.3u)} pd={2*(24u+0.3u)}
+xssnn sin vdd a1n 0 sg13_lv_nmos w=48u l=0.5u ng=4 as={48u*0.3u} ad={48u*0.3u} ps={2*(48u+0.3u)} pd={2*(48u+0.3u)}
+xssnp sin 0 a1n vdd sg13_lv_pmos w=24u l=0.5u ng=2 as={24u*0.3u} ad={24u*0.3u} ps={2*(24u+0.3u)} pd={2*(24u+0.3u)}
+xstpn tp 0 a1p 0 sg13_lv_nmos w=8u l=0.5u as={8u*0.3u} ad={8u*0.3u} ps={2*(8u+0.3u)} pd={2*(8u+0.3u)}
+xstpp tp vdd a1p vdd sg13_lv_pmos w=4u l=0.5u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
+xstnn tn 0 a1n 0 sg13_lv_nmos w=8u l=0.5u as={8u*0.3u} ad={8u*0.3u} ps={2*(8u+0.3u)} pd={2*(8u+0.3u)}
+xstnp tn vdd a1n vdd sg13_lv_pmos w=4u l=0.5u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
+xrtp vcmf tp 0 rsil w=0.5u l=1967u
+xrtn vcmf tn 0 rsil w=0.5u l=1967u
+
+xota1 a1p a1n q1p q1n vcm1 ib1 vdd 0 hustune_ota drive=4
+vi1p o1p q1p dc 0 ac 0
+vi1n o1n q1n dc 0 ac 0
+ii1p 0 o1p dc 0 ac 0
+ii1n 0 o1n dc 0 ac 0
+xrf1p o1n a1p 0 rsil w=1u l=720u
+xrf1n o1p a1n 0 rsil w=1u l=720u
+xbk1p o1n a1p b0 b1 b2 b3 b4 vdd 0 hustune_bank
+xbk1n o1p a1n b0 b1 b2 b3 b4 vdd 0 hustune_bank
+
+xri2p o1p a2p 0 rsil w=1u l=720u
+xri2n o1n a2n 0 rsil w=1u l=720u
+xrb2p o3n a2p 0 rsil w=1u l=720u
+xrb2n o3p a2n 0 rsil w=1u l=720u
+xota2 a2p a2n q2p q2n vcm2 ib2 vdd 0 hustune_ota drive=3
+vi2p o2p q2p dc 0 ac 0
+vi2n o2n q2n dc 0 ac 0
+ii2p 0 o2p dc 0 ac 0
+ii2n 0 o2n dc 0 ac 0
+xrq2p o2n a2p 0 rsil w=1u l=720u
+xrq2n o2p a2n 0 rsil w=1u l=720u
+xbk2p o2n a2p b0 b1 b2 b3 b4 vdd 0 hustune_bank
+xbk2n o2p a2n b0 b1 b2 b3 b4 vdd 0 hustune_bank
+
+xri3p o2p a3p 0 rsil w=1u l=720u
+xri3n o2n a3n 0 rsil w=1u l=720u
+xota3 a3p a3n q3p q3n vcm3 ib3 vdd 0 hustune_ota drive=5
+vi3p o3p q3p dc 0 ac 0
+vi3n o3n q3n dc 0 ac 0
+ii3p 0 o3p dc 0 ac 0
+ii3n 0 o3n dc 0 ac 0
+xbk3p o3n a3p b0 b1 b2 b3 b4 vdd 0 hustune_bank
+xbk3n o3p a3n b0 b1 b2 b3 b4 vdd 0 hustune_bank
+
+cw1 a1p 0 5f
+cw2 a1n 0 5f
+cw3 a2p 0 5f
+cw4 a2n 0 5f
+cw5 a3p 0 5f
+cw6 a3n 0 5f
+cw7 o1p 0 5f
+cw8 o1n 0 5f
+cw9 o2p 0 5f
+cw10 o2n 0 5f
+cadcp o3p 0 0.5p
+cadcn o3n 0 0.5p
+
+* FILTER CELL FOR THE RESPONSE
+vfp fsp 0 dc 0.45 ac 0.5
+vfn fsn 0 dc 0.45 ac 0.5 180
+rfsp fsp finp 100
+rfsn fsn finn 100
+xrftp vcmf ftp 0 rsil w=0.5u l=1967u
+xrftn vcmf ftn 0 rsil w=0.5u l=1967u
+xfilt finp finn ftp ftn sel foutp foutn b0 b1 b2 b3 b4 vcm ibf vdd 0 hustune_filter
+cfadcp foutp 0 0.5p
+cfadcn foutn 0 0.5p
+
+.options method=gear reltol=1e-4
+* Nodesets at vcm help the slow corner's operating point, which otherwise falls back to a transient.
+.nodeset v(o1p)=0.45 v(o1n)=0.45 v(o2p)=0.45 v(o2n)=0.45 v(o3p)=0.45 v(o3n)=0.45 v(a1p)=0.45 v(a1n)=0.45 v(a2p)=0.45 v(a2n)=0.45 v(a3p)=0.45 v(a3n)=0.45
+.nodeset v(xfilt.o1p)=0.45 v(xfilt.o1n)=0.45 v(xfilt.o2p)=0.45 v(xfilt.o2n)=0.45 v(foutp)=0.45 v(foutn)=0.45 v(xfilt.a1p)=0.45 v(xfilt.a1n)=0.45 v(xfilt.a2p)=0.45 v(xfilt.a2n)=0.45 v(xfilt.a3p)=0.45 v(xfilt.a3n)=0.45
+.csparam vddc = {vdd}
+.save v(o1p) v(o1n) v(q1p) v(q1n) v(o2p) v(o2n) v(q2p) v(q2n) v(o3p) v(o3n) v(q3p) v(q3n) i(vi1p) i(vi1n) i(vi2p) i(vi2n) i(vi3p) i(vi3n) v(foutp) v(foutn) v(xota1.cms) v(xota2.cms) v(xota3.cms)
+
+.control
+set num_threads=1
+let worst = vector(6)*0 + 1000
+let failures = 0
+let slot = 0
+let pm = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
+let bit4 = 0
+let vb = vddc
+foreach code 0 16 31
+
+  * code bits
+  let bit0 = {$code} % 2
+  let bit1 = floor({$code}/2) % 2
+  let bit2 = floor({$code}/4) % 2
+  let bit3 = floor({$code}/8) % 2
+  let bit4 = floor({$code}/16) % 2
+  alter vb0 dc = $&bit0 * $&vb
+  alter vb1 dc = $&bit1 * $&vb
+  alter vb2 dc = $&bit2 * $&vb
+  alter vb3 dc = $&bit3 * $&vb
+  alter vb4 dc = $&bit4 * $&vb
+
+  * filter response
+  alter vfp acmag = 0.5
+  alter vfn acmag = 0.5
+  alter vfn acphase = 180
+  ac dec 100 100k 100meg
+  let h = v(foutp) - v(foutn)
+  let hdb = db(h)
+  let hph = 180/pi*cph(h)
+  let href = hdb[0] - 3.0103
+  let f3 = -1
+  let f135 = -1
+  meas ac f3 when hdb=href
+  meas ac f135 when hph=-135
+  if f3 < 0 | f135 < 0
+    let failures = failures + 1
+  end
+  let f3mhz = f3/1e6
+  let f135mhz = f135/1e6
+  echo "f3db_mhz_c$code = $&f3mhz"
+  echo "f135_mhz_c$code = $&f135mhz"
+  alter vfp acmag = 0
+  alter vfn acmag = 0
+
+  * loop gains
+  let slot = 0
+  foreach ota 1 2 3
+
+    * differential loop by double injection at the OTA output
+    alter vi{$ota}p acmag = 1
+    alter vi{$ota}n acmag = 1
+    alter vi{$ota}n acphase = 180
+    ac dec 40 1meg 20g
+    let tv = -(v(q{$ota}p) - v(q{$ota}n)) / (v(o{$ota}p) - v(o{$ota}n))
+    set vplot = $curplot
+    alter vi{$ota}p acmag = 0
+    alter vi{$ota}n acmag = 0
+    alter ii{$ota}p acmag = 1
+    alter ii{$ota}n acmag = 1
+    alter ii{$ota}n acphase = 180
+    ac dec 40 1meg 20g
+    let iforward = -(i(vi{$ota}p) - i(vi{$ota}n)) / 2
+    let ti = -iforward / (iforward + 1)
+    let tvv = {$vplot}.tv
+    let t = (tvv*ti - 1) / (tvv + ti + 2)
+    alter ii{$ota}p acmag = 0
+    alter ii{$ota}n acmag = 0
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    let fu = -1
+    meas ac fu when tdb=0
+    if fu < 0
+      let failures = failures + 1
+    else
+      meas ac phu find tph at=fu
+      let pm = 180 + phu
+      if pm < worst[slot]
+        let worst[slot] = pm
+      end
+    end
+    let slot = slot + 1
+
+    * The common-mode loop closes inside the OTA, from its outputs through the sense resistors
+    * to its error amplifier. Its gain comes from the sense node's response to the OTA's own vcm,
+    * H = T/(1 + T), so T = H/(1 - H).
+    alter vcm{$ota} acmag = 1
+    ac dec 40 1meg 20g
+    let h = v(xota{$ota}.cms)
+    let t = h / (1 - h)
+    alter vcm{$ota} acmag = 0
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    let fu = -1
+    meas ac fu when tdb=0
+    if fu < 0
+      let failures = failures + 1
+    else
+      meas ac phu find tph at=fu
+      let pm = 180 + phu
+      if pm < worst[slot]
+        let worst[slot] = pm
+      end
+    end
+    let slot = slot + 1
+  end
+end
+
+if failures > 0
+  let worst = worst*0 - 999
+end
+let pm1d = worst[0]
+let pm1c = worst[1]
+let pm2d = worst[2]
+let pm2c = worst[3]
+let pm3d = worst[4]
+let pm3c = worst[5]
+echo "pm_dm_ota1_deg = $&pm1d"
+echo "pm_cm_ota1_deg = $&pm1c"
+echo "pm_dm_ota2_deg = $&pm2d"
+echo "pm_cm_ota2_deg = $&pm2c"
+echo "pm_dm_ota3_deg = $&pm3d"
+echo "pm_cm_ota3_deg = $&pm3c"
+.endc
+.end

@@ -1,0 +1,66 @@
+.subckt hustune_filter inp inn tonep tonen sel outp outn b0 b1 b2 b3 b4 vcm ibias vdd vss
+
+* BIAS DISTRIBUTION
+xmfb ibias ibias vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as={24u*0.3u} ad={24u*0.3u} ps={2*(24u+0.3u)} pd={2*(24u+0.3u)}
+xmfm nbias ibias vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as={24u*0.3u} ad={24u*0.3u} ps={2*(24u+0.3u)} pd={2*(24u+0.3u)}
+xmfn nbias nbias vss vss sg13_lv_nmos w=4u l=2u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
+xmf1 ib1 nbias vss vss sg13_lv_nmos w=4u l=2u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}   ; 10 uA to each OTA
+xmf2 ib2 nbias vss vss sg13_lv_nmos w=4u l=2u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
+xmf3 ib3 nbias vss vss sg13_lv_nmos w=4u l=2u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
+
+* INPUT SELECT
+xisn selb sel vss vss sg13_lv_nmos w=1u l=0.13u as={1u*0.3u} ad={1u*0.3u} ps={2*(1u+0.3u)} pd={2*(1u+0.3u)}
+xisp selb sel vdd vdd sg13_lv_pmos w=2u l=0.13u as={2u*0.3u} ad={2u*0.3u} ps={2*(2u+0.3u)} pd={2*(2u+0.3u)}
+xitn selt selb vss vss sg13_lv_nmos w=1u l=0.13u as={1u*0.3u} ad={1u*0.3u} ps={2*(1u+0.3u)} pd={2*(1u+0.3u)}
+xitp selt selb vdd vdd sg13_lv_pmos w=2u l=0.13u as={2u*0.3u} ad={2u*0.3u} ps={2*(2u+0.3u)} pd={2*(2u+0.3u)}
+xrip inp sip vss rsil w=1u l=720u
+xrin inn sin vss rsil w=1u l=720u
+* Wide signal switches keep their resistance near 2 % of the input resistor.
+xsspn sip selb a1p vss sg13_lv_nmos w=48u l=0.5u ng=4 as={48u*0.3u} ad={48u*0.3u} ps={2*(48u+0.3u)} pd={2*(48u+0.3u)}
+xsspp sip selt a1p vdd sg13_lv_pmos w=24u l=0.5u ng=2 as={24u*0.3u} ad={24u*0.3u} ps={2*(24u+0.3u)} pd={2*(24u+0.3u)}
+xssnn sin selb a1n vss sg13_lv_nmos w=48u l=0.5u ng=4 as={48u*0.3u} ad={48u*0.3u} ps={2*(48u+0.3u)} pd={2*(48u+0.3u)}
+xssnp sin selt a1n vdd sg13_lv_pmos w=24u l=0.5u ng=2 as={24u*0.3u} ad={24u*0.3u} ps={2*(24u+0.3u)} pd={2*(24u+0.3u)}
+xstpn tonep selt a1p vss sg13_lv_nmos w=8u l=0.5u as={8u*0.3u} ad={8u*0.3u} ps={2*(8u+0.3u)} pd={2*(8u+0.3u)}   ; in series with the tone's 27 kOhm
+xstpp tonep selb a1p vdd sg13_lv_pmos w=4u l=0.5u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
+xstnn tonen selt a1n vss sg13_lv_nmos w=8u l=0.5u as={8u*0.3u} ad={8u*0.3u} ps={2*(8u+0.3u)} pd={2*(8u+0.3u)}
+xstnp tonen selb a1n vdd sg13_lv_pmos w=4u l=0.5u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
+
+* REAL POLE
+xota1 a1p a1n o1p o1n vcm ib1 vdd vss hustune_ota drive=4
+xrf1p o1n a1p vss rsil w=1u l=720u
+xrf1n o1p a1n vss rsil w=1u l=720u
+xbk1p o1n a1p b0 b1 b2 b3 b4 vdd vss hustune_bank
+xbk1n o1p a1n b0 b1 b2 b3 b4 vdd vss hustune_bank
+
+* LOSSY INTEGRATOR
+xri2p o1p a2p vss rsil w=1u l=720u
+xri2n o1n a2n vss rsil w=1u l=720u
+* ota3 returns with crossed wires for negative feedback around the biquad.
+xrb2p outn a2p vss rsil w=1u l=720u
+xrb2n outp a2n vss rsil w=1u l=720u
+xota2 a2p a2n o2p o2n vcm ib2 vdd vss hustune_ota drive=3
+xrq2p o2n a2p vss rsil w=1u l=720u
+xrq2n o2p a2n vss rsil w=1u l=720u
+xbk2p o2n a2p b0 b1 b2 b3 b4 vdd vss hustune_bank
+xbk2n o2p a2n b0 b1 b2 b3 b4 vdd vss hustune_bank
+
+* INTEGRATOR
+xri3p o2p a3p vss rsil w=1u l=720u
+xri3n o2n a3n vss rsil w=1u l=720u
+* ota3 drives the ADC, so its output stage is larger.
+xota3 a3p a3n outp outn vcm ib3 vdd vss hustune_ota drive=5
+xbk3p outn a3p b0 b1 b2 b3 b4 vdd vss hustune_bank
+xbk3n outp a3n b0 b1 b2 b3 b4 vdd vss hustune_bank
+
+* WIRE LOADS (estimated)
+cwa1p a1p vss 5f
+cwa1n a1n vss 5f
+cwa2p a2p vss 5f
+cwa2n a2n vss 5f
+cwa3p a3p vss 5f
+cwa3n a3n vss 5f
+cwo1p o1p vss 5f
+cwo1n o1n vss 5f
+cwo2p o2p vss 5f
+cwo2n o2n vss 5f
+.ends hustune_filter

@@ -1,0 +1,218 @@
+// Tuning controller of the hustune filter, which steps the capacitor code from the phase detector.
+`timescale 1ns/1ps
+
+module hustune_ctrl (
+  input  logic       clk,        // 80 MHz
+  input  logic       rst_n,
+  input  logic       tune,
+  input  logic       up,         // detector, filter leads
+  input  logic       dn,         // detector, filter lags
+  output logic [4:0] code,
+  output logic       tone,
+  output logic       reference,  // the tone three clk later (ref is a keyword)
+  output logic       sel,
+  output logic       pol,
+  output logic       done
+);
+
+  localparam logic [4:0] CODE_RESET = 5'd16;
+  localparam logic [4:0] CODE_MAX   = 5'd31;
+
+  // TUNE SYNCHRONISER
+  logic [1:0] tune_sync;
+  logic       tune_last;
+  logic       tune_s;
+  logic       restart;
+
+  assign tune_s  = tune_sync[1];
+  assign restart = tune_s & ~tune_last;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      tune_sync <= 2'b00;
+      tune_last <= 1'b0;
+    end else begin
+      tune_sync <= {tune_sync[0], tune};
+      tune_last <= tune_s;
+    end
+
+  // WINDOW COUNT AND DIVIDER
+  // One count serves both, so the divider rises at clk 0 of every window.
+  // A rise of tune restarts the count and blanks the window that follows.
+  logic [3:0] phase;       // clk index within the window
+  logic [3:0] phase_next;
+  logic [2:0] ref_phase;
+  logic       boundary;
+  logic       sel_next;
+  logic       pol_next;
+  logic       arm_next;
+  logic       arm;
+  logic       blank;
+
+  assign phase_next = restart ? 4'd0 : phase + 4'd1;
+  assign boundary   = phase_next == 4'd0;
+  assign ref_phase  = phase_next[2:0] - 3'd3;
+
+  always_comb begin
+    if (restart)
+      sel_next = 1'b1;
+    else if (boundary)
+      sel_next = tune_s;
+    else
+      sel_next = sel;
+
+    if (!sel_next || restart)
+      pol_next = 1'b0;
+    else if (boundary)
+      pol_next = ~pol;
+    else
+      pol_next = pol;
+
+    // Arming ends at the start of clk 13 in a rising window, so that the capture
+    // has passed both synchroniser stages when the count is taken in clk 14.
+    if (!sel_next)
+      arm_next = 1'b0;
+    else if (pol_next)
+      arm_next = phase_next >= 4'd4 && phase_next <= 4'd8;
+    else
+      arm_next = phase_next >= 4'd8 && phase_next <= 4'd12;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase     <= 4'd0;
+      sel       <= 1'b0;
+      pol       <= 1'b0;
+      tone      <= 1'b0;
+      reference <= 1'b0;
+      arm       <= 1'b0;
+      blank     <= 1'b0;
+    end else begin
+      phase     <= phase_next;
+      sel       <= sel_next;
+      pol       <= pol_next;
+      tone      <= sel_next && !phase_next[2];
+      reference <= sel_next && ref_phase < 3'd4;
+      arm       <= arm_next;
+      if (restart)
+        blank <= 1'b1;
+      else if (boundary)
+        blank <= 1'b0;
+    end
+
+  // PULSE CAPTURE
+  logic up_capture;
+  logic dn_capture;
+
+  always_ff @(posedge up or negedge arm)
+    if (!arm)
+      up_capture <= 1'b0;
+    else
+      up_capture <= 1'b1;
+
+  always_ff @(posedge dn or negedge arm)
+    if (!arm)
+      dn_capture <= 1'b0;
+    else
+      dn_capture <= 1'b1;
+
+  // DETECTOR SYNCHRONISERS
+  logic [1:0] up_hit_sync;
+  logic [1:0] dn_hit_sync;
+  logic [1:0] up_level_sync;
+  logic [1:0] dn_level_sync;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      up_hit_sync   <= 2'b00;
+      dn_hit_sync   <= 2'b00;
+      up_level_sync <= 2'b00;
+      dn_level_sync <= 2'b00;
+    end else begin
+      up_hit_sync   <= {up_hit_sync[0], up_capture};
+      dn_hit_sync   <= {dn_hit_sync[0], dn_capture};
+      up_level_sync <= {up_level_sync[0], up};
+      dn_level_sync <= {dn_level_sync[0], dn};
+    end
+
+  // Captures are cleared when arming ends, so the window keeps what it saw until
+  // the count. A rising window's capture arrives in clk 14 and is taken directly.
+  logic up_seen;
+  logic dn_seen;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      up_seen <= 1'b0;
+      dn_seen <= 1'b0;
+    end else if (boundary) begin
+      up_seen <= 1'b0;
+      dn_seen <= 1'b0;
+    end else begin
+      up_seen <= up_seen | up_hit_sync[1];
+      dn_seen <= dn_seen | dn_hit_sync[1];
+    end
+
+  // LEVEL CHECK
+  // A working detector has both outputs low between edges, in clk 8 of a rising
+  // window and clk 4 of a falling one. A high level marks a stuck or silent path.
+  logic fault;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      fault <= 1'b0;
+    else if (phase == (pol ? 4'd4 : 4'd8))
+      fault <= up_level_sync[1] | dn_level_sync[1];
+
+  // COUNTER AND DONE
+  logic decide;
+  logic up_hit;
+  logic dn_hit;
+  logic quiet;     // the previous decided window made no count
+  logic moved;     // a step was taken since the rise of tune
+  logic last_up;   // direction of that step
+  logic hold;      // direction reversed, code frozen
+
+  assign up_hit = up_seen | up_hit_sync[1];
+  assign dn_hit = dn_seen | dn_hit_sync[1];
+  assign decide = phase == 4'd14 && sel && tune_s && !blank && !restart;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      code    <= CODE_RESET;
+      done    <= 1'b0;
+      quiet   <= 1'b0;
+      moved   <= 1'b0;
+      last_up <= 1'b0;
+      hold    <= 1'b0;
+    end else if (restart) begin
+      // The code is kept, because a re-tune after warming may need to step back.
+      done    <= 1'b0;
+      quiet   <= 1'b0;
+      moved   <= 1'b0;
+      last_up <= 1'b0;
+      hold    <= 1'b0;
+    end else if (decide) begin
+      if (fault) begin
+        done  <= 1'b0;
+        quiet <= 1'b0;
+      end else if (hold || up_hit == dn_hit) begin
+        if (quiet)
+          done <= 1'b1;
+        quiet <= 1'b1;
+      end else if (moved && up_hit != last_up) begin
+        hold  <= 1'b1;
+        done  <= 1'b1;
+        quiet <= 1'b1;
+      end else begin
+        if (up_hit && code != CODE_MAX)
+          code <= code + 5'd1;
+        else if (dn_hit && code != 5'd0)
+          code <= code - 5'd1;
+        done    <= 1'b0;
+        quiet   <= 1'b0;
+        moved   <= 1'b1;
+        last_up <= up_hit;
+      end
+    end
+
+endmodule
