@@ -6,10 +6,10 @@ COSIM_LIB := $(BUILD)/ctrl/hustune_ctrl.so
 # Each name is one file under tests/cases, run by the rule for its kind.
 SV_TESTS    := ctrl_tb ctrl_reset_tb
 SPICE_TESTS := ctrl_cosim
-PY_TESTS    :=
+PY_TESTS    := test_measure
 TESTS       ?= $(SV_TESTS) $(SPICE_TESTS) $(PY_TESTS)
 
-.PHONY: all cosim test clean logic-reset $(addprefix test-,$(TESTS))
+.PHONY: all cosim test clean logic-reset tune $(addprefix test-,$(TESTS))
 
 all: cosim
 
@@ -29,7 +29,7 @@ $(COSIM_LIB): $(CTRL_RTL)
 
 # TESTS
 test: $(addprefix test-,$(TESTS))
-	@echo "all $(words $(TESTS)) tests passed"
+	@echo "test: $(words $(TESTS)) passed, 0 failed"
 
 $(addprefix test-,$(SV_TESTS)): test-%: tests/cases/%.sv rtl/hustune_ctrl.sv
 	mkdir -p $(BUILD)/tests
@@ -54,3 +54,8 @@ logic-reset:
 	mkdir -p $(BUILD)/tests
 	iverilog -g2012 -Wall -o $(BUILD)/tests/ctrl_reset_tb tests/cases/ctrl_reset_tb.sv rtl/hustune_ctrl.sv
 	vvp -n $(BUILD)/tests/ctrl_reset_tb
+
+# MAIN JOB
+# the whole channel tuning itself at the typical corner
+tune: cosim
+	signoff sim signoff/hustune.toml tune --corner tt

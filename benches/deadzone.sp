@@ -42,13 +42,18 @@ cdn dn vss 5f ; wire estimate
 
 .control
 set num_threads=1
-save v(sinep) v(sinen) v(refp) v(refn) v(up) v(dn)
+save v(sinep) v(sinen) v(refp) v(refn) v(a) v(b) v(up) v(dn)
 let half = @vsupply[dc] / 2
 let failed = 0
 
+* D is the detector's own dead zone, so it is taken between the comparator outputs a and b
+* at the threshold. The thresholds referred to the comparator inputs add the pair's delay
+* difference and offset, which the cut-off budget carries as lines of their own; they are
+* printed too.
 * The reference rising edge is centred at 25 ns + shift, where the sine rises.
 * A positive shift means the sine leads (expect up), a negative one that it lags (expect dn).
 let d_result = vector(2)
+let d_input = vector(2)
 let side = 0
 while side lt 2
   if side = 0
@@ -60,6 +65,8 @@ while side lt 2
   end
   let lead_lo = 0
   let lead_hi = 0
+  let input_lo = 0
+  let input_hi = 0
   let step = 0
   while step lt 10
 
@@ -80,18 +87,23 @@ while side lt 2
 
     let t_sine = -1
     let t_ref = -1
+    let t_a = -1
+    let t_b = -1
     let peak = -1
     meas tran t_sine when v(sinep)=v(sinen) rise=1 from=15n > /dev/null
     meas tran t_ref when v(refp)=v(refn) rise=1 from=15n > /dev/null
+    meas tran t_a when v(a)=half rise=1 from=15n > /dev/null
+    meas tran t_b when v(b)=half rise=1 from=15n > /dev/null
     if side = 0
       meas tran peak max v(up) from=20n to=32n > /dev/null
     else
       meas tran peak max v(dn) from=20n to=32n > /dev/null
     end
-    if t_sine lt 0 or t_ref lt 0 or peak lt 0
+    if t_sine lt 0 or t_ref lt 0 or t_a lt 0 or t_b lt 0 or peak lt 0
       let failed = 1
     end
-    let lead = abs(t_ref - t_sine)
+    let lead = abs(t_b - t_a)
+    let input_lead = abs(t_ref - t_sine)
     let pulse = peak gt half
 
     * the short end must give no pulse and the long end one
@@ -104,15 +116,18 @@ while side lt 2
     if step = 0 or (step gt 1 and not pulse)
       let lo = shift
       let lead_lo = lead
+      let input_lo = input_lead
     end
     if step = 1 or (step gt 1 and pulse)
       let hi = shift
       let lead_hi = lead
+      let input_hi = input_lead
     end
     destroy all
     let step = step + 1
   end
   let d_result[side] = (lead_lo + lead_hi) / 2
+  let d_input[side] = (input_lo + input_hi) / 2
   let side = side + 1
 end
 
@@ -121,6 +136,10 @@ if failed = 0
   let d_lag_ns = d_result[1] * 1e9
   echo "d_lead_ns = $&d_lead_ns"
   echo "d_lag_ns = $&d_lag_ns"
+  let d_lead_input_ns = d_input[0] * 1e9
+  let d_lag_input_ns = d_input[1] * 1e9
+  echo "d_lead_input_ns = $&d_lead_input_ns"
+  echo "d_lag_input_ns = $&d_lag_input_ns"
 else
   echo "deadzone search failed: an endpoint or a measure did not behave"
 end

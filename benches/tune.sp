@@ -87,7 +87,7 @@ tran 50p $&t_end 0 200p
 
 * POWER DURING TUNING
 let power_mw = -1
-meas tran ivdd avg vdd#branch from=$&t_rst to=$&t_tune_end
+meas tran ivdd avg vdd#branch from=$&t_rst to=$&t_tune_end > /dev/null
 let power_mw = -ivdd*vddnom*1e3
 echo "power_mw = $&power_mw"
 

@@ -11,8 +11,7 @@ Xin1p o1n inp s1 s1 sg13_lv_pmos w=20u l=0.3u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 Xin1n o1p inn s1 s1 sg13_lv_pmos w=20u l=0.3u ng=4 as=6p ad=6p ps=40.6u pd=40.6u ; matches in1p
 Xsink1p o1p nb vss vss sg13_lv_nmos w=3u l=1u as=0.9p ad=0.9p ps=6.6u pd=6.6u ; takes the 30 uA of each pair side, so the loads sit at their own trip point
 Xsink1n o1n nb vss vss sg13_lv_nmos w=3u l=1u as=0.9p ad=0.9p ps=6.6u pd=6.6u ; matches sink1p
-* Diode-connected inverters set every stage at the inverter trip point, so the
-* logic inverter after stage 3 needs no level shift.
+* Diode-connected inverters set every stage at the inverter trip point.
 Xdio1pn o1p o1p vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; 1:2 ratio like every stage inverter
 Xdio1pp o1p o1p vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; 1:2 ratio like every stage inverter
 Xdio1nn o1n o1n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; 1:2 ratio like every stage inverter
@@ -49,8 +48,16 @@ Xcross3nn o3n o3p vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.
 Xcross3np o3n o3p vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; half the diode strength
 
 * LOGIC LEVEL
-Xinv1n c o3n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same 1:2 ratio, trips at the stage bias point
-Xinv1p c o3n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same 1:2 ratio, trips at the stage bias point
+* A current comparison of o3p against o3n trips at their crossing whatever their
+* common mode, so rising and falling inputs see the same delay.
+Xsep m o3p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u ; matches seop
+Xsen m m vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; mirror diode
+Xseop c0 o3n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u ; 1.5 times the stage PMOS, a light load on o3
+Xseon c0 m vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; mirror output
+Xinv0n c0b c0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; restores full swing
+Xinv0p c0b c0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; restores full swing
+Xinv1n c c0b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same 1:2 ratio
+Xinv1p c c0b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same 1:2 ratio
 Xinv2n cb c vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; complement for the polarity gate
 Xinv2p cb c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; complement for the polarity gate
 

@@ -31,3 +31,27 @@ Controller and mux
   The reference divider's source went from 3 to 3.3 kOhm, and the skew is now at most 16 ps at all three corners.
 - ngspice does not expand a {param} inside .control, so the first mux check did not run.
   Decks now use .csparam or literal times inside .control.
+
+Comparator and detector
+-----------------------
+
+- A comparator with a current-mirror stage was about 0.7 ns slower on the sine than on the sharp edge, because the 12.6 mV/ns slope charges the high-impedance node too slowly.
+  The gain stages are now low-impedance inverter stages.
+- Preamp stages with diode-connected NMOS loads gave a gain of only about 1.5 a stage and left the second tail almost no headroom at 1.2 V.
+  Their loads are now biased at the inverter trip point.
+- In ngspice control, `>` in a let statement is taken as a redirect, so the first bisection ran wrong. The deadzone bench uses gt and lt.
+- At the typical corner every deadzone run stopped with 'timestep too small' at the polarity gate's output.
+  A 1 fF wire estimate on that node, which belongs there anyway, fixed it.
+- The deadzone bench's meas lines printed name = value pairs that were read as figures. Each meas now goes to /dev/null.
+- A floating-drain NMOS load on up made it overshoot vdd by 0.1 V. up and dn are now loaded by a real inverter.
+- The comparator's offset moved a threshold outside the search range, so three of eight mismatch samples printed no figure.
+  The range was widened to 0.05 to 3 ns.
+- The first comparator sensed only one side of its last stage with a logic inverter, which trips away from that node's common mode.
+  Falling crossings were then 0.4 to 1.1 ns slower on the sine than rising ones, so the rising and falling windows disagreed by more than the dead zone.
+  In the tune bench the loop reached a reversal and held with the squared output 1.24 ns from the reference at the slow corner, and a re-tune made a count at the slow and fast corners.
+  A current comparison of the two sides of the last stage (a PMOS pair into an NMOS mirror) now trips at their crossing.
+- Larger input pairs alone barely lowered the comparator's offset (9.3 to 8.3 mV sigma for 20u/0.3u to 40u/0.5u), because the minimum-size diode-inverter loads of the first stage carry about 20 mV of threshold mismatch and the stage gain is only about 3.
+  No fix yet. A differential load whose mismatch appears only in common mode is the next attempt.
+- Gain stages at L = 0.26 um starved at ss, 1.08 V, -20 C and the sine delay reached 2.4 to 4 ns. The later stages stay at minimum length.
+- Long-L first-stage loads with sinks sized to the nominal tail current pulled the first stage's common mode to 0.32 V at the slow corner, because the tail gives less than its nominal current with 0.14 V across it.
+  No fix yet. The sinks would have to track the real tail current, for example from a replica.
