@@ -56,19 +56,21 @@ let d_result = vector(2)
 let d_input = vector(2)
 let side = 0
 while side lt 2
+  * The comparators' offset can carry a threshold referred to their inputs past zero,
+  * so each search starts 2 ns on the other side.
   if side = 0
-    let lo = 0.05e-9
-    let hi = 3e-9
+    let lo = -2e-9
+    let hi = 4.5e-9
   else
-    let lo = -0.05e-9
-    let hi = -3e-9
+    let lo = 2e-9
+    let hi = -4.5e-9
   end
   let lead_lo = 0
   let lead_hi = 0
   let input_lo = 0
   let input_hi = 0
   let step = 0
-  while step lt 10
+  while step lt 12
 
     * ENDPOINTS FIRST, THEN BISECTION
     if step = 0
@@ -102,8 +104,13 @@ while side lt 2
     if t_sine lt 0 or t_ref lt 0 or t_a lt 0 or t_b lt 0 or peak lt 0
       let failed = 1
     end
-    let lead = abs(t_b - t_a)
-    let input_lead = abs(t_ref - t_sine)
+    if side = 0
+      let lead = t_b - t_a
+      let input_lead = t_ref - t_sine
+    else
+      let lead = t_a - t_b
+      let input_lead = t_sine - t_ref
+    end
     let pulse = peak gt half
 
     * the short end must give no pulse and the long end one
