@@ -29,7 +29,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - DC offsets shift the sine's crossing, by about 1.8 % of fc with small devices.
      - high
      - pol toggles every window, so the detector compares falling crossings in alternate windows and an offset narrows the dead zone instead of shifting it. Input pairs are 60 um2 a side.
-     - The controller's testbench shows that each polarity alone can count. The 10-seed mismatch run of the tune bench at the typical corner is not done yet, and the OTA's NMOS loads leave about 1 mV of offset per OTA, above the 2 mV output target.
+     - The controller's testbench shows that each polarity alone can count. The 10-seed mismatch run of the tune bench at the typical corner is not done yet. Two weaknesses remain open: the OTA's NMOS loads leave about 1 mV of offset per OTA (about 3.7 mV at the filter output against the 2 mV target), and the comparator's offset is about 8 mV sigma, which the deadzone bench shows as thresholds referred to the comparator inputs from -1.0 to 2.7 ns over 40 samples at the slow corner. Where that exceeds D the two kinds of window disagree and the loop holds at the first reversal, so the cut-off error under mismatch can exceed the budget until the comparator is redesigned.
    * - 4
      - A switch from signal to tuning between frames leaves the signal's state in the filter and can make a false count.
      - medium

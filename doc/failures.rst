@@ -2,6 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix that was made.
+Figures in these notes come from the block benches and scratch decks run with signoff sim during design, at the typical corner unless a corner is named, before the fix.
 
 OTA and filter
 --------------
@@ -48,10 +49,19 @@ Comparator and detector
   The range was widened to 0.05 to 3 ns.
 - The first comparator sensed only one side of its last stage with a logic inverter, which trips away from that node's common mode.
   Falling crossings were then 0.4 to 1.1 ns slower on the sine than rising ones, so the rising and falling windows disagreed by more than the dead zone.
-  In the tune bench the loop reached a reversal and held with the squared output 1.24 ns from the reference at the slow corner, and a re-tune made a count at the slow and fast corners.
+  In the tune bench (signoff sim at each corner) the loop reached a reversal and held with the squared output 1.24 ns from the reference at the slow corner, and a re-tune made a count at the slow and fast corners.
   A current comparison of the two sides of the last stage (a PMOS pair into an NMOS mirror) now trips at their crossing.
 - Larger input pairs alone barely lowered the comparator's offset (9.3 to 8.3 mV sigma for 20u/0.3u to 40u/0.5u), because the minimum-size diode-inverter loads of the first stage carry about 20 mV of threshold mismatch and the stage gain is only about 3.
   No fix yet. A differential load whose mismatch appears only in common mode is the next attempt.
 - Gain stages at L = 0.26 um starved at ss, 1.08 V, -20 C and the sine delay reached 2.4 to 4 ns. The later stages stay at minimum length.
 - Long-L first-stage loads with sinks sized to the nominal tail current pulled the first stage's common mode to 0.32 V at the slow corner, because the tail gives less than its nominal current with 0.14 V across it.
   No fix yet. The sinks would have to track the real tail current, for example from a replica.
+
+Recorded attempts on the tail margin
+------------------------------------
+
+The project's tail_margin row asks for 50 mV beyond saturation at the input pairs' tails.
+
+- First cut (120u/0.5u pair, 70 uA tail): 44.7 mV at the slow corner, met at tt (215 mV) and fast (399 mV), in the clean-clone CI run of 2026-12-22.
+- Second attempt, a 160u/0.5u pair for a lower source-gate voltage in weak inversion: 56.4 mV at the slow corner (headroom bench, signoff sim at slow), but the differential phase margin at the fast corner fell to 57.2, 59.2 and 56.3 degrees for ota1 to ota3 (stability bench at fast), because the larger input capacitance lowers the feedback factor at high frequency.
+  Reverted. The next attempt is to lengthen the pair for a lower threshold together with a smaller Miller capacitor, which needs the stability bench at every corner.
