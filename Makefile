@@ -50,10 +50,7 @@ clean:
 
 # SIGNOFF LOGIC BENCH
 # prints unknown_outputs for the logic_reset row
-logic-reset:
-	mkdir -p $(BUILD)/tests
-	iverilog -g2012 -Wall -o $(BUILD)/tests/ctrl_reset_tb tests/cases/ctrl_reset_tb.sv rtl/hustune_ctrl.sv
-	vvp -n $(BUILD)/tests/ctrl_reset_tb
+logic-reset: test-ctrl_reset_tb
 
 # MAIN JOB
 # the whole channel tuning itself at the typical corner
