@@ -1,5 +1,8 @@
 hustune filter headroom: switch overdrive and input-pair tail margin, sel high and low
 
+* LEVELS ABOVE THE LISTED CELLS
+.include $ROOT/cells/hustune_filter.spice
+
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vcm vcm 0 0.45

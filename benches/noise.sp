@@ -1,5 +1,8 @@
 hustune filter output noise, 1 kHz to 30 MHz, codes 0, 16 and 31
 
+* LEVELS ABOVE THE LISTED CELLS
+.include $ROOT/cells/hustune_filter.spice
+
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vcm vcm 0 0.45

@@ -1,5 +1,8 @@
 hustune filter stability: loop gain of every OTA inside the filter, and the 135-degree and -3 dB points
 
+* LEVELS ABOVE THE LISTED CELLS
+.include $ROOT/cells/hustune_filter.spice
+
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vcm vcm 0 0.45

@@ -1,5 +1,8 @@
 hustune filter start-up with every OTA output at vdd and vcm and bias arriving late
 
+* LEVELS ABOVE THE LISTED CELLS
+.include $ROOT/cells/hustune_filter.spice
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vcm vcm 0 pwl(0 0 1u 0 1.2u 0.45)

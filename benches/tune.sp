@@ -1,5 +1,9 @@
 Tune bench: whole channel from a supply ramp, controller in d_cosim, cut-off after tuning, re-tune between frames
 
+* LEVELS ABOVE THE LISTED CELLS
+.include $ROOT/cells/hustune_filter.spice
+.include $ROOT/cells/hustune_analog.spice
+
 * SCHEDULE
 * every time is counted in clk periods so that the retarget runs scale with fclk
 .param fclk=80e6
