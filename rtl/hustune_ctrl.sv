@@ -38,16 +38,26 @@ module hustune_ctrl (
 
   // WINDOW COUNT AND DIVIDER
   // One count serves both, so the divider rises at clk 0 of every window.
-  // A rise of tune restarts the count and blanks the window that follows.
+  // A rise of tune restarts the count, and the window that follows probes the detector.
+  // Until the detector has answered a probe, every second window probes again.
   logic [3:0] phase;       // clk index within the window
   logic [3:0] phase_next;
   logic [2:0] ref_phase;
   logic       boundary;
   logic       sel_next;
+  logic       odd;         // window parity since the restart
+  logic       odd_next;
+  logic       probe;       // this window probes the detector and makes no count
+  logic       probe_next;
+  logic       probe_last;  // the previous window probed
+  logic       probe_last_next;
+  logic       proven;      // the detector answered a probe both ways since the restart
   logic       pol_next;
+  logic       reference_next;
   logic       arm_next;
   logic       arm;
-  logic       blank;
+  logic       probe_arm_next;
+  logic       probe_arm;
 
   assign phase_next = restart ? 4'd0 : phase + 4'd1;
   assign boundary   = phase_next == 4'd0;
@@ -61,43 +71,84 @@ module hustune_ctrl (
     else
       sel_next = sel;
 
-    if (!sel_next || restart)
+    if (restart) begin
+      odd_next        = 1'b0;
+      probe_next      = 1'b1;
+      probe_last_next = 1'b0;
+    end else if (boundary) begin
+      odd_next        = ~odd;
+      probe_next      = tune_s && odd && !proven;
+      probe_last_next = probe;
+    end else begin
+      odd_next        = odd;
+      probe_next      = probe;
+      probe_last_next = probe_last;
+    end
+
+    // A probe raises pol at clk 13, while the filter output and the reference are both
+    // high, and the next window keeps it, so the probe also sees the falling crossing.
+    if (!sel_next)
       pol_next = 1'b0;
-    else if (boundary)
-      pol_next = ~pol;
+    else if (probe_next)
+      pol_next = phase_next >= 4'd13;
     else
-      pol_next = pol;
+      pol_next = odd_next;
+
+    // A probe raises the reference two clk before the rising crossing at clk 11 and
+    // lowers it two clk after the falling crossing at clk 15, so the detector must answer
+    // dn and then up. The shift is two clk because starts from 7 to 13 MHz leave up to
+    // 13 ns of lag error at code 16, which one clk would not cover, and 25 ns still stays
+    // inside the half period. No half period of the reference is shorter than 2 clk.
+    if (!sel_next)
+      reference_next = 1'b0;
+    else if (probe_next)
+      reference_next = (phase_next >= 4'd3 && phase_next <= 4'd5) || phase_next >= 4'd9;
+    else if (probe && boundary)
+      reference_next = 1'b1;
+    else
+      reference_next = ref_phase < 3'd4;
 
     // Arming ends at the start of clk 13 in a rising window, so that the capture
     // has passed both synchroniser stages when the count is taken in clk 14.
-    if (!sel_next)
+    if (!sel_next || probe_next)
       arm_next = 1'b0;
     else if (pol_next)
       arm_next = phase_next >= 4'd4 && phase_next <= 4'd8;
     else
       arm_next = phase_next >= 4'd8 && phase_next <= 4'd12;
+
+    // probe arming for the early and the late reference
+    if (!sel_next)
+      probe_arm_next = 1'b0;
+    else if (probe_next)
+      probe_arm_next = (phase_next >= 4'd8 && phase_next <= 4'd10) || phase_next >= 4'd13;
+    else
+      probe_arm_next = probe_last_next && phase_next <= 4'd1;
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase     <= 4'd0;
-      sel       <= 1'b0;
-      pol       <= 1'b0;
-      tone      <= 1'b0;
-      reference <= 1'b0;
-      arm       <= 1'b0;
-      blank     <= 1'b0;
+      phase      <= 4'd0;
+      sel        <= 1'b0;
+      odd        <= 1'b0;
+      probe      <= 1'b0;
+      probe_last <= 1'b0;
+      pol        <= 1'b0;
+      tone       <= 1'b0;
+      reference  <= 1'b0;
+      arm        <= 1'b0;
+      probe_arm  <= 1'b0;
     end else begin
-      phase     <= phase_next;
-      sel       <= sel_next;
-      pol       <= pol_next;
-      tone      <= sel_next && !phase_next[2];
-      reference <= sel_next && ref_phase < 3'd4;
-      arm       <= arm_next;
-      if (restart)
-        blank <= 1'b1;
-      else if (boundary)
-        blank <= 1'b0;
+      phase      <= phase_next;
+      sel        <= sel_next;
+      odd        <= odd_next;
+      probe      <= probe_next;
+      probe_last <= probe_last_next;
+      pol        <= pol_next;
+      tone       <= sel_next && !phase_next[2];
+      reference  <= reference_next;
+      arm        <= arm_next;
+      probe_arm  <= probe_arm_next;
     end
 
   // PULSE CAPTURE
@@ -116,11 +167,29 @@ module hustune_ctrl (
     else
       dn_capture <= 1'b1;
 
+  // PROBE CAPTURE
+  logic probe_up_capture;
+  logic probe_dn_capture;
+
+  always_ff @(posedge up or negedge probe_arm)
+    if (!probe_arm)
+      probe_up_capture <= 1'b0;
+    else
+      probe_up_capture <= 1'b1;
+
+  always_ff @(posedge dn or negedge probe_arm)
+    if (!probe_arm)
+      probe_dn_capture <= 1'b0;
+    else
+      probe_dn_capture <= 1'b1;
+
   // DETECTOR SYNCHRONISERS
   logic [1:0] up_hit_sync;
   logic [1:0] dn_hit_sync;
   logic [1:0] up_level_sync;
   logic [1:0] dn_level_sync;
+  logic [1:0] probe_up_sync;
+  logic [1:0] probe_dn_sync;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -128,11 +197,15 @@ module hustune_ctrl (
       dn_hit_sync   <= 2'b00;
       up_level_sync <= 2'b00;
       dn_level_sync <= 2'b00;
+      probe_up_sync <= 2'b00;
+      probe_dn_sync <= 2'b00;
     end else begin
       up_hit_sync   <= {up_hit_sync[0], up_capture};
       dn_hit_sync   <= {dn_hit_sync[0], dn_capture};
       up_level_sync <= {up_level_sync[0], up};
       dn_level_sync <= {dn_level_sync[0], dn};
+      probe_up_sync <= {probe_up_sync[0], probe_up_capture};
+      probe_dn_sync <= {probe_dn_sync[0], probe_dn_capture};
     end
 
   // Captures are cleared when arming ends, so the window keeps what it saw until
@@ -152,9 +225,47 @@ module hustune_ctrl (
       dn_seen <= dn_seen | dn_hit_sync[1];
     end
 
+  // PROBE RESULT
+  // The early reference's capture arrives in clk 9 to 12, and the late one's from clk 13
+  // to clk 3 of the next window. Each must show its own direction alone, so a silent,
+  // stuck, one-sided, shorted or swapped detector never passes.
+  logic probe_early;
+  logic probe_late;
+  logic probe_dn_seen;
+  logic probe_up_seen;
+  logic probe_wrong;
+
+  assign probe_early = probe && phase >= 4'd9 && phase <= 4'd12;
+  assign probe_late  = (probe && phase >= 4'd13) || (probe_last && phase <= 4'd3);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      probe_dn_seen <= 1'b0;
+      probe_up_seen <= 1'b0;
+      probe_wrong   <= 1'b0;
+      proven        <= 1'b0;
+    end else begin
+      if (boundary && probe_next) begin
+        probe_dn_seen <= 1'b0;
+        probe_up_seen <= 1'b0;
+        probe_wrong   <= 1'b0;
+      end else if (probe_early) begin
+        probe_dn_seen <= probe_dn_seen | probe_dn_sync[1];
+        probe_wrong   <= probe_wrong | probe_up_sync[1];
+      end else if (probe_late) begin
+        probe_up_seen <= probe_up_seen | probe_up_sync[1];
+        probe_wrong   <= probe_wrong | probe_dn_sync[1];
+      end
+
+      if (restart)
+        proven <= 1'b0;
+      else if (probe_last && phase == 4'd4)
+        proven <= probe_dn_seen && probe_up_seen && !probe_wrong;
+    end
+
   // LEVEL CHECK
   // A working detector has both outputs low between edges, in clk 8 of a rising
-  // window and clk 4 of a falling one. A high level marks a stuck or silent path.
+  // window and clk 4 of a falling one. A high level marks a stuck path.
   logic fault;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -174,7 +285,7 @@ module hustune_ctrl (
 
   assign up_hit = up_seen | up_hit_sync[1];
   assign dn_hit = dn_seen | dn_hit_sync[1];
-  assign decide = phase == 4'd14 && sel && tune_s && !blank && !restart;
+  assign decide = phase == 4'd14 && sel && tune_s && proven && !probe && !restart;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -20,44 +20,69 @@ module ctrl_tb;
   hustune_ctrl dut (.*);
 
   // DETECTOR STAND-IN
-  // Each counted crossing gives a lead of A over B proportional to the code error.
-  // A lead beyond the dead zone leaves one pulse of width lead - D, as the real detector does.
+  // The squared filter output follows the tone three clk later, early by a lead proportional
+  // to the code error, and both comparators apply pol. As in hustune_pd, a rising A sets up,
+  // a rising B sets dn, and both clear while A and B are high, so a lead beyond the dead zone
+  // leaves one pulse of width lead - D.
   real     target = 16.0;         // code at which the filter crossing meets the reference
   real     lag_per_code = 1.0;    // ns
   real     dead_zone = 0.45;      // ns
-  bit      rising_on = 1'b1;
-  bit      falling_on = 1'b1;
+  bit      rising_on = 1'b1;      // rising crossings carry the code error
+  bit      falling_on = 1'b1;     // falling crossings carry the code error
   bit      stuck_up = 1'b0;
   bit      stuck_dn = 1'b0;
+  bit      cut_up = 1'b0;         // up held low, as by an open route
+  bit      cut_dn = 1'b0;
+  bit      shorted = 1'b0;        // up and dn tied together
   bit      noise_on = 1'b0;       // stray up pulses, as from a signal while not tuning
-  realtime garbage_until = 0.0;   // strong up pulses, as from a signal's residue
+  realtime garbage_until = 0.0;   // strong lead, as from a signal's residue
+  logic    filtered = 1'b0;
+  logic    a;
+  logic    b;
   logic    up_pulse = 1'b0;
   logic    dn_pulse = 1'b0;
   logic    noise_pulse = 1'b0;
 
-  assign up = up_pulse | noise_pulse | stuck_up;
-  assign dn = dn_pulse | stuck_dn;
-
-  always @(reference) begin : detector
-    real lead;
-    #0.1;
-    if (sel && ((reference && !pol && rising_on) || (!reference && pol && falling_on))) begin
+  always @(tone) begin : filter
+    real  lead;
+    logic level;
+    level = tone;
+    lead = 0.0;
+    if ((tone && rising_on) || (!tone && falling_on))
       lead = (target - code) * lag_per_code;
-      if ($realtime < garbage_until)
-        lead = 4.0;
-      if (lead > 5.0)
-        lead = 5.0;
-      if (lead < -5.0)
-        lead = -5.0;
-      if (lead > dead_zone) begin
-        #(6.0 - lead) up_pulse = 1'b1;
-        #(lead - dead_zone) up_pulse = 1'b0;
-      end else if (-lead > dead_zone) begin
-        #(6.0 + lead) dn_pulse = 1'b1;
-        #(-lead - dead_zone) dn_pulse = 1'b0;
-      end
-    end
+    if ($realtime < garbage_until)
+      lead = 4.0;
+    // 13 ns is the largest lag error at code 16 for starts from 7 to 13 MHz
+    if (lead > 13.0)
+      lead = 13.0;
+    if (lead < -13.0)
+      lead = -13.0;
+    filtered <= #(37.5 - lead) level;
   end
+
+  assign #2 a = filtered ^ pol;
+  assign #2 b = reference ^ pol;
+
+  always @(posedge a) begin
+    #(dead_zone);
+    if (!b)
+      up_pulse = 1'b1;
+  end
+
+  always @(posedge b) begin
+    #(dead_zone);
+    if (!a)
+      dn_pulse = 1'b1;
+  end
+
+  always @(a or b)
+    if (a && b) begin
+      up_pulse = 1'b0;
+      dn_pulse = 1'b0;
+    end
+
+  assign up = !cut_up && (up_pulse || noise_pulse || stuck_up || (shorted && dn_pulse));
+  assign dn = !cut_dn && (dn_pulse || stuck_dn || (shorted && up_pulse));
 
   always begin
     #37.0;
@@ -70,10 +95,14 @@ module ctrl_tb;
   // CODE MONITOR
   int  failures = 0;
   int  steps = 0;
+  int  done_rises = 0;
   int  highest = 0;
   int  lowest = 31;
   bit  watch_pol = 1'b0;
   bit  expect_pol = 1'b0;
+
+  always @(posedge done)
+    done_rises++;
 
   always @(code)
     if (rst_n) begin
@@ -112,6 +141,9 @@ module ctrl_tb;
     falling_on = 1'b1;
     stuck_up = 1'b0;
     stuck_dn = 1'b0;
+    cut_up = 1'b0;
+    cut_dn = 1'b0;
+    shorted = 1'b0;
     noise_on = 1'b0;
     garbage_until = 0.0;
     watch_pol = 1'b0;
@@ -126,6 +158,7 @@ module ctrl_tb;
     @(posedge sel);
     #1;
     steps = 0;
+    done_rises = 0;
     highest = code;
     lowest = code;
   endtask
@@ -158,15 +191,16 @@ module ctrl_tb;
     for (k = 0; k < 64; k++) begin
       if (tone !== (k % 8 < 4))
         tone_ok = 1'b0;
-      if (reference !== (k >= 3 && (k - 3) % 8 < 4))
+      if (k < 16 ? reference !== ((k >= 3 && k <= 5) || k >= 9) :
+          reference !== (k == 16 || (k - 3) % 8 < 4))
         ref_ok = 1'b0;
-      if (pol !== ((k / 16) % 2 == 1))
+      if (pol !== (k < 16 ? k >= 13 : (k / 16) % 2 == 1))
         pol_ok = 1'b0;
       clocks(1);
     end
     check(tone_ok, "tone high in clk 0 to 3 of each 8, rising at the window start");
-    check(ref_ok, "ref is tone three clk later");
-    check(pol_ok, "pol low in window 0 and toggling at each window start");
+    check(ref_ok, "ref moved two clk each way in the probe, then tone three clk later");
+    check(pol_ok, "pol high from clk 13 of the probe, then toggling at each window start");
 
     // done after two quiet windows
     reset_all();
@@ -295,6 +329,87 @@ module ctrl_tb;
     tune = 1'b0;
     clocks(16);
     check(code == 5'd17, "no count in a window that tune left");
+
+    // probe at the ends of the start range, 13 ns of lag error each way
+    reset_all();
+    target = 29.0;
+    start_tune();
+    after_window(1);
+    check(code == 5'd17, "a filter 13 ns early passes the probe and steps up in window 1");
+    reset_all();
+    target = 3.0;
+    start_tune();
+    after_window(1);
+    check(code == 5'd15, "a filter 13 ns late passes the probe and steps down in window 1");
+
+    // silent detector
+    reset_all();
+    target = 24.0;
+    cut_up = 1'b1;
+    cut_dn = 1'b1;
+    start_tune();
+    after_window(12);
+    check(code == 5'd16 && steps == 0, "silent detector holds the code at 16");
+    check(!done && done_rises == 0, "silent detector never raises done");
+
+    // stuck detector outputs, the filter already tuned
+    reset_all();
+    stuck_up = 1'b1;
+    start_tune();
+    after_window(12);
+    check(code == 5'd16 && steps == 0 && done_rises == 0, "up stuck high holds the code and keeps done low");
+    reset_all();
+    stuck_dn = 1'b1;
+    start_tune();
+    after_window(12);
+    check(code == 5'd16 && steps == 0 && done_rises == 0, "dn stuck high holds the code and keeps done low");
+
+    // one-sided detector
+    reset_all();
+    target = 24.0;
+    cut_dn = 1'b1;
+    start_tune();
+    after_window(12);
+    check(code == 5'd16 && steps == 0 && done_rises == 0, "up alone never counts or raises done");
+    reset_all();
+    target = 8.0;
+    cut_up = 1'b1;
+    start_tune();
+    after_window(12);
+    check(code == 5'd16 && steps == 0 && done_rises == 0, "dn alone never counts or raises done");
+
+    // up and dn shorted
+    reset_all();
+    target = 24.0;
+    shorted = 1'b1;
+    start_tune();
+    after_window(12);
+    check(code == 5'd16 && steps == 0 && done_rises == 0, "shorted outputs never count or raise done");
+
+    // detector dead at first, alive later
+    reset_all();
+    target = 20.3;
+    cut_up = 1'b1;
+    cut_dn = 1'b1;
+    start_tune();
+    after_window(5);
+    check(code == 5'd16 && steps == 0 && !done, "code held while the detector is dead");
+    cut_up = 1'b0;
+    cut_dn = 1'b0;
+    after_window(1);
+    check(code == 5'd16 && !done, "no count up to the window after the next probe");
+    after_window(5);
+    check(code == 5'd20 && done && steps == 4, "tunes once the detector answers a probe");
+
+    // a re-tune probes again
+    tune = 1'b0;
+    clocks(40);
+    cut_up = 1'b1;
+    cut_dn = 1'b1;
+    target = 24.0;
+    start_tune();
+    after_window(8);
+    check(code == 5'd20 && steps == 0 && !done, "a re-tune with a dead detector keeps the code and done low");
 
     $display("failures = %0d", failures);
     if (failures != 0)
