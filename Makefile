@@ -56,3 +56,31 @@ logic-reset: test-ctrl_reset_tb
 # the whole channel tuning itself at the typical corner
 tune: cosim
 	signoff sim signoff/hustune.toml tune --corner tt
+
+# RUNS OUTSIDE CI
+# Whole-loop mismatch and the crossings, recorded in the README. Each signoff sim draws its
+# samples with seeds 1 to N. Run both halves at once with make -j2 mismatch JOBS=4.
+JOBS     ?= $(shell nproc)
+SWEEPS   := sweeps/sweeps.toml
+CROSSING := slow,fast_hot_low,slow_fast_passives,fast_slow_passives
+FIGURES  := ^(code_final|fc_mhz|lag_ns|locked|settle_cycles|retune_counts|d_lead_ns|d_lag_ns|offset_mv|offset_shift_ns|[a-z_]+_deg|tail_margin_mv|sw_overdrive_mv|recovered) =
+
+.PHONY: mismatch mismatch-tt mismatch-ends crossings crossing-blocks crossing-tune
+
+mismatch: mismatch-tt mismatch-ends
+	grep -E "$(FIGURES)" $(BUILD)/sweeps/mismatch_*/spec/tune/*/run.log
+
+mismatch-tt: cosim
+	signoff sim $(SWEEPS) tune --corner tt --samples 10 -j $(JOBS) --out $(BUILD)/sweeps/mismatch_tt
+
+mismatch-ends: cosim
+	signoff sim $(SWEEPS) tune --corner slow,fast --samples 5 -j $(JOBS) --out $(BUILD)/sweeps/mismatch_ends
+
+crossings: crossing-blocks crossing-tune
+	grep -E "$(FIGURES)" $(BUILD)/sweeps/crossing_*/spec/*/*/run.log
+
+crossing-blocks:
+	signoff sim $(SWEEPS) headroom stability startup offset deadzone lag --corner $(CROSSING) --samples 0 -j $(JOBS) --out $(BUILD)/sweeps/crossing_blocks
+
+crossing-tune: cosim
+	signoff sim $(SWEEPS) tune --corner slow_fast_passives,fast_slow_passives -j $(JOBS) --out $(BUILD)/sweeps/crossing_tune

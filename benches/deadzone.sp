@@ -8,17 +8,28 @@ ibiasref ibias_ref vss 10u
 vpol pol_source vss 0
 rpol pol_source pol 1k
 
-* FILTER OUTPUT: 10 MHz, 200 mV peak differential, from its minimum, rising crossing at 25 ns
-vsinep sinep_source vss sin(0.45 0.1 10meg 0 0 270)
-vsinen sinen_source vss sin(0.45 -0.1 10meg 0 0 270)
+* FILTER OUTPUT
+* 10 MHz from its minimum, rising crossing at 25 ns. The filter's amplitude follows the tone
+* driver's swing, so it scales with vdd: 197 mV peak differential at 1.2 V (tune bench, tt).
+.param amp={0.197*vdd/1.2}
+vsinep sinep_source vss sin(0.45 {amp/2} 10meg 0 0 270)
+vsinen sinen_source vss sin(0.45 {-amp/2} 10meg 0 0 270)
 rsinep sinep_source sinep 100 ; OTA output resistance estimate
 rsinen sinen_source sinen 100
+csinep sinep vss 0.5p ; column ADC
+csinen sinen vss 0.5p
 
-* REFERENCE: divider edge, 1 ns ramps; its rising edge is moved by alter below
-vrefp refp_source vss pulse(0.35 0.55 24.5n 1n 1n 50n 200n)
-vrefn refn_source vss pulse(0.55 0.35 24.5n 1n 1n 50n 200n)
-rrefp refp_source refp 1k ; divider Thevenin resistance
-rrefn refn_source refn 1k
+* REFERENCE
+* The controller's ref pin drives the mux's own drivers and divider. Its rising edge is
+* moved by alter below; the tone path is idle with sel low.
+vcm vcm vss 0.45
+vref ref_source vss pulse(0 {vdd} 20n 100p 100p 50n 200n)
+rref ref_source ref 200 ; controller output driver
+vsel sel vss 0
+vtone tone vss 0
+xmux tone ref sel tonep tonen refp refn vcm vdd vss hustune_mux
+vtonep tonep vss 0.45 ; the filter's virtual ground
+vtonen tonen vss 0.45
 
 * COMPARATORS AND DETECTOR
 xcompsine sinep sinen pol a ibias_sine vdd vss hustune_comp
@@ -39,12 +50,25 @@ cdn dn vss 5f ; wire estimate
 .ic v(xdetector.qa)=0 v(xdetector.qb)=0 v(xdetector.saa)={vdd} v(xdetector.sab)={vdd}
 
 .options method=gear reltol=1e-4
+.csparam vddc={vdd}
 
 .control
 set num_threads=1
 save v(sinep) v(sinen) v(refp) v(refn) v(a) v(b) v(up) v(dn)
 let half = @vsupply[dc] / 2
 let failed = 0
+
+* MUX DELAY
+* One run finds when the divider crosses after the ref pin rises, so that the searches
+* below place the reference crossing itself.
+let ref_delay = -1
+tran 0.5n 32n
+meas tran ref_delay when v(refp)=v(refn) rise=1 from=15n > /dev/null
+let ref_delay = ref_delay - 20.05e-9
+if ref_delay lt 0
+  let failed = 1
+end
+destroy all
 
 * D is the detector's own dead zone, so it is taken between the comparator outputs a and b
 * at the threshold. The thresholds referred to the comparator inputs add the pair's delay
@@ -82,9 +106,8 @@ while side lt 2
         let shift = (lo + hi) / 2
       end
     end
-    let start = 25e-9 + shift - 0.5e-9
-    alter @vrefp[pulse] = [ 0.35 0.55 $&start 1n 1n 50n 200n ]
-    alter @vrefn[pulse] = [ 0.55 0.35 $&start 1n 1n 50n 200n ]
+    let start = 25e-9 + shift - ref_delay - 0.05e-9
+    alter @vref[pulse] = [ 0 $&vddc $&start 100p 100p 50n 200n ]
     tran 0.5n 32n
 
     let t_sine = -1

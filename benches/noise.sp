@@ -14,7 +14,7 @@ vb2 b2 0 0
 vb3 b3 0 0
 vb4 b4 0 0
 
-* SOURCE AND LOAD
+* SOURCE
 vfp fsp 0 dc 0.45 ac 1
 vfn fsn 0 dc 0.45
 rfsp fsp finp 100
@@ -22,11 +22,19 @@ rfsn fsn finn 100
 xrftp vcm ftp 0 rsil w=0.5u l=1967u
 xrftn vcm ftn 0 rsil w=0.5u l=1967u
 xfilt finp finn ftp ftn sel foutp foutn b0 b1 b2 b3 b4 vcm ibf vdd 0 hustune_filter
-cadcp foutp 0 0.5p
-cadcn foutn 0 0.5p
 
-.options method=gear reltol=1e-4
-* Nodesets at vcm help the slow corner's operating point, which otherwise falls back to a transient.
+* NEXT STAGES
+cadcp foutp 0 0.5p   ; ADC
+cadcn foutn 0 0.5p
+icmp ibc 0 10u
+rpol pol 0 10k
+xcsq foutp foutn pol sqout ibc vdd 0 hustune_comp
+cwsq sqout 0 5f
+
+.options method=gear reltol=1e-3
+* reltol stays at the default 1e-3. At 1e-4 Newton could not settle the kit's rsil model in its
+* zero-current resistors at the slow corner, and ngspice fell back to a transient operating point.
+* Nodesets at vcm, the filter's own DC level
 .nodeset v(xfilt.o1p)=0.45 v(xfilt.o1n)=0.45 v(xfilt.o2p)=0.45 v(xfilt.o2n)=0.45 v(foutp)=0.45 v(foutn)=0.45 v(xfilt.a1p)=0.45 v(xfilt.a1n)=0.45 v(xfilt.a2p)=0.45 v(xfilt.a2n)=0.45 v(xfilt.a3p)=0.45 v(xfilt.a3n)=0.45
 .csparam vddc = {vdd}
 

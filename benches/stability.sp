@@ -85,8 +85,14 @@ cw7 o1p 0 5f
 cw8 o1n 0 5f
 cw9 o2p 0 5f
 cw10 o2n 0 5f
-cadcp o3p 0 0.5p
+
+* next stages of the probed copy
+cadcp o3p 0 0.5p   ; ADC
 cadcn o3n 0 0.5p
+icmp ibc 0 10u
+rpol pol 0 10k
+xcsq o3p o3n pol sqout ibc vdd 0 hustune_comp
+cwsq sqout 0 5f
 
 * FILTER CELL FOR THE RESPONSE
 vfp fsp 0 dc 0.45 ac 0.5
@@ -98,9 +104,14 @@ xrftn vcmf ftn 0 rsil w=0.5u l=1967u
 xfilt finp finn ftp ftn sel foutp foutn b0 b1 b2 b3 b4 vcm ibf vdd 0 hustune_filter
 cfadcp foutp 0 0.5p
 cfadcn foutn 0 0.5p
+icmpf ibcf 0 10u
+xcsqf foutp foutn pol fsqout ibcf vdd 0 hustune_comp
+cwsqf fsqout 0 5f
 
-.options method=gear reltol=1e-4
-* Nodesets at vcm help the slow corner's operating point, which otherwise falls back to a transient.
+.options method=gear reltol=1e-3
+* reltol stays at the default 1e-3. At 1e-4 Newton could not settle the kit's rsil model in its
+* zero-current resistors at the slow corner, and ngspice fell back to a transient operating point.
+* Nodesets at vcm, the filter's own DC level
 .nodeset v(o1p)=0.45 v(o1n)=0.45 v(o2p)=0.45 v(o2n)=0.45 v(o3p)=0.45 v(o3n)=0.45 v(a1p)=0.45 v(a1n)=0.45 v(a2p)=0.45 v(a2n)=0.45 v(a3p)=0.45 v(a3n)=0.45
 .nodeset v(xfilt.o1p)=0.45 v(xfilt.o1n)=0.45 v(xfilt.o2p)=0.45 v(xfilt.o2n)=0.45 v(foutp)=0.45 v(foutn)=0.45 v(xfilt.a1p)=0.45 v(xfilt.a1n)=0.45 v(xfilt.a2p)=0.45 v(xfilt.a2n)=0.45 v(xfilt.a3p)=0.45 v(xfilt.a3n)=0.45
 .csparam vddc = {vdd}

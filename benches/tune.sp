@@ -10,11 +10,13 @@ Tune bench: whole channel from a supply ramp, controller in d_cosim, cut-off aft
 .param tclk={1/fclk}
 .param tref={8/fclk}
 .param t_rst={40*tclk}
-.param t_tune_end={t_rst + 48*tref}
+.param t_tune_end={t_rst + 36*tref}
 .param t_mt0={t_tune_end + 5*tref}
 .param t_mt1={t_mt0 + 10*tref}
-* tune rises 13.5 clk into a window, late enough that a count there would see the signal's tail
-.param t_retune={t_rst + 2*tref*ceil((t_mt1 - t_rst)/(2*tref) + 0.5) + 13.5*tclk}
+* Windows start 2.5 clk after reset, once tune has passed the synchroniser. tune rises
+* 13.5 clk into a window, between clock edges, so that the tune and clk bridges never race.
+.param t_window0={t_rst + 2.5*tclk}
+.param t_retune={t_window0 + 2*tref*ceil((t_mt1 - t_window0)/(2*tref) + 0.5) + 13.5*tclk}
 .param t_end={t_retune + 10*tref}
 .param fref={fclk/8}
 .csparam fclk={fclk}
@@ -94,6 +96,15 @@ let power_mw = -1
 meas tran ivdd avg vdd#branch from=$&t_rst to=$&t_tune_end > /dev/null
 let power_mw = -ivdd*vddnom*1e3
 echo "power_mw = $&power_mw"
+
+* TONE AMPLITUDE AT THE FILTER OUTPUT
+* peak differential in the last 8 reference cycles of tuning, for the deadzone bench's sine
+let tone_from = t_tune_end - 8*8/fclk
+let vout_diff = v(outp) - v(outn)
+meas tran vout_max max vout_diff from=$&tone_from to=$&t_tune_end > /dev/null
+meas tran vout_min min vout_diff from=$&tone_from to=$&t_tune_end > /dev/null
+let tone_amplitude_mv = (vout_max - vout_min) / 2 * 1e3
+echo "tone_amplitude_mv = $&tone_amplitude_mv"
 
 * WAVEFORMS AND SCHEDULE FOR THE POST SCRIPT
 let code0 = v(b0)

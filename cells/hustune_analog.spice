@@ -1,4 +1,3 @@
-* hustune_analog: the channel's analog blocks, with the controller's signals at its edge
 .subckt hustune_analog inp inn outp outn vcm ibias tone ref sel pol b0 b1 b2 b3 b4 up dn vdd vss
 
 * BIAS

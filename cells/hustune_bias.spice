@@ -1,4 +1,3 @@
-* hustune_bias: cascoded mirrors of the 10 uA reference sunk at ibias
 .subckt hustune_bias ibias n1 n2 n3 vdd vss
 
 * INPUT DIODE
