@@ -10,8 +10,8 @@ rpol pol_source pol 1k
 
 * FILTER OUTPUT
 * 10 MHz from its minimum, rising crossing at 25 ns. The filter's amplitude follows the tone
-* driver's swing, so it scales with vdd: 197 mV peak differential at 1.2 V (tune bench, tt).
-.param amp={0.197*vdd/1.2}
+* driver's swing, so it scales with vdd: 380 mV peak differential at 1.2 V (tune bench, tt).
+.param amp={0.38*vdd/1.2}
 vsinep sinep_source vss sin(0.45 {amp/2} 10meg 0 0 270)
 vsinen sinen_source vss sin(0.45 {-amp/2} 10meg 0 0 270)
 rsinep sinep_source sinep 100 ; OTA output resistance estimate

@@ -5,32 +5,32 @@ Xbias ibias ibias vdd vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * INPUT STAGE
 * The sinks take their gate from the centre of the two load resistors, so the stage sets its
-* own common mode and the sinks' threshold mismatch is divided by the stage gain of about 6.
+* own common mode and the sinks' threshold mismatch is divided by the stage gain of about 8.
 * No DC current flows in the resistors, so their mismatch changes only the gain.
 Xtail1 s1 ibias vdd vdd sg13_lv_pmos w=18u l=1u ng=3 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; 90 uA, nine times the diode
 Xin1p o1n inp s1 s1 sg13_lv_pmos w=32u l=0.4u ng=8 as=9.6p ad=9.6p ps=64.6u pd=64.6u ; 12.8 um2 a side for 0.9 mV of pair offset, bulk on source
 Xin1n o1p inn s1 s1 sg13_lv_pmos w=32u l=0.4u ng=8 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 Xsink1p o1p c1 vss vss sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; gate near 0.55 V puts the outputs at the next stage's trip point
 Xsink1n o1n c1 vss vss sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-Xr1p o1p c1 vss rsil w=0.5u l=1071u ; 15 kOhm a side, gain against the 0.3 ns pole
-Xr1n o1n c1 vss rsil w=0.5u l=1071u
+Xr1p o1p c1 vss rsil w=0.5u l=1428u ; 20 kOhm a side, gain against the stage pole
+Xr1n o1n c1 vss rsil w=0.5u l=1428u
 
 * INVERTER GAIN STAGE 2
 * Diode-connected inverters set every later stage at the inverter trip point, and the
 * half-strength cross-coupled pair raises the differential gain without hysteresis.
-* Stage 2 is twice the width of stage 3, because its mismatch is divided only by stage 1.
-Xmain2pn o2p o1n vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u ; 4/3 of the diode load
-Xmain2pp o2p o1n vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.48p ad=0.48p ps=3.8u pd=3.8u
-Xmain2nn o2n o1p vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
-Xmain2np o2n o1p vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.48p ad=0.48p ps=3.8u pd=3.8u
-Xdio2pn o2p o2p vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-Xdio2pp o2p o2p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
-Xdio2nn o2n o2n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-Xdio2np o2n o2n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
-Xcross2pn o2p o2n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; half the diode strength
-Xcross2pp o2p o2n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-Xcross2nn o2n o2p vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xcross2np o2n o2p vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+* Stage 2 is 1.5 times the width of stage 3, because its mismatch is divided only by stage 1.
+Xmain2pn o2p o1n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; 4/3 of the diode load
+Xmain2pp o2p o1n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
+Xmain2nn o2n o1p vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+Xmain2np o2n o1p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
+Xdio2pn o2p o2p vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u pd=1.5u
+Xdio2pp o2p o2p vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.27p ad=0.27p ps=2.4u pd=2.4u
+Xdio2nn o2n o2n vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u pd=1.5u
+Xdio2np o2n o2n vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.27p ad=0.27p ps=2.4u pd=2.4u
+Xcross2pn o2p o2n vss vss sg13_lv_nmos w=0.23u l=0.13u as=0.069p ad=0.069p ps=1.06u pd=1.06u ; half the diode strength, on the 10 nm width grid
+Xcross2pp o2p o2n vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u pd=1.5u
+Xcross2nn o2n o2p vss vss sg13_lv_nmos w=0.23u l=0.13u as=0.069p ad=0.069p ps=1.06u pd=1.06u
+Xcross2np o2n o2p vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u pd=1.5u
 
 * INVERTER GAIN STAGE 3
 Xmain3pn o3p o2n vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; 4/3 of the diode load, stage gain about 3
@@ -80,7 +80,4 @@ Xobuf1n xo x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.
 Xobuf1p xo x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xobuf2n out xo vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; drives the detector input and its wire
 Xobuf2p out xo vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-* WIRE ESTIMATE
-Cwirex x vss 1f ; wire estimate, also keeps the gate output off a zero-capacitance step
 .ends hustune_comp

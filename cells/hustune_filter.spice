@@ -20,7 +20,7 @@ xsspn sip selb a1p vss sg13_lv_nmos w=48u l=0.5u ng=4 as={48u*0.3u} ad={48u*0.3u
 xsspp sip selt a1p vdd sg13_lv_pmos w=24u l=0.5u ng=2 as={24u*0.3u} ad={24u*0.3u} ps={2*(24u+0.3u)} pd={2*(24u+0.3u)}
 xssnn sin selb a1n vss sg13_lv_nmos w=48u l=0.5u ng=4 as={48u*0.3u} ad={48u*0.3u} ps={2*(48u+0.3u)} pd={2*(48u+0.3u)}
 xssnp sin selt a1n vdd sg13_lv_pmos w=24u l=0.5u ng=2 as={24u*0.3u} ad={24u*0.3u} ps={2*(24u+0.3u)} pd={2*(24u+0.3u)}
-xstpn tonep selt a1p vss sg13_lv_nmos w=8u l=0.5u as={8u*0.3u} ad={8u*0.3u} ps={2*(8u+0.3u)} pd={2*(8u+0.3u)}   ; in series with the tone's 20.5 kOhm
+xstpn tonep selt a1p vss sg13_lv_nmos w=8u l=0.5u as={8u*0.3u} ad={8u*0.3u} ps={2*(8u+0.3u)} pd={2*(8u+0.3u)}   ; in series with the tone's 10.25 kOhm
 xstpp tonep selb a1p vdd sg13_lv_pmos w=4u l=0.5u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
 xstnn tonen selt a1n vss sg13_lv_nmos w=8u l=0.5u as={8u*0.3u} ad={8u*0.3u} ps={2*(8u+0.3u)} pd={2*(8u+0.3u)}
 xstnp tonen selb a1n vdd sg13_lv_pmos w=4u l=0.5u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}

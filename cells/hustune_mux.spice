@@ -27,20 +27,28 @@ xgnc gn toneb gnm vss sg13_lv_nmos w=2u l=0.13u as={2u*0.3u} ad={2u*0.3u} ps={2*
 xgnd gnm selt vss vss sg13_lv_nmos w=2u l=0.13u as={2u*0.3u} ad={2u*0.3u} ps={2*(2u+0.3u)} pd={2*(2u+0.3u)}
 
 * TONE DRIVERS
-xdpn dp gp vss vss sg13_lv_nmos w=4u l=0.13u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}   ; about 200 ohm, 1.5 % of the 13.3 kOhm leg
+xdpn dp gp vss vss sg13_lv_nmos w=4u l=0.13u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}   ; about 200 ohm, 3 % of the 6.65 kOhm leg
 xdpp dp gp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as={10u*0.3u} ad={10u*0.3u} ps={2*(10u+0.3u)} pd={2*(10u+0.3u)}   ; on-resistance near the n side
 xdnn dn gn vss vss sg13_lv_nmos w=4u l=0.13u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
 xdnp dn gn vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as={10u*0.3u} ad={10u*0.3u} ps={2*(10u+0.3u)} pd={2*(10u+0.3u)}
 
 * TONE ATTENUATORS
 * The leg to vss centres the 0.75 vdd swing on 0.45 V at 1.2 V, so no current flows from vcm.
-* The Thevenin source of 0.9 V or 0 V behind 20.5 kOhm puts 22 uA into a 0.45 V virtual ground.
-xrtp1 dp tpx vss rsil w=0.5u l=967.69u   ; 13.3 kOhm
-xrtp4 tpx vss vss rsil w=0.5u l=2912.97u   ; 40 kOhm, three times the upper leg
-xrtp3 tpx tonep vss rsil w=0.5u l=763.69u   ; 10.5 kOhm, brings the source to 20.5 kOhm
-xrtn1 dn tnx vss rsil w=0.5u l=967.69u
-xrtn4 tnx vss vss rsil w=0.5u l=2912.97u
-xrtn3 tnx tonen vss rsil w=0.5u l=763.69u
+* Each leg is two equal strands in parallel. The Thevenin source of 0.9 V or 0 V behind
+* 10.25 kOhm puts 44 uA into a 0.45 V virtual ground, twice the current of one strand, while
+* the delay of each strand's own capacitance stays that of the reference divider's match.
+xrtp1a dp tpx vss rsil w=0.5u l=967.69u   ; 13.3 kOhm a strand
+xrtp1b dp tpx vss rsil w=0.5u l=967.69u
+xrtp4a tpx vss vss rsil w=0.5u l=2912.97u   ; 40 kOhm, three times the upper leg
+xrtp4b tpx vss vss rsil w=0.5u l=2912.97u
+xrtp3a tpx tonep vss rsil w=0.5u l=763.69u   ; 10.5 kOhm, brings a strand's source to 20.5 kOhm
+xrtp3b tpx tonep vss rsil w=0.5u l=763.69u
+xrtn1a dn tnx vss rsil w=0.5u l=967.69u
+xrtn1b dn tnx vss rsil w=0.5u l=967.69u
+xrtn4a tnx vss vss rsil w=0.5u l=2912.97u
+xrtn4b tnx vss vss rsil w=0.5u l=2912.97u
+xrtn3a tnx tonen vss rsil w=0.5u l=763.69u
+xrtn3b tnx tonen vss rsil w=0.5u l=763.69u
 
 * REFERENCE GATES
 * Built as the tone gates with the enable tied high, so both paths have the same delay.
