@@ -1,5 +1,6 @@
 BUILD     := build
 VLNGGEN   := /usr/local/share/ngspice/scripts/vlnggen
+PDK_ROOT  ?= /opt/pdk
 CTRL_RTL  := rtl/hustune_ctrl_cosim.sv rtl/hustune_ctrl.sv
 COSIM_LIB := $(BUILD)/ctrl/hustune_ctrl.so
 
@@ -9,7 +10,7 @@ SPICE_TESTS := ctrl_cosim
 PY_TESTS    := test_measure
 TESTS       ?= $(SV_TESTS) $(SPICE_TESTS) $(PY_TESTS)
 
-.PHONY: all cosim test clean logic-reset tune $(addprefix test-,$(TESTS))
+.PHONY: all cosim test clean logic-reset tune layout pictures $(addprefix test-,$(TESTS))
 
 all: cosim
 
@@ -84,3 +85,23 @@ crossing-blocks:
 
 crossing-tune: cosim
 	signoff sim $(SWEEPS) tune --corner slow_fast_passives,fast_slow_passives -j $(JOBS) --out $(BUILD)/sweeps/crossing_tune
+
+# LAYOUT
+# Redrawn on every call, since a fault build must redraw from a patched script.
+LAYOUT_CELLS := hustune_pd hustune_comp
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p $(BUILD)/gds
+	for cell in $(LAYOUT_CELLS); do \
+	  rm -f $(BUILD)/gds/$$cell.gds; \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null > $(BUILD)/gds/$$cell.log 2>&1 \
+	    && test -s $(BUILD)/gds/$$cell.gds || { cat $(BUILD)/gds/$$cell.log; exit 1; }; \
+	done
+
+# PICTURES
+# the layout pictures committed in doc/, from the GDS that make layout writes
+pictures: layout
+	for cell in $(LAYOUT_CELLS); do \
+	  klayout -zz -r scripts/layout_png.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done

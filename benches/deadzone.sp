@@ -62,7 +62,7 @@ let failed = 0
 * One run finds when the divider crosses after the ref pin rises, so that the searches
 * below place the reference crossing itself.
 let ref_delay = -1
-tran 0.5n 32n
+tran 0.5n 40n
 meas tran ref_delay when v(refp)=v(refn) rise=1 from=15n > /dev/null
 let ref_delay = ref_delay - 20.05e-9
 if ref_delay lt 0
@@ -108,7 +108,7 @@ while side lt 2
     end
     let start = 25e-9 + shift - ref_delay - 0.05e-9
     alter @vref[pulse] = [ 0 $&vddc $&start 100p 100p 50n 200n ]
-    tran 0.5n 32n
+    tran 0.5n 40n
 
     let t_sine = -1
     let t_ref = -1
@@ -120,9 +120,9 @@ while side lt 2
     meas tran t_a when v(a)=half rise=1 from=15n > /dev/null
     meas tran t_b when v(b)=half rise=1 from=15n > /dev/null
     if side = 0
-      meas tran peak max v(up) from=20n to=32n > /dev/null
+      meas tran peak max v(up) from=20n to=40n > /dev/null
     else
-      meas tran peak max v(dn) from=20n to=32n > /dev/null
+      meas tran peak max v(dn) from=20n to=40n > /dev/null
     end
     if t_sine lt 0 or t_ref lt 0 or t_a lt 0 or t_b lt 0 or peak lt 0
       let failed = 1

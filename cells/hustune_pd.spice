@@ -16,7 +16,7 @@ Xrstinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u 
 Xrstinvp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; drives both master NANDs
 
 * CLOCK PATH A
-* Seven long-channel inverters set the clock-path delay. The dead zone is the
+* Three long-channel inverters set the clock-path delay. The dead zone is the
 * clock path less the reset path, so only this chain length tunes it.
 Xcha1n ca1 ab vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
 Xcha1p ca1 ab vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
@@ -24,18 +24,10 @@ Xcha2n ca2 ca1 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=
 Xcha2p ca2 ca1 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
 Xcha3n ca3 ca2 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
 Xcha3p ca3 ca2 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
-Xcha4n ca4 ca3 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xcha4p ca4 ca3 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
-Xcha5n ca5 ca4 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xcha5p ca5 ca4 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
-Xcha6n ca6 ca5 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xcha6p ca6 ca5 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
-Xcha7n ca7 ca6 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xcha7p ca7 ca6 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
 
 * FLIP-FLOP A, D TIED HIGH, RESET DOMINANT
-Xckban ckba ca7 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; local clock inverters
-Xckbap ckba ca7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; local clock inverters
+Xckban ckba ca3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; local clock inverters
+Xckbap ckba ca3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; local clock inverters
 Xckan cka ckba vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; local clock inverters
 Xckap cka ckba vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; local clock inverters
 Xtgdan vdd ckba maa vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; master input switch, D at vdd
@@ -66,18 +58,10 @@ Xchb2n cb2 cb1 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=
 Xchb2p cb2 cb1 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
 Xchb3n cb3 cb2 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
 Xchb3p cb3 cb2 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
-Xchb4n cb4 cb3 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xchb4p cb4 cb3 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
-Xchb5n cb5 cb4 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xchb5p cb5 cb4 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
-Xchb6n cb6 cb5 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xchb6p cb6 cb5 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
-Xchb7n cb7 cb6 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xchb7p cb7 cb6 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
 
 * FLIP-FLOP B
-Xckbbn ckbb cb7 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; local clock inverters
-Xckbbp ckbb cb7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; local clock inverters
+Xckbbn ckbb cb3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; local clock inverters
+Xckbbp ckbb cb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; local clock inverters
 Xckbn ckb ckbb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; local clock inverters
 Xckbp ckb ckbb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; local clock inverters
 Xtgdbn vdd ckbb mab vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; master input switch, D at vdd

@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before design work, and the channel was then built to the revised plan.
 The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Findings 12 to 14 came from a second reading of the plan and were checked on the first-cut circuits.
+Findings 15 to 22 came from a reading of the first landing's netlists, benches and controller.
 Where the covering run belongs to work that is not built yet, the row says so.
 
 .. list-table::
@@ -24,12 +25,12 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - Switches and input pairs at a 0.6 V common mode do not conduct or saturate at ss, 1.08 V, -20 C.
      - high
      - vcm = 0.45 V, PMOS input pairs, every switch at a virtual-ground node, switch lengths of 0.5 um.
-     - The headroom bench (project rows switch_overdrive and tail_margin) at every corner, then linearity and tune at the slow corner. The slow-and-cold crossing run is not done yet.
+     - The headroom bench (project rows switch_overdrive and tail_margin) at every corner, then linearity and tune at the slow corner, which is the slow-and-cold crossing. The crossing runs (make crossings) add fast transistors at 1.08 V and 85 C.
    * - 3
      - DC offsets shift the sine's crossing, by about 1.8 % of fc with small devices.
      - high
-     - pol toggles every window, so the detector compares falling crossings in alternate windows and an offset narrows the dead zone instead of shifting it. Input pairs are 60 um2 a side.
-     - The controller's testbench shows that each polarity alone can count. The 10-seed mismatch run of the tune bench at the typical corner is not done yet. Two weaknesses remain open: the OTA's NMOS loads leave about 1 mV of offset per OTA (about 3.7 mV at the filter output against the 2 mV target), and the comparator's offset is about 8 mV sigma, which the deadzone bench shows as thresholds referred to the comparator inputs from -1.0 to 2.7 ns over 40 samples at the slow corner. Where that exceeds D the two kinds of window disagree and the loop holds at the first reversal, so the cut-off error under mismatch can exceed the budget until the comparator is redesigned.
+     - pol toggles every window, so the detector compares falling crossings in alternate windows and an offset narrows the dead zone instead of shifting it. Input pairs are 60 um2 a side. The comparator was redesigned (finding 15) and the tuning tone doubled, so that the offset's time shift stays well inside D.
+     - The project rows comp_offset (comparator offset sigma over 40 samples) and lag_offset (half the difference between the lags of rising and falling crossings through filter, comparators and detector, 8 samples at tt, worst 0.29 ns against 0.4) in CI, and make mismatch (whole loop, 10 samples at tt and 5 each at slow and fast, results in the README). The OTAs' own offset (about 3.7 mV at the filter output by reading) is carried by lag_offset and has not been reduced.
    * - 4
      - A switch from signal to tuning between frames leaves the signal's state in the filter and can make a false count.
      - medium
@@ -38,8 +39,8 @@ Where the covering run belongs to work that is not built yet, the row says so.
    * - 5
      - A silent or stuck detector reads as lock.
      - medium
-     - The controller samples up and dn as levels where a working detector has both low, and a high level holds the code and keeps done low. The locked figure also needs the lag between A and B within 1.2 ns.
-     - The project rows retarget_72 and retarget_88 run the tune bench with 72 MHz and 88 MHz clocks, where the loop must move the code. The planted comparator polarity swap is not built yet.
+     - The controller samples up and dn as levels where a working detector has both low, and a high level holds the code and keeps done low. Since finding 17 the window after each rise of tune also proves that the detector answers both ways. The locked figure also needs the lag between A and B within 1.2 ns.
+     - The controller's testbench (silent, stuck, one-sided, shorted, dead then alive) and the cosimulation test. The project rows retarget_72 and retarget_88 run the tune bench with 72 MHz and 88 MHz clocks, where the loop must move the code.
    * - 6
      - model_cutoff can fail at random while the loop works, because a one-code difference moves fc by 1.5 to 2.8 %.
      - medium
@@ -49,7 +50,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - D built from gate delays is too small where fast transistors meet slow passives, and the counter toggles between two codes.
      - medium
      - The code holds at the first reversal of direction, which bounds the error by one step.
-     - The controller's testbench checks the hold. The model sweep with D = 0.45 ns and the crossing run at ff, 1.32 V, 60 C with wcs passives are not done yet.
+     - The controller's testbench checks the hold. The crossing runs (make crossings) include fast transistors with slow passives at 85 C; the model sweep with D = 0.45 ns is not built yet.
    * - 8
      - The ends of the 7 to 13 MHz span cannot settle in 28 reference cycles from code 16.
      - low
@@ -69,7 +70,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The bank span does not cover rsil's temperature coefficient with fast passives when cold or slow passives when hot.
      - medium
      - None within the specification's span. CI pairs slow with cold and fast with hot.
-     - The crossing runs are not done yet. The datasheet will state the covered RC range.
+     - The tune bench at the two crossings of transistors against passives (make crossings, results in the README). The datasheet will state the covered RC range.
    * - 12
      - A re-tune inherits the old reversal state and done flag, so it can stop after one step, and done stays high from the first tuning.
      - high
@@ -85,3 +86,44 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - high
      - A start-up bleed current from the bias into each first-stage output lifts the second-stage gates when the pair is cut off.
      - The startup bench (project row startup) starts every OTA output at vdd with vcm and ibias arriving late, at every corner.
+   * - 15
+     - The comparator's offset (8.7 mV sigma, mostly from stage 2's minimum-size inverters behind a first stage of gain 2.7) moves the sine's crossing by more than D, so rising and falling windows disagree and the loop holds at the first reversal.
+     - high
+     - The first stage drives two 20 kOhm load resistors whose midpoint gates its sinks, for a gain of about 8 with no DC current in the resistors, and stage 2 is 1.5 times wider. The tone was doubled (finding 16).
+     - Project row comp_offset (offset bench, 40 samples at tt): 2.6 mV. At slow 2.6 mV and at fast 3.1 mV (signoff sim with --corner). The comparator is slower on the sine than on a sharp edge (row comp_sine_skew of its own configuration, open).
+   * - 16
+     - The deadzone bench drove the reference comparator through 1 kOhm with 1 ns ramps and the squaring comparator with 200 mV, which the chip does not have.
+     - medium
+     - The reference comes from the ref pin through the mux's own drivers and divider, and the sine has the filter's amplitude at the corner (380 mV peak at 1.2 V, scaled with vdd, from the tune bench at tt). The tone attenuators now have two equal strands a leg, which doubles the tone while each strand keeps its delay.
+     - The deadzone rows at slow, and the deadzone bench's thresholds referred to the comparator inputs.
+   * - 17
+     - A dead detector reads as tuned, because with up and dn both low every window is quiet and done rises at code 16 (9.44 MHz at tt, 8.79 MHz at slow).
+     - high
+     - The window after each rise of tune probes the detector: the reference rises two clk early before the rising crossing and falls two clk late after the falling one, and only dn and then up alone pass. Until then nothing counts, done stays low and the code holds, and every second window probes again. The first count still lands in window 1.
+     - The controller's testbench (silent, stuck, one-sided, shorted, dead then alive, 13 ns of lag error each way) and the cosimulation test (silent and answering detector). The tune bench at every corner locks with the probe.
+   * - 18
+     - The stability, linearity, noise, headroom and startup benches reached their operating point only through ngspice's transient fallback at the slow corner.
+     - medium
+     - The benches run at reltol 1e-3, because Newton could not settle the kit's rsil model in zero-current resistors to 1e-4. Nodesets at vcm stay.
+     - The five benches at tt, slow and fast converge op without the fallback (through source stepping at slow).
+   * - 19
+     - The filter-only benches left the squaring comparator's input off the filter's outputs.
+     - medium
+     - Every filter bench loads the outputs with the 0.5 pF ADC and an instance of hustune_comp.
+     - The stability bench at every corner: worst differential margin 61.4 degrees and worst common-mode margin 47.6 degrees, both at fast.
+   * - 20
+     - The library listed hustune_filter and hustune_analog beside their children, and a listed parent hides its child's layout.
+     - medium
+     - Only leaf blocks are listed. The benches include the two levels above.
+     - Every bench in CI, and the tune and deadzone benches simulating the drawn comparator and detector.
+   * - 21
+     - The headroom bench checked only the input pairs' tails, and the feedback tail had 23 mV at slow.
+     - high
+     - Every tail is measured. The mirrors from ibias run at L = 0.5 um. The feedback pair is balanced within 0.5 % at tt with the present ratio.
+     - Project row tail_margin: 37.5 mV at slow, open after three recorded attempts (doc/failures.rst).
+   * - 22
+     - Comments that read wrong: the re-tune time, the tone's resistance in the filter, repeated device comments in the comparator, header lines in two cells.
+     - low
+     - The tune bench starts its windows 2.5 clk after reset and raises tune 13.5 clk into a window, between clock edges. The rest were corrected.
+     - None needed.
+

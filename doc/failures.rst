@@ -16,6 +16,11 @@ OTA and filter
 - The common-mode phase margin was 32 to 35 degrees, set by the pole of the sense resistors and their parasitics.
   Bypass capacitors of about 120 fF across the sense resistors fixed it.
 - ota1 had 58.6 degrees of differential margin at the fast corner. It now runs at drive 4 instead of 3.
+- At the slow corner the operating point of the stability, linearity, noise, headroom and startup benches fell back to a transient one.
+  Nodesets at the solved operating point did not help, and swapping a zero-current rsil (the compensation or sense resistor) for an ideal one did, so Newton could not settle the kit's rsil model in resistors that carry no current to reltol 1e-4.
+  These benches now run at the default reltol of 1e-3, as the tune bench does, and op converges at every corner (through source stepping at slow).
+- Narrowing the common-mode feedback loads to 3.1 um to balance the feedback pair on paper unbalanced it in simulation (16.1 against 22.9 uA at slow), raised the output common mode by 14 mV and cost the input tail 11 mV of margin.
+  The pair is balanced within 0.5 % at tt with the 6 to 3.5 ratio, because the real tail currents (78.6 and 44.8 uA) scale together, so the ratio was kept.
 - With a lead time constant of 0.32 ns the -135 degree frequency lay 4.7 % below the -3 dB frequency.
   The lead resistors now give 0.8 ns, and the two frequencies lie within 0.3 % at the typical corner.
 - String tests and vectors created after an analysis did not work in ngspice control blocks.
@@ -23,6 +28,9 @@ OTA and filter
 
 Controller and mux
 ------------------
+
+- Two d_cosim instances in one deck made ngspice 45 stop with a segmentation fault, even when the second loaded a copy of the library.
+  The cosimulation test now runs one instance twice, with the detector stand-in switched off and then on.
 
 - Falling-crossing windows never counted. The synchronisers followed the capture flops, which were cleared when arming ended at clk 9, before the count at clk 14.
   A sticky flag per direction in the clk domain, cleared at the window boundary, now holds the capture until the count.
@@ -52,16 +60,47 @@ Comparator and detector
   In the tune bench (signoff sim at each corner) the loop reached a reversal and held with the squared output 1.24 ns from the reference at the slow corner, and a re-tune made a count at the slow and fast corners.
   A current comparison of the two sides of the last stage (a PMOS pair into an NMOS mirror) now trips at their crossing.
 - Larger input pairs alone barely lowered the comparator's offset (9.3 to 8.3 mV sigma for 20u/0.3u to 40u/0.5u), because the minimum-size diode-inverter loads of the first stage carry about 20 mV of threshold mismatch and the stage gain is only about 3.
-  No fix yet. A differential load whose mismatch appears only in common mode is the next attempt.
+  A differential load whose mismatch appears only in common mode was the next attempt (below).
 - Gain stages at L = 0.26 um starved at ss, 1.08 V, -20 C and the sine delay reached 2.4 to 4 ns. The later stages stay at minimum length.
 - Long-L first-stage loads with sinks sized to the nominal tail current pulled the first stage's common mode to 0.32 V at the slow corner, because the tail gives less than its nominal current with 0.14 V across it.
-  No fix yet. The sinks would have to track the real tail current, for example from a replica.
+  The sinks now take their gate from the first stage's own output common mode (below), so they carry whatever the tail gives.
+- Mismatch switched off group by group (mm_ok=0 on the other devices, 20 samples of the offset deck at tt) showed where the 8.7 mV sigma came from: 7.8 mV from the later stages, mostly stage 2, 3.8 mV from the first-stage loads and 1.2 mV from the input pair.
+  The first stage's gain of 2.7 left stage 2's minimum-size inverters in charge.
+  The first stage now drives two load resistors whose midpoint gates its NMOS sinks, which gives a gain of about 8 with the sinks' mismatch divided by it, and stage 2 is 1.5 times wider.
+- A first try at that load had a shared diode-connected inverter at the resistors' midpoint and sinks from a fixed mirror.
+  The sinks took 15 uA a side more than the pair gave, the difference flowed through the load resistors, and the first stage sat 150 mV below the next stage's trip point with a gain of only 4.6.
+  Gating the sinks from the midpoint removed the DC current in the resistors.
+- With 15 kOhm loads the offset was 2.3 mV sigma over 20 samples but 3.1 mV over 40 with stage 2 at 1.5 times width.
+  The loads are now 20 kOhm, which gives 2.6 mV at tt and slow and 3.1 mV at fast over 40 samples (offset bench).
+- The resistive first stage is slower than the old diode-inverter loads (its own crossing lags the input by about 1 ns on the sine at ss, 1.08 V, -20 C, against 0.2 ns before).
+  With the 197 mV tone the squaring comparator was 0.79 ns slower on the sine than the reference comparator on the divider's edge at the slow corner (deadzone bench, no mismatch), where the old comparator was 0.24 ns slower.
+  Doubling the tone (below) brought it back part of the way, and the rest moves the slow corner's cut-off by about 1 %.
+- In the offset path (lag bench, 8 samples at tt) half the difference between the lags of rising and falling crossings reached 0.58 ns with the 197 mV tone, against a dead zone of 0.61 ns at tt.
+  The filter's own output offset adds to the comparator's there.
+  The tone attenuators now have two equal strands in parallel in every leg, which doubles the tone current and the sine's slope while each strand keeps the delay that the reference divider was matched to, and the worst sample fell to 0.29 ns.
+- The doubled tone raised the channel's power during tuning to 7.98 mW at tt (tune bench), against 8 mW, because the comparators' inverter stages draw more current when driven further from their trip point.
+  Stage 2 went from twice to 1.5 times the width of stage 3, and the power is 7.84 mW.
 
 Recorded attempts on the tail margin
 ------------------------------------
 
-The project's tail_margin row asks for 50 mV beyond saturation at the input pairs' tails.
+The project's tail_margin row asks for 50 mV beyond saturation at every OTA tail (the input pair's and, since the third attempt, the common-mode feedback pair's).
 
 - First cut (120u/0.5u pair, 70 uA tail): 44.7 mV at the slow corner, met at tt (215 mV) and fast (399 mV), in the clean-clone CI run of 2026-12-22.
 - Second attempt, a 160u/0.5u pair for a lower source-gate voltage in weak inversion: 56.4 mV at the slow corner (headroom bench, signoff sim at slow), but the differential phase margin at the fast corner fell to 57.2, 59.2 and 56.3 degrees for ota1 to ota3 (stability bench at fast), because the larger input capacitance lowers the feedback factor at high frequency.
   Reverted. The next attempt is to lengthen the pair for a lower threshold together with a smaller Miller capacitor, which needs the stability bench at every corner.
+- Third attempt, every tail measured and the mirrors from ibias (xmb, xmb2, xmt, xmct, xma1, xma2) shortened from L = 1 um to 0.5 um for a lower saturation voltage (headroom and stability benches, signoff sim at each corner, scratch decks for the variants):
+
+  ======================================================  ==========================  ===============================================
+  variant                                                 slow, xmt / xmct (mV)       common-mode margin, ota1 / ota2 / ota3 (deg)
+  ======================================================  ==========================  ===============================================
+  mirrors at 0.5 um (kept)                                58.7 / 37.5                 fast 48.0 / 47.6 / 48.0
+  and a feedback pair of 80u/0.5u                         57.8 / 66.4                 fast 36.3 / 35.8 / 36.2, tt 43.6 / 43.1 / 43.5
+  and mirrors twice as wide, feedback at 30 uA            55.5 / 53.2                 fast 30.2 to 31.1, tt 35.9 to 36.6
+  ======================================================  ==========================  ===============================================
+
+  The kept design has 37.5 mV at the slow corner, now set by the feedback tail xmct.
+  Both variants that met 50 mV broke the 45 degree common-mode limit and were reverted.
+  xmct has vdd - vcm - |Vgs(xmc1)| across it, because the sense node sits at vcm, which is about 1.08 - 0.45 - 0.48 = 0.15 V at the slow corner against a saturation voltage of about 0.12 V.
+  The missing 12.5 mV must come from a lower |Vgs| in the feedback pair, where a wider pair loads the sense node against its 121 fF bypass capacitors and less current lowers the pole of the load diodes, or from a lower saturation voltage in a larger mirror, which gave only about 11 mV when doubled.
+  Either way the common-mode margin falls well below 45 degrees, so the row stays open with 37.5 mV.

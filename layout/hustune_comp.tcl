@@ -1,0 +1,464 @@
+# Generator cells left from an earlier run would be reused, so start from an empty folder.
+file delete -force build/mag/comp
+file mkdir build/gds build/mag/comp
+cd build/mag/comp
+load hustune_comp
+box 0 0 0 0
+
+# GRID
+set yn 0.0           ;# NMOS gate contacts
+set yp 4.9           ;# PMOS gate contacts
+set track0 0.8       ;# lowest channel track
+set track_pitch 0.5
+set riser_gap 0.75   ;# between the risers of neighbouring columns
+set well_gap 2.2     ;# between the vdd well and the input pair's own well
+
+# Channel tracks on metal3. Nets of opposite phase (o1p against o1n, inn, o2n and o3n) are
+# kept a track or more apart, because their coupling is doubled by the differential swing.
+# Quiet nets (c1, ibias) lie beside o1p and o1n, and s1 touches neither.
+set tracks {
+    o3p 0  xb 0
+    inp 1  o2p 1  c0b 1  x 1
+    o1p 2  c 2  out 2
+    c1 3  m 3  pol 3  xa 3
+    s1 4  c0 4  polt 4  xo 4
+    ibias 5  o3n 5  xc 5
+    o1n 6  cb 6
+    inn 7  o2n 7  polb 7
+}
+
+# Devices column by column: column, name, type, w, l, drain, gate, source, mirrored.
+set bias_columns {
+    0  Xbias    p 2   1    ibias ibias vdd 0
+    1  Xtail1a  p 6   1    s1    ibias vdd 0
+    2  Xtail1b  p 6   1    s1    ibias vdd 0
+    3  Xtail1c  p 6   1    s1    ibias vdd 0
+}
+
+set stage_columns {
+    0  Xmain2pn n 0.6  0.13 o2p o1n vss 0
+    0  Xmain2pp p 1.2  0.13 o2p o1n vdd 0
+    1  Xdio2pn  n 0.45 0.13 o2p o2p vss 0
+    1  Xdio2pp  p 0.9  0.13 o2p o2p vdd 0
+    2  Xcross2pn n 0.23 0.13 o2p o2n vss 0
+    2  Xcross2pp p 0.45 0.13 o2p o2n vdd 0
+    3  Xcross2nn n 0.23 0.13 o2n o2p vss 1
+    3  Xcross2np p 0.45 0.13 o2n o2p vdd 1
+    4  Xdio2nn  n 0.45 0.13 o2n o2n vss 1
+    4  Xdio2np  p 0.9  0.13 o2n o2n vdd 1
+    5  Xmain2nn n 0.6  0.13 o2n o1p vss 1
+    5  Xmain2np p 1.2  0.13 o2n o1p vdd 1
+    6  Xmain3pn n 0.4  0.13 o3p o2n vss 0
+    6  Xmain3pp p 0.8  0.13 o3p o2n vdd 0
+    7  Xdio3pn  n 0.3  0.13 o3p o3p vss 0
+    7  Xdio3pp  p 0.6  0.13 o3p o3p vdd 0
+    8  Xcross3pn n 0.15 0.13 o3p o3n vss 0
+    8  Xcross3pp p 0.3 0.13 o3p o3n vdd 0
+    9  Xcross3nn n 0.15 0.13 o3n o3p vss 1
+    9  Xcross3np p 0.3 0.13 o3n o3p vdd 1
+    10 Xdio3nn  n 0.3  0.13 o3n o3n vss 1
+    10 Xdio3np  p 0.6  0.13 o3n o3n vdd 1
+    11 Xmain3nn n 0.4  0.13 o3n o2p vss 1
+    11 Xmain3np p 0.8  0.13 o3n o2p vdd 1
+    12 Xsen     n 0.6  0.13 m   m   vss 0
+    12 Xsep     p 1.2  0.13 m   o3p vdd 0
+    13 Xseon    n 0.6  0.13 c0  m   vss 0
+    13 Xseop    p 1.2  0.13 c0  o3n vdd 0
+    14 Xinv0n   n 0.5  0.13 c0b c0  vss 0
+    14 Xinv0p   p 1    0.13 c0b c0  vdd 0
+    15 Xinv1n   n 0.5  0.13 c   c0b vss 0
+    15 Xinv1p   p 1    0.13 c   c0b vdd 0
+    16 Xinv2n   n 0.5  0.13 cb  c   vss 0
+    16 Xinv2p   p 1    0.13 cb  c   vdd 0
+    17 Xpinv1n  n 0.3  0.13 polb pol vss 0
+    17 Xpinv1p  p 0.6  0.13 polb pol vdd 0
+    18 Xpinv2n  n 0.3  0.13 polt polb vss 0
+    18 Xpinv2p  p 0.6  0.13 polt polb vdd 0
+    19 Xaoin1   n 0.8  0.13 x   c    xa  0
+    19 Xaoip1   p 1.6  0.13 xc  c    vdd 0
+    20 Xaoin2   n 0.8  0.13 xa  polt vss 0
+    20 Xaoip2   p 1.6  0.13 xc  polt vdd 0
+    21 Xaoin3   n 0.8  0.13 x   cb   xb  0
+    21 Xaoip3   p 1.6  0.13 x   cb   xc  0
+    22 Xaoin4   n 0.8  0.13 xb  polb vss 0
+    22 Xaoip4   p 1.6  0.13 x   polb xc  0
+    23 Xobuf1n  n 0.5  0.13 xo  x    vss 0
+    23 Xobuf1p  p 1    0.13 xo  x    vdd 0
+    24 Xobuf2n  n 1    0.13 out xo   vss 0
+    24 Xobuf2p  p 2    0.13 out xo   vdd 0
+}
+
+# Common centroid pair, one dummy at each end, right half mirrored.
+set pair_pattern {dummy a b b a a b b a a b b a a b b a dummy}
+set pair_device(a) {Xin1p o1n inp}
+set pair_device(b) {Xin1n o1p inn}
+
+# Load resistors as series segments in two arrays side by side, Xr1n left and Xr1p right.
+# Interleaved strips would sit beside strips of the other side that swing in antiphase, and
+# their lateral coupling (about 0.08 fF/um at minimum spacing) would load o1p and o1n with
+# some hundred fF. Resistor mismatch changes only the gain, so matching by placement is enough.
+set segments 42      ;# a resistor
+set array_gap 2.0
+set segment_length 34
+set segment_pitch 0.68
+
+# HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
+        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+# A via with its lower metal reaching along x and its upper metal along y.
+proc via {cut lower upper x y} {
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect $lower [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    rect $upper [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+
+# A vertical wire that covers a via at each end, at least 0.75 um long for the area rule.
+proc riser {layer x y1 y2} {
+    set bottom [expr {min($y1, $y2) - 0.15}]
+    set top [expr {max($y1, $y2) + 0.15}]
+    if {$top - $bottom < 0.75} {
+        set bottom [expr {($bottom + $top) / 2 - 0.375}]
+        set top [expr {$bottom + 0.75}]
+    }
+    rect $layer [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top
+}
+
+proc track_y {net} {
+    global track0 track_pitch tracks
+    return [expr {$track0 + $track_pitch * [dict get $tracks $net]}]
+}
+
+# Generator cell, terminals and extent of one device size, made once.
+proc device_cell {type w l} {
+    global made
+    set key $type/$w/$l
+    if {![info exists made($key)]} {
+        if {$type eq "n"} {
+            set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l nf 1 \
+                          topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+        } else {
+            set cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l $l nf 1 \
+                          topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+        }
+        load $cell
+        set pins {}
+        foreach pin {D G S} {
+            findlabel $pin
+            lappend pins {*}[lrange [box values] 0 1]
+        }
+        select top cell
+        set made($key) [list $cell $pins [box values]]
+        load hustune_comp
+    }
+    return $made($key)
+}
+
+# Drain and source risers sit this far out from the gate.
+proc stub_of {type w l} {
+    lassign [device_cell $type $w $l] cell pins
+    return [expr {abs([lindex $pins 0]) + 0.3}]
+}
+
+# Place a device with its gate contact on its row line and keep where its terminals landed.
+proc place {name type w l x mirrored nets} {
+    global yn yp placed
+    lassign [device_cell $type $w $l] cell pins bbox
+    set ygate [expr {$type eq "n" ? $yn : $yp}]
+    set y [expr {$ygate - [lindex $pins 3]}]
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell [expr {$mirrored ? "h" : "0"}] child 0 0
+    identify $name
+    set sign [expr {$mirrored ? -1 : 1}]
+    set landed {}
+    foreach {px py} $pins {
+        lappend landed [expr {$x + $sign * $px}] [expr {$y + $py}]
+    }
+    lappend placed [list $name $type $x $nets $landed \
+                        [expr {$y + [lindex $bbox 1]}] [expr {$y + [lindex $bbox 3]}] \
+                        [expr {$x + [lindex $bbox 0]}] [expr {$x + [lindex $bbox 2]}] \
+                        [stub_of $type $w $l]]
+}
+
+# Column centres from the widest device of each column.
+proc place_columns {table x} {
+    global riser_gap
+    set stubs {}
+    foreach {column name type w l drain gate source mirrored} $table {
+        set stub [stub_of $type $w $l]
+        if {![dict exists $stubs $column] || [dict get $stubs $column] < $stub} {
+            dict set stubs $column $stub
+        }
+    }
+    set previous 0
+    set first 1
+    foreach column [lsort -integer [dict keys $stubs]] {
+        set stub [dict get $stubs $column]
+        if {!$first} {set x [expr {$x + $previous + $riser_gap + $stub}]}
+        set centre($column) $x
+        set previous $stub
+        set first 0
+    }
+    foreach {column name type w l drain gate source mirrored} $table {
+        place $name $type $w $l $centre($column) $mirrored [list $drain $gate $source]
+    }
+    return [expr {$x + $previous}]
+}
+
+proc extent {names} {
+    global placed
+    set left 1e9
+    set right -1e9
+    foreach device $placed {
+        if {[lindex $device 0] in $names} {
+            set left [expr {min($left, [lindex $device 7])}]
+            set right [expr {max($right, [lindex $device 8])}]
+        }
+    }
+    return [list $left $right]
+}
+
+proc names_of {table} {
+    set names {}
+    foreach {column name type w l drain gate source mirrored} $table {lappend names $name}
+    return $names
+}
+
+# LOAD RESISTORS
+set resistor [magic::gencell_makecell sg13g2::rsil w 0.5 l $segment_length nx $segments \
+                  guard 0 bar 0 vias 0]
+load $resistor
+findlabel R1_0
+lassign [box values] head_x0 head_top
+findlabel R2_0
+set head_bottom [lindex [box values] 1]
+select top cell
+set resistor_box [box values]
+load hustune_comp
+
+# BIAS AND TAIL
+# These sit left of the resistors, so that o1p and o1n run straight from the resistors
+# through the pair to stage 2.
+set x [expr {1.0 + [stub_of p 2 1]}]
+place_columns $bias_columns $x
+lassign [extent [names_of $bias_columns]] bias_left bias_right
+
+# The arrays stand on the vss rail, which is placed after the rows.
+set array_width [expr {[lindex $resistor_box 2] - [lindex $resistor_box 0]}]
+set array_x(n) [expr {$bias_right + 3.0 - [lindex $resistor_box 0]}]
+set array_x(p) [expr {$array_x(n) + $array_width + $array_gap}]
+
+# INPUT PAIR AND SINKS
+set pair_x [expr {$array_x(p) + [lindex $resistor_box 2] + 3.0 + [stub_of p 4 0.4]}]
+set pair_step [expr {2 * [stub_of p 4 0.4] + $riser_gap}]
+set count [llength $pair_pattern]
+set pair_names {}
+set index 0
+foreach kind $pair_pattern {
+    set mirrored [expr {$index >= $count / 2}]
+    if {$kind eq "dummy"} {
+        set name Xdummy$index
+        set nets {s1 s1 s1}
+    } else {
+        lassign $pair_device($kind) base drain gate
+        set name ${base}_$index
+        set nets [list $drain $gate s1]
+    }
+    place $name p 4 0.4 [expr {$pair_x + $index * $pair_step}] $mirrored $nets
+    lappend pair_names $name
+    incr index
+}
+lassign [extent $pair_names] pair_left pair_right
+
+set pair_middle [expr {($pair_left + $pair_right) / 2}]
+set sink_offset [expr {[stub_of n 4 2] + $riser_gap / 2}]
+place Xsink1p n 4 2 [expr {$pair_middle - $sink_offset}] 0 {o1p c1 vss}
+place Xsink1n n 4 2 [expr {$pair_middle + $sink_offset}] 1 {o1n c1 vss}
+
+# GAIN STAGES AND LOGIC
+set x [expr {$pair_right + $well_gap + 2.0}]
+set right_edge [place_columns $stage_columns $x]
+lassign [extent [names_of $stage_columns]] stage_left stage_right
+
+# RAILS
+set nmos_bottom 1e9
+set pmos_top -1e9
+set pair_top -1e9
+foreach device $placed {
+    lassign $device name type
+    if {$type eq "n"} {
+        set nmos_bottom [expr {min($nmos_bottom, [lindex $device 5])}]
+    } elseif {$name in $pair_names} {
+        set pair_top [expr {max($pair_top, [lindex $device 6])}]
+    } else {
+        set pmos_top [expr {max($pmos_top, [lindex $device 6])}]
+    }
+}
+set tap_bottom [expr {$pair_top + 0.5}]
+set tap_top [expr {$tap_bottom + 0.6}]
+set vss_top [expr {$nmos_bottom - 0.4}]
+set vss_rail [list [expr {$vss_top - 0.6}] $vss_top]
+set vdd_bottom [expr {max($pmos_top, $tap_top) + 0.5}]
+set vdd_rail [list $vdd_bottom [expr {$vdd_bottom + 0.6}]]
+
+# place the arrays so that their heads clear the vss rail
+set array_y [expr {$vss_top + 1.6 - $head_bottom}]
+foreach side {n p} {
+    box $array_x($side)um ${array_y}um $array_x($side)um ${array_y}um
+    getcell $resistor child 0 0
+    identify Xr1$side
+}
+set bottom_y [expr {$array_y + $head_bottom}]
+set top_y [expr {$array_y + $head_top}]
+
+# DEVICE WIRING
+foreach device $placed {
+    lassign $device name type x nets landed
+    set stub [lindex $device 9]
+    set dir [expr {$type eq "n" ? 1 : -1}]
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+    set pair [expr {$name in $pair_names}]
+    foreach pin {D G S} net $nets {tx ty} $landed {
+
+        # rail
+        if {$net eq $rail} {
+            set edge [expr {$type eq "n" ? [lindex $vss_rail 1] : [lindex $vdd_rail 0]}]
+            rect metal1 [expr {$tx - 0.1}] $ty [expr {$tx + 0.1}] $edge
+            continue
+        }
+
+        # The pair's sources reach s1 through their own well tap, and only the dummies
+        # carry it down to the channel, to keep s1 risers away from the drain risers.
+        if {$pair && $pin ne "G" && $net eq "s1"} {
+            rect metal1 [expr {$tx - 0.1}] $ty [expr {$tx + 0.1}] [expr {$tap_bottom + 0.1}]
+            if {![string match Xdummy* $name]} continue
+        }
+
+        # stub
+        if {$pin eq "G"} {
+            set sx $tx
+            set sy [expr {$ty + 0.03 * $dir}]
+            rect metal1 [expr {$tx - 0.15}] $ty [expr {$tx + 0.15}] [expr {$ty + 0.28 * $dir}]
+        } else {
+            set outward [expr {$tx > $x ? 1 : -1}]
+            set sx [expr {$x + $outward * $stub}]
+            set sy $ty
+            rect metal1 $tx [expr {$ty - 0.105}] [expr {$sx + $outward * 0.2}] [expr {$ty + 0.105}]
+        }
+
+        # riser to the channel
+        set yt [track_y $net]
+        lappend span($net) $sx
+        via via1 metal1 metal2 $sx $sy
+        if {$type eq "n"} {
+            riser metal2 $sx $sy $yt
+            via via2 metal3 metal2 $sx $yt
+        } else {
+            # The PMOS risers run on metal4 over the NMOS risers, so their stack
+            # needs metal2 and metal3 pads of minimum area.
+            rect metal2 [expr {$sx - 0.1}] [expr {$sy - 0.15}] [expr {$sx + 0.1}] [expr {$sy + 0.6}]
+            rect via2 [expr {$sx - 0.1}] [expr {$sy - 0.1}] [expr {$sx + 0.1}] [expr {$sy + 0.1}]
+            rect metal3 [expr {$sx - 0.1}] [expr {$sy - 0.15}] [expr {$sx + 0.1}] [expr {$sy + 0.6}]
+            rect via3 [expr {$sx - 0.1}] [expr {$sy - 0.1}] [expr {$sx + 0.1}] [expr {$sy + 0.1}]
+            riser metal4 $sx $sy $yt
+            via via3 metal3 metal4 $sx $yt
+        }
+    }
+}
+
+# RESISTOR CHAINS
+# Column j joins column j+1 at the top for even j and at the bottom for odd j, so both
+# ends of a chain are at the bottom. o1p and o1n leave from the columns beside the gap.
+proc head_x {side column} {
+    global array_x head_x0 segment_pitch
+    return [expr {$array_x($side) + $head_x0 + $column * $segment_pitch}]
+}
+foreach side {n p} {
+    for {set j 0} {$j < $segments - 1} {incr j} {
+        set head [expr {$j % 2 == 0 ? $top_y : $bottom_y}]
+        rect metal1 [expr {[head_x $side $j] - 0.1}] [expr {$head - 0.1}] \
+            [expr {[head_x $side [expr {$j + 1}]] + 0.1}] [expr {$head + 0.1}]
+    }
+}
+
+set last [expr {$segments - 1}]
+foreach {net side column} [list c1 n 0 o1n n $last o1p p 0 c1 p $last] {
+    set hx [head_x $side $column]
+    rect metal1 [expr {$hx - 0.1}] [expr {$bottom_y - 0.3}] [expr {$hx + 0.1}] [expr {$bottom_y + 0.2}]
+    via via1 metal1 metal2 $hx $bottom_y
+    riser metal2 $hx $bottom_y [track_y $net]
+    via via2 metal3 metal2 $hx [track_y $net]
+    lappend span($net) $hx
+}
+
+# CHANNEL TRACKS
+foreach net [array names span] {
+    set xs [lsort -real $span($net)]
+    set left [expr {[lindex $xs 0] - 0.15}]
+    set right [expr {[lindex $xs end] + 0.15}]
+    if {$right - $left < 0.8} {
+        set middle [expr {($left + $right) / 2}]
+        set left [expr {$middle - 0.4}]
+        set right [expr {$middle + 0.4}]
+    }
+    set yt [track_y $net]
+    rect metal3 $left [expr {$yt - 0.1}] $right [expr {$yt + 0.1}]
+}
+
+# RAILS, TAPS AND WELLS
+proc tap {plus contact left right bottom top} {
+    rect metal1 $left $bottom $right $top
+    rect $plus $left [expr {$bottom + 0.15}] $right [expr {$top - 0.15}]
+    rect $contact [expr {$left + 0.3}] [expr {$bottom + 0.22}] [expr {$right - 0.3}] [expr {$top - 0.22}]
+}
+set cell_right [expr {$right_edge + 1.0}]
+tap psd psc 0 $cell_right {*}$vss_rail
+
+set vdd_left [expr {$bias_left - 0.5}]
+rect metal1 $vdd_left [lindex $vdd_rail 0] $cell_right [lindex $vdd_rail 1]
+set well_bottom [expr {$yp - 0.2}]
+set well_top [expr {[lindex $vdd_rail 1] + 0.35}]
+foreach {left right} [list $vdd_left [expr {$bias_right + 0.3}] \
+                          [expr {$stage_left - 0.3}] $cell_right] {
+    tap nsd nsc $left $right {*}$vdd_rail
+    rect nwell [expr {$left - 0.35}] $well_bottom [expr {$right + 0.35}] $well_top
+}
+
+# input pair well on s1, its tap joined to the source strips
+set island_left [expr {$pair_left - 0.3}]
+set island_right [expr {$pair_right + 0.3}]
+tap nsd nsc $island_left $island_right $tap_bottom $tap_top
+rect nwell [expr {$island_left - 0.35}] $well_bottom [expr {$island_right + 0.35}] [expr {$tap_top + 0.35}]
+
+# PORTS
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    select area label
+    port make
+}
+pin inp metal3 $pair_middle [track_y inp]
+pin inn metal3 $pair_middle [track_y inn]
+
+# A label on a via would move to the via, so these ports get a short track end of their own.
+foreach {net end} {ibias 0 pol 0 out end} {
+    set x [lindex [lsort -real $span($net)] $end]
+    set outward [expr {$end eq "end" ? 1 : -1}]
+    set yt [track_y $net]
+    rect metal3 $x [expr {$yt - 0.1}] [expr {$x + $outward * 0.8}] [expr {$yt + 0.1}]
+    pin $net metal3 [expr {$x + $outward * 0.6}] $yt
+}
+
+# The rail labels sit beyond the tap contacts, so that they stay on metal1.
+pin vdd metal1 [expr {$vdd_left + 0.1}] [expr {[lindex $vdd_rail 0] + 0.3}]
+pin vss metal1 0.1 [expr {[lindex $vss_rail 0] + 0.3}]
+
+# OUTPUT
+select top cell
+puts "hustune_comp: [box width] x [box height] um, [llength $placed] MOS"
+writeall force
+gds write ../../gds/hustune_comp.gds
+quit -noprompt
