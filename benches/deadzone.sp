@@ -50,6 +50,8 @@ cdn dn vss 5f ; wire estimate
 .ic v(xdetector.qa)=0 v(xdetector.qb)=0 v(xdetector.saa)={vdd} v(xdetector.sab)={vdd}
 
 .options method=gear reltol=1e-4
+* A 100 ps step limit keeps the comparator's output buffer off 'timestep too small', which
+* stopped one of the 80 mismatch samples at the slow corner without it.
 .csparam vddc={vdd}
 
 .control
@@ -62,7 +64,7 @@ let failed = 0
 * One run finds when the divider crosses after the ref pin rises, so that the searches
 * below place the reference crossing itself.
 let ref_delay = -1
-tran 0.5n 40n
+tran 0.5n 40n 0 100p
 meas tran ref_delay when v(refp)=v(refn) rise=1 from=15n > /dev/null
 let ref_delay = ref_delay - 20.05e-9
 if ref_delay lt 0
@@ -94,9 +96,10 @@ while side lt 2
   let input_lo = 0
   let input_hi = 0
   let step = 0
-  while step lt 12
+  while step lt 10
 
     * ENDPOINTS FIRST, THEN BISECTION
+    * Eight halvings of the 6.5 ns span leave 25 ps, against a band of 550 ps.
     if step = 0
       let shift = lo
     else
@@ -108,7 +111,7 @@ while side lt 2
     end
     let start = 25e-9 + shift - ref_delay - 0.05e-9
     alter @vref[pulse] = [ 0 $&vddc $&start 100p 100p 50n 200n ]
-    tran 0.5n 40n
+    tran 0.5n 40n 0 100p
 
     let t_sine = -1
     let t_ref = -1
