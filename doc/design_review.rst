@@ -25,12 +25,12 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - Switches and input pairs at a 0.6 V common mode do not conduct or saturate at ss, 1.08 V, -20 C.
      - high
      - vcm = 0.45 V, PMOS input pairs, every switch at a virtual-ground node, switch lengths of 0.5 um.
-     - The headroom bench (project rows switch_overdrive and tail_margin) at every corner, then linearity and tune at the slow corner, which is the slow-and-cold crossing. The crossing runs (make crossings) add fast transistors at 1.08 V and 85 C.
+     - The headroom bench (project rows switch_overdrive and tail_margin) at every corner, then linearity and tune at the slow corner, which is the slow-and-cold crossing. The other crossing runs (make crossings) have not been run yet.
    * - 3
      - DC offsets shift the sine's crossing, by about 1.8 % of fc with small devices.
      - high
      - pol toggles every window, so the detector compares falling crossings in alternate windows and an offset narrows the dead zone instead of shifting it. Input pairs are 60 um2 a side. The comparator was redesigned (finding 15) and the tuning tone doubled, so that the offset's time shift stays well inside D.
-     - The project rows comp_offset (comparator offset sigma over 40 samples) and lag_offset (half the difference between the lags of rising and falling crossings through filter, comparators and detector, 8 samples at tt, worst 0.29 ns against 0.4) in CI, and make mismatch (whole loop, 10 samples at tt and 5 each at slow and fast, results in the README). The OTAs' own offset (about 3.7 mV at the filter output by reading) is carried by lag_offset and has not been reduced.
+     - The project rows comp_offset (comparator offset sigma over 40 samples) and lag_offset (half the difference between the lags of rising and falling crossings through filter, comparators and detector, 8 samples at tt, worst 0.29 ns against 0.4) in CI, and make mismatch (whole loop, 10 samples at tt and 5 each at slow and fast), which has not completed on the present design; the README keeps the samples of an earlier run. The OTAs' own offset (about 3.7 mV at the filter output by reading) is carried by lag_offset and has not been reduced.
    * - 4
      - A switch from signal to tuning between frames leaves the signal's state in the filter and can make a false count.
      - medium
@@ -50,7 +50,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - D built from gate delays is too small where fast transistors meet slow passives, and the counter toggles between two codes.
      - medium
      - The code holds at the first reversal of direction, which bounds the error by one step.
-     - The controller's testbench checks the hold. The crossing runs (make crossings) include fast transistors with slow passives at 85 C; the model sweep with D = 0.45 ns is not built yet.
+     - The controller's testbench checks the hold. The crossing runs (make crossings, with fast transistors and slow passives at 85 C) have not been run yet, and the model sweep with D = 0.45 ns is not built yet. D of the drawn detector at the fast corner is 0.47 ns (deadzone bench, no mismatch).
    * - 8
      - The ends of the 7 to 13 MHz span cannot settle in 28 reference cycles from code 16.
      - low
@@ -70,7 +70,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The bank span does not cover rsil's temperature coefficient with fast passives when cold or slow passives when hot.
      - medium
      - None within the specification's span. CI pairs slow with cold and fast with hot.
-     - The tune bench at the two crossings of transistors against passives (make crossings, results in the README). The datasheet will state the covered RC range.
+     - The tune bench at the two crossings of transistors against passives (make crossings), not run yet. The datasheet will state the covered RC range.
    * - 12
      - A re-tune inherits the old reversal state and done flag, so it can stop after one step, and done stays high from the first tuning.
      - high
@@ -95,7 +95,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The deadzone bench drove the reference comparator through 1 kOhm with 1 ns ramps and the squaring comparator with 200 mV, which the chip does not have.
      - medium
      - The reference comes from the ref pin through the mux's own drivers and divider, and the sine has the filter's amplitude at the corner (380 mV peak at 1.2 V, scaled with vdd, from the tune bench at tt). The tone attenuators now have two equal strands a leg, which doubles the tone while each strand keeps its delay.
-     - The deadzone rows at slow, and the deadzone bench's thresholds referred to the comparator inputs.
+     - The deadzone rows at slow (D 1.00 to 1.14 ns over 80 samples with the detector extracted, CI run 1), and the deadzone bench's thresholds referred to the comparator inputs.
    * - 17
      - A dead detector reads as tuned, because with up and dn both low every window is quiet and done rises at code 16 (9.44 MHz at tt, 8.79 MHz at slow).
      - high

@@ -81,6 +81,27 @@ Comparator and detector
 - The doubled tone raised the channel's power during tuning to 7.98 mW at tt (tune bench), against 8 mW, because the comparators' inverter stages draw more current when driven further from their trip point.
   Stage 2 went from twice to 1.5 times the width of stage 3, and the power is 7.84 mW.
 
+Layout
+------
+
+- The detector's first drawing put the NMOS and PMOS rows 7 um apart with one track per net.
+  Each chain net carried about 3.4 fF of wire and each clock phase about 13 fF, and the extracted D at the slow corner was 2.2 ns against 0.85 ns on the schematic.
+  The chain is now joined in metal1 with its PMOS beside the NMOS, the rows are 3 um apart with the tracks over the devices, and the clock phases and rst and rstb are kept apart, which brought D to 1.37 to 1.45 ns.
+- That was still above the 1.20 ns band, because each clock phase still carries about 10.6 fF and rst about 20 fF against minimum-size drivers.
+  The clock chains went from seven to three stages in the schematic and the drawing, which puts the extracted D at 1.04 to 1.07 ns at the slow corner (detector's own bench) and 1.00 to 1.14 ns over the 80 mismatch samples of the deadzone rows.
+  The schematic's D is now below the band (about 0.5 ns at slow), so the detector must always be simulated extracted.
+- Magic loaded the previous build's detector cell and drew over it, which shorted almost every net. Each layout script now deletes its build folder first.
+- Minimum-area errors (Metal1 0.09 um2, Metal2 and Metal3 0.144 um2) appeared on gate via pads, short stubs and single-pin tracks. Pads were enlarged and risers and tracks given minimum lengths.
+- The detector's own bench first let the second edge of the lagging input overlap the leader's measured edge, so no pulse ever appeared. Its period is now 6 ns with a 2.8 ns high time.
+- The comparator's first drawing put o1p and o1n on adjacent tracks with inn beside o1p, which coupled nets of opposite phase (12 fF o1p to o1n). Such nets are now a track or more apart.
+- With the two load resistors interleaved strip by strip, about 230 fF of sideways poly coupling between opposite phases loaded o1p and o1n. The resistors are now side by side, which took the comparator's sine-to-edge skew at tt from 1.23 to 1.13 ns extracted.
+- A width of 0.225 um cannot be drawn, since the generator centres its device on a 10 nm grid. The cross-coupled NMOS of stage 2 is now 0.23 um in the schematic too.
+- The extracted comparator (84 resistor segments of 34 um and 1006 capacitors) made a tune run take about 37 CPU-minutes against 9 on the schematic (one run at tt).
+  CI cannot afford five such runs, so the channel keeps the comparator's schematic until its load resistors are redrawn in fewer, longer segments.
+- With the drawn detector and the comparator's wire estimate gone, one of the 80 dead-zone mismatch samples (slow, 85 C, sample 3) stopped with 'timestep too small' at the comparator's output buffer in CI run 1.
+  The deadzone bench now limits its step to 100 ps, which ran that sample through.
+- The deadzone bench's window of 32 ns ended before the reference comparator's latest edge at the slow corner with both drawn cells extracted, so a measure found nothing. The window is now 40 ns.
+
 Recorded attempts on the tail margin
 ------------------------------------
 
