@@ -7,10 +7,10 @@ COSIM_LIB := $(BUILD)/ctrl/hustune_ctrl.so
 # Each name is one file under tests/cases, run by the rule for its kind.
 SV_TESTS    := ctrl_tb ctrl_reset_tb
 SPICE_TESTS := ctrl_cosim
-PY_TESTS    := test_measure
+PY_TESTS    := test_measure test_lump_caps
 TESTS       ?= $(SV_TESTS) $(SPICE_TESTS) $(PY_TESTS)
 
-.PHONY: all cosim test clean logic-reset tune layout pictures $(addprefix test-,$(TESTS))
+.PHONY: all cosim test clean logic-reset tune layout lumped pictures $(addprefix test-,$(TESTS))
 
 all: cosim
 
@@ -98,6 +98,15 @@ layout:
 	  $(MAGIC) layout/$$cell.tcl < /dev/null > $(BUILD)/gds/$$cell.log 2>&1 \
 	    && test -s $(BUILD)/gds/$$cell.gds || { cat $(BUILD)/gds/$$cell.log; exit 1; }; \
 	done
+
+# THE COMPARATOR'S SIMULATED NETLIST
+# signoff's extraction of the drawn comparator, with coupling capacitors under 0.2 fF moved
+# to ground on both their nodes (scripts/lump_caps.py says why). The channel's benches
+# simulate this netlist through the comparator's extracted key in signoff/hustune.toml.
+lumped: layout
+	signoff extract signoff/hustune_comp.toml hustune_comp
+	mkdir -p $(BUILD)/lumped
+	python3 scripts/lump_caps.py $(BUILD)/extracted/hustune_comp.spice $(BUILD)/lumped/hustune_comp.spice
 
 # PICTURES
 # the layout pictures committed in doc/, from the GDS that make layout writes

@@ -97,10 +97,21 @@ Layout
 - With the two load resistors interleaved strip by strip, about 230 fF of sideways poly coupling between opposite phases loaded o1p and o1n. The resistors are now side by side, which took the comparator's sine-to-edge skew at tt from 1.23 to 1.13 ns extracted.
 - A width of 0.225 um cannot be drawn, since the generator centres its device on a 10 nm grid. The cross-coupled NMOS of stage 2 is now 0.23 um in the schematic too.
 - The extracted comparator (84 resistor segments of 34 um and 1006 capacitors) made a tune run take about 37 CPU-minutes against 9 on the schematic (one run at tt).
-  CI cannot afford five such runs, so the channel keeps the comparator's schematic until its load resistors are redrawn in fewer, longer segments.
+  On the lag bench (tt, mismatch sample 1, one ngspice run each) the comparator as signoff extracts it took 331 CPU-seconds, with its resistor segments merged 273 s, with no comparator capacitors at all 107 s, and with the 741 capacitors under 0.2 fF left out 110 s, so the time went into the many small couplings rather than the segments.
+  The kit generator's snake option would have drawn each load as one bent resistor, but Magic extracted it as a device with both terminals on one end and a nonsense width, so the segments stay.
+  The channel now simulates signoff's extraction with every coupling capacitor under 0.2 fF moved to ground on both its nodes (make lumped, scripts/lump_caps.py): 659 of 1006 capacitors, 20 fF of 557 fF.
+  On the same lag run that took 108 CPU-seconds, and the lag and the offset shift moved by 9 ps and 0 ps against the full extraction.
 - With the drawn detector and the comparator's wire estimate gone, one of the 80 dead-zone mismatch samples (slow, 85 C, sample 3) stopped with 'timestep too small' at the comparator's output buffer in CI run 1.
   The deadzone bench now limits its step to 100 ps, which ran that sample through.
 - The deadzone bench's window of 32 ns ended before the reference comparator's latest edge at the slow corner with both drawn cells extracted, so a measure found nothing. The window is now 40 ns.
+
+Whole loop under mismatch
+-------------------------
+
+- With the drawn comparator and detector extracted, 3 of the 6 tune runs at the fast corner in make mismatch (seeds 1, 4 and 5) ended with locked at 0, each at code 17 within 1.6 % of 10 MHz.
+  The first tuning stepped from 16 to 17 and held there at the first reversal, with the lag of one polarity of crossing at about 0.61 ns and of the other at about 0.14 ns, and the re-tune, which clears the reversal hold, stepped back to 16.
+  D at the fast corner is 0.47 ns (deadzone bench, no mismatch), while a code moves the lag by about 0.75 ns at 10 MHz and the offset splits the two polarities by up to 0.5 ns, so no code lies inside the dead zone for both polarities; this is the failing case of design review finding 7.
+  D comes from gate delays and spreads 2.2 times from slow to fast, and the slow corner's band (0.65 to 1.20 ns) leaves no room to raise it at fast. Not mended: it needs a dead zone that spreads less over the corners, for example one set by an rsil and cap_cmim time constant, which by reading moves about 1.2 times over the three corners. It stays a listed miss.
 
 Recorded attempts on the tail margin
 ------------------------------------
@@ -125,3 +136,27 @@ The project's tail_margin row asks for 50 mV beyond saturation at every OTA tail
   xmct has vdd - vcm - |Vgs(xmc1)| across it, because the sense node sits at vcm, which is about 1.08 - 0.45 - 0.48 = 0.15 V at the slow corner against a saturation voltage of about 0.12 V.
   The missing 12.5 mV must come from a lower |Vgs| in the feedback pair, where a wider pair loads the sense node against its 121 fF bypass capacitors and less current lowers the pole of the load diodes, or from a lower saturation voltage in a larger mirror, which gave only about 11 mV when doubled.
   Either way the common-mode margin falls well below 45 degrees, so the row stays open with 37.5 mV.
+
+Recorded attempts on the comparator's sine-to-edge skew
+-------------------------------------------------------
+
+The comparator's own row comp_sine_skew asks that its delay on the filter's sine be within 0.5 ns of its delay on a 100 ps edge, at every corner.
+Stage 1 sets most of it: on the schematic at tt the differential crossing of o1p and o1n lags the input by 1.44 ns on the sine and 0.69 ns on the edge, and stages 2 and 3 add 0.19 ns against 0.15 ns (scratch deck with the stage crossings probed).
+The stage's pole is the 20 kOhm loads against about 70 fF on each output, the pair's drains and the resistors' own capacitance to the substrate.
+
+Each attempt below was run with `signoff sim signoff/hustune_comp.toml comp_delay --corner tt,slow,fast --schematic` and `signoff sim signoff/hustune.toml offset --corner tt --schematic --samples 40` on a scratch copy.
+
+======================================================  =====================================  =======================
+variant                                                 skew tt / slow / fast (ns)             offset sigma, tt (mV)
+======================================================  =====================================  =======================
+first attempt, as drawn (32u/0.4u pair, 20 kOhm)        0.91 / 1.36 / 0.92 (1.13 / 1.93 /      2.62
+                                                        1.09 extracted)
+second attempt, pair 16u/0.8u for half the drain area   0.79 / 1.11 / 0.80                     4.31
+third attempt, 15 kOhm loads                            0.65 / 1.21 / 0.66                     3.14
+both                                                    0.57 / 1.05 / 0.56                     5.34
+======================================================  =====================================  =======================
+
+No variant meets 0.5 ns at the slow corner, and each one that comes closer breaks the 3 mV offset row, so the drawn design is kept and the row stays open with 1.93 ns.
+Halving the stage's time constant at the same gain needs twice the pair's current at the same drain area; two comparators at 180 uA of stage-1 current add about 0.22 mW, which puts the typical power of 7.86 mW over its 8 mW limit.
+A capacitor that feeds the input forward to cancel the pole would need about the stage gain times the output capacitance, some 0.6 pF a side, on the filter's output.
+In the loop the reference comparator sees the divider's edges of about 2.7 ns rather than a sharp edge, and the squaring comparator is 0.4 to 0.6 ns slower than it on the schematic (deadzone bench); row 1's cut-off figures carry that difference.

@@ -127,7 +127,7 @@ The project's tests (controller testbench and reset test in Icarus, the controll
 
     make test
 
-CI runs `bash .ci/run`, which installs what it uses, builds the controller's cosimulation library from source, runs `make test`, draws the detector and the comparator (`make layout`, into build/), and then `signoff run` on every configuration in signoff/.
+CI runs `bash .ci/run`, which installs what it uses, builds the controller's cosimulation library from source, runs `make test`, draws the detector and the comparator and writes the comparator's simulated netlist (`make lumped`, into build/), and then `signoff run` on every configuration in signoff/.
 CI run 1 on this 8-core machine took 2037 s (34 minutes) on a clean clone with an empty HOME on 2026-12-23, and its processes used 175 CPU-minutes (user time, from the `times` line that .ci/run prints). On 2 cores the same work would take about 90 to 110 minutes, inside the 120-minute limit but with little room.
 The five tune runs (three corners and two retarget clocks) take about 9 CPU-minutes each and the 80 dead-zone runs about 1 CPU-minute each.
 
