@@ -9,11 +9,12 @@ vpol pol_source vss 0
 rpol pol_source pol 1k
 
 * FILTER OUTPUT
-* 10 MHz from its minimum, rising crossing at 25 ns. The filter's amplitude follows the tone
-* driver's swing, so it scales with vdd: 380 mV peak differential at 1.2 V (tune bench, tt).
+* 10 MHz, rising crossing at 15 ns, from 0.81 of its negative peak at the start, where the
+* operating point is taken. The filter's amplitude follows the tone driver's swing, so it
+* scales with vdd: 380 mV peak differential at 1.2 V (tune bench, tt).
 .param amp={0.38*vdd/1.2}
-vsinep sinep_source vss sin(0.45 {amp/2} 10meg 0 0 270)
-vsinen sinen_source vss sin(0.45 {-amp/2} 10meg 0 0 270)
+vsinep sinep_source vss sin(0.45 {amp/2} 10meg 0 0 306)
+vsinen sinen_source vss sin(0.45 {-amp/2} 10meg 0 0 306)
 rsinep sinep_source sinep 100 ; OTA output resistance estimate
 rsinen sinen_source sinen 100
 csinep sinep vss 0.5p ; column ADC
@@ -23,7 +24,7 @@ csinen sinen vss 0.5p
 * The controller's ref pin drives the mux's own drivers and divider. Its rising edge is
 * moved by alter below; the tone path is idle with sel low.
 vcm vcm vss 0.45
-vref ref_source vss pulse(0 {vdd} 20n 100p 100p 50n 200n)
+vref ref_source vss pulse(0 {vdd} 10n 100p 100p 50n 200n)
 rref ref_source ref 200 ; controller output driver
 vsel sel vss 0
 vtone tone vss 0
@@ -64,9 +65,9 @@ let failed = 0
 * One run finds when the divider crosses after the ref pin rises, so that the searches
 * below place the reference crossing itself.
 let ref_delay = -1
-tran 0.5n 40n 0 100p
-meas tran ref_delay when v(refp)=v(refn) rise=1 from=15n > /dev/null
-let ref_delay = ref_delay - 20.05e-9
+tran 0.5n 30n 0 100p
+meas tran ref_delay when v(refp)=v(refn) rise=1 from=5n > /dev/null
+let ref_delay = ref_delay - 10.05e-9
 if ref_delay lt 0
   let failed = 1
 end
@@ -76,30 +77,32 @@ destroy all
 * at the threshold. The thresholds referred to the comparator inputs add the pair's delay
 * difference and offset, which the cut-off budget carries as lines of their own; they are
 * printed too.
-* The reference rising edge is centred at 25 ns + shift, where the sine rises.
+* The reference rising edge is centred at 15 ns + shift, where the sine rises.
 * A positive shift means the sine leads (expect up), a negative one that it lags (expect dn).
 let d_result = vector(2)
 let d_input = vector(2)
 let side = 0
 while side lt 2
-  * The comparators' offset can carry a threshold referred to their inputs past zero,
-  * so each search starts 2 ns on the other side.
+  * The shift at which a pulse first appears lay from 1.40 to 2.49 ns on the leading side and
+  * from -0.69 to 0.37 ns on the lagging side over the 80 mismatch samples at slow, since the
+  * squaring comparator is the slower one and offset moves it. Each 4 ns span keeps 1 ns or
+  * more beyond those, and its ends are checked below.
   if side = 0
-    let lo = -2e-9
-    let hi = 4.5e-9
+    let lo = -0.5e-9
+    let hi = 3.5e-9
   else
-    let lo = 2e-9
-    let hi = -4.5e-9
+    let lo = 1.5e-9
+    let hi = -2.5e-9
   end
   let lead_lo = 0
   let lead_hi = 0
   let input_lo = 0
   let input_hi = 0
   let step = 0
-  while step lt 10
+  while step lt 9
 
     * ENDPOINTS FIRST, THEN BISECTION
-    * Eight halvings of the 6.5 ns span leave 25 ps, against a band of 550 ps.
+    * Seven halvings of the 4 ns span leave 31 ps, against a band of 550 ps.
     if step = 0
       let shift = lo
     else
@@ -109,23 +112,23 @@ while side lt 2
         let shift = (lo + hi) / 2
       end
     end
-    let start = 25e-9 + shift - ref_delay - 0.05e-9
+    let start = 15e-9 + shift - ref_delay - 0.05e-9
     alter @vref[pulse] = [ 0 $&vddc $&start 100p 100p 50n 200n ]
-    tran 0.5n 40n 0 100p
+    tran 0.5n 30n 0 100p
 
     let t_sine = -1
     let t_ref = -1
     let t_a = -1
     let t_b = -1
     let peak = -1
-    meas tran t_sine when v(sinep)=v(sinen) rise=1 from=15n > /dev/null
-    meas tran t_ref when v(refp)=v(refn) rise=1 from=15n > /dev/null
-    meas tran t_a when v(a)=half rise=1 from=15n > /dev/null
-    meas tran t_b when v(b)=half rise=1 from=15n > /dev/null
+    meas tran t_sine when v(sinep)=v(sinen) rise=1 from=5n > /dev/null
+    meas tran t_ref when v(refp)=v(refn) rise=1 from=5n > /dev/null
+    meas tran t_a when v(a)=half rise=1 from=5n > /dev/null
+    meas tran t_b when v(b)=half rise=1 from=5n > /dev/null
     if side = 0
-      meas tran peak max v(up) from=20n to=40n > /dev/null
+      meas tran peak max v(up) from=10n to=30n > /dev/null
     else
-      meas tran peak max v(dn) from=20n to=40n > /dev/null
+      meas tran peak max v(dn) from=10n to=30n > /dev/null
     end
     if t_sine lt 0 or t_ref lt 0 or t_a lt 0 or t_b lt 0 or peak lt 0
       let failed = 1

@@ -25,12 +25,12 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - Switches and input pairs at a 0.6 V common mode do not conduct or saturate at ss, 1.08 V, -20 C.
      - high
      - vcm = 0.45 V, PMOS input pairs, every switch at a virtual-ground node, switch lengths of 0.5 um.
-     - The headroom bench (project rows switch_overdrive and tail_margin) at every corner, then linearity and tune at the slow corner, which is the slow-and-cold crossing. The other crossing runs (make crossings) have not been run yet.
+     - The headroom bench (project rows switch_overdrive and tail_margin) at every corner, then linearity and tune at the slow corner, which is the slow-and-cold crossing. make crossings (block benches at slow, at ff with 1.08 V and 85 C, and at the two crossings of transistors against passives): the smallest switch overdrive is 228 mV and every tail but the slow corner's feedback tail (37.5 mV, open) has at least 147 mV.
    * - 3
      - DC offsets shift the sine's crossing, by about 1.8 % of fc with small devices.
      - high
      - pol toggles every window, so the detector compares falling crossings in alternate windows and an offset narrows the dead zone instead of shifting it. Input pairs are 60 um2 a side. The comparator was redesigned (finding 15) and the tuning tone doubled, so that the offset's time shift stays well inside D.
-     - The project rows comp_offset (comparator offset sigma over 40 samples) and lag_offset (half the difference between the lags of rising and falling crossings through filter, comparators and detector, 8 samples at tt, worst 0.29 ns against 0.4) in CI, and make mismatch (whole loop, 10 samples at tt and 5 each at slow and fast), which has not completed on the present design; the README keeps the samples of an earlier run. The OTAs' own offset (about 3.7 mV at the filter output by reading) is carried by lag_offset and has not been reduced.
+     - The project rows comp_offset (comparator offset sigma over 40 samples) and lag_offset (half the difference between the lags of rising and falling crossings through filter, comparators and detector, 8 samples at tt) in CI. make mismatch with both drawn cells extracted: every run at tt (10 samples and nominal) and at slow (5 and nominal) locked within 3.0 % of 10 MHz; at fast 3 of 6 did not lock (finding 7). The OTAs' own offset (about 3.7 mV at the filter output by reading) is carried by lag_offset and has not been reduced.
    * - 4
      - A switch from signal to tuning between frames leaves the signal's state in the filter and can make a false count.
      - medium
@@ -50,7 +50,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - D built from gate delays is too small where fast transistors meet slow passives, and the counter toggles between two codes.
      - medium
      - The code holds at the first reversal of direction, which bounds the error by one step.
-     - The controller's testbench checks the hold. The crossing runs (make crossings, with fast transistors and slow passives at 85 C) have not been run yet, and the model sweep with D = 0.45 ns is not built yet. D of the drawn detector at the fast corner is 0.47 ns (deadzone bench, no mismatch).
+     - The controller's testbench checks the hold. D of the drawn detector is 0.47 ns at the fast corner and at ff with slow passives and 85 C, and 0.66 to 0.68 ns at ff with 1.08 V and 85 C (deadzone bench in make crossings). In make mismatch 3 of the 6 runs at the fast corner held at code 17 on a reversal with one polarity's lag at 0.61 ns, and their re-tune stepped back to 16, so locked was 0 with the cut-off within 1.6 %: a code's lag step of about 0.75 ns and the offset's split of the two polarities exceed 2D. Open (listed in signoff/pending as mismatch_fast_lock); the model sweep is not built yet.
    * - 8
      - The ends of the 7 to 13 MHz span cannot settle in 28 reference cycles from code 16.
      - low
@@ -70,7 +70,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The bank span does not cover rsil's temperature coefficient with fast passives when cold or slow passives when hot.
      - medium
      - None within the specification's span. CI pairs slow with cold and fast with hot.
-     - The tune bench at the two crossings of transistors against passives (make crossings), not run yet. The datasheet will state the covered RC range.
+     - make crossings: with bcs passives at -20 C the bank spans 11.3 to 20.5 MHz and the tune bench ends at code 31 with 11.28 MHz; with wcs passives at 85 C it spans 4.97 to 8.88 MHz and the tune bench ends at code 0 with 8.87 MHz. done stays low in both. Listed in signoff/pending; the datasheet will state the covered RC range.
    * - 12
      - A re-tune inherits the old reversal state and done flag, so it can stop after one step, and done stays high from the first tuning.
      - high
@@ -90,7 +90,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The comparator's offset (8.7 mV sigma, mostly from stage 2's minimum-size inverters behind a first stage of gain 2.7) moves the sine's crossing by more than D, so rising and falling windows disagree and the loop holds at the first reversal.
      - high
      - The first stage drives two 20 kOhm load resistors whose midpoint gates its sinks, for a gain of about 8 with no DC current in the resistors, and stage 2 is 1.5 times wider. The tone was doubled (finding 16).
-     - Project row comp_offset (offset bench, 40 samples at tt): 2.6 mV. At slow 2.6 mV and at fast 3.1 mV (signoff sim with --corner). The comparator is slower on the sine than on a sharp edge (row comp_sine_skew of its own configuration, open).
+     - Project row comp_offset (offset bench, 40 samples at tt): 2.6 mV on the schematic. At slow 2.6 mV and at fast 3.1 mV (signoff sim with --corner). The comparator is slower on the sine than on a sharp edge (row comp_sine_skew of its own configuration, out of reach after three attempts).
    * - 16
      - The deadzone bench drove the reference comparator through 1 kOhm with 1 ns ramps and the squaring comparator with 200 mV, which the chip does not have.
      - medium
@@ -120,7 +120,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The headroom bench checked only the input pairs' tails, and the feedback tail had 23 mV at slow.
      - high
      - Every tail is measured. The mirrors from ibias run at L = 0.5 um. The feedback pair is balanced within 0.5 % at tt with the present ratio.
-     - Project row tail_margin: 37.5 mV at slow, open after three recorded attempts (doc/failures.rst).
+     - Project row tail_margin: 37.5 mV at slow, open after three recorded attempts (Design failures, Recorded attempts on the tail margin).
    * - 22
      - Comments that read wrong: the re-tune time, the tone's resistance in the filter, repeated device comments in the comparator, header lines in two cells.
      - low
