@@ -90,12 +90,12 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The comparator's offset (8.7 mV sigma, mostly from stage 2's minimum-size inverters behind a first stage of gain 2.7) moves the sine's crossing by more than D, so rising and falling windows disagree and the loop holds at the first reversal.
      - high
      - The first stage drives two 20 kOhm load resistors whose midpoint gates its sinks, for a gain of about 8 with no DC current in the resistors, and stage 2 is 1.5 times wider. The tone was doubled (finding 16).
-     - Project row comp_offset (offset bench, 40 samples at tt): 2.6 mV on the schematic. At slow 2.6 mV and at fast 3.1 mV (signoff sim with --corner). The comparator is slower on the sine than on a sharp edge (row comp_sine_skew of its own configuration, out of reach after three attempts).
+     - Project row comp_offset (offset bench, 40 samples at tt): 2.6 mV on the schematic, 2.24 mV with the comparator extracted (CI run 3). At slow 2.6 mV and at fast 3.1 mV (signoff sim with --corner). The comparator is slower on the sine than on a sharp edge (row comp_sine_skew of its own configuration, out of reach after three attempts).
    * - 16
      - The deadzone bench drove the reference comparator through 1 kOhm with 1 ns ramps and the squaring comparator with 200 mV, which the chip does not have.
      - medium
      - The reference comes from the ref pin through the mux's own drivers and divider, and the sine has the filter's amplitude at the corner (380 mV peak at 1.2 V, scaled with vdd, from the tune bench at tt). The tone attenuators now have two equal strands a leg, which doubles the tone while each strand keeps its delay.
-     - The deadzone rows at slow (D 1.00 to 1.14 ns over 80 samples with the detector extracted, CI run 1), and the deadzone bench's thresholds referred to the comparator inputs.
+     - The deadzone rows at slow (D 0.99 to 1.15 ns over the 80 samples with the comparator and the detector extracted, CI run 3 of 2026-12-23), and the deadzone bench's thresholds referred to the comparator inputs.
    * - 17
      - A dead detector reads as tuned, because with up and dn both low every window is quiet and done rises at code 16 (9.44 MHz at tt, 8.79 MHz at slow).
      - high
@@ -110,7 +110,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The filter-only benches left the squaring comparator's input off the filter's outputs.
      - medium
      - Every filter bench loads the outputs with the 0.5 pF ADC and an instance of hustune_comp.
-     - The stability bench at every corner: worst differential margin 61.4 degrees and worst common-mode margin 47.6 degrees, both at fast.
+     - The stability bench at every corner: worst differential margin 61.1 degrees and worst common-mode margin 47.6 degrees, both at fast (CI run 3).
    * - 20
      - The library listed hustune_filter and hustune_analog beside their children, and a listed parent hides its child's layout.
      - medium

@@ -111,7 +111,14 @@ Whole loop under mismatch
 - With the drawn comparator and detector extracted, 3 of the 6 tune runs at the fast corner in make mismatch (seeds 1, 4 and 5) ended with locked at 0, each at code 17 within 1.6 % of 10 MHz.
   The first tuning stepped from 16 to 17 and held there at the first reversal, with the lag of one polarity of crossing at about 0.61 ns and of the other at about 0.14 ns, and the re-tune, which clears the reversal hold, stepped back to 16.
   D at the fast corner is 0.47 ns (deadzone bench, no mismatch), while a code moves the lag by about 0.75 ns at 10 MHz and the offset splits the two polarities by up to 0.5 ns, so no code lies inside the dead zone for both polarities; this is the failing case of design review finding 7.
-  D comes from gate delays and spreads 2.2 times from slow to fast, and the slow corner's band (0.65 to 1.20 ns) leaves no room to raise it at fast. Not mended: it needs a dead zone that spreads less over the corners, for example one set by an rsil and cap_cmim time constant, which by reading moves about 1.2 times over the three corners. It stays a listed miss.
+  D comes from gate delays and spreads 2.2 times from slow to fast, and the slow corner's band (0.65 to 1.20 ns) leaves no room to raise it at fast. Not mended: it needs a dead zone that spreads less over the corners, for example one set by an rsil and cap_cmim time constant, which by reading moves about 1.2 times over the three corners' process and supply but also with rsil's 3100 ppm/K. It stays a listed miss.
+  A first scratch deck of that idea (detector alone, pd_deadzone bench on the schematic, -20 C) put a 5 kOhm rsil and a 96 fF cap_cmim after a 2u/4u first chain stage with the later stages at minimum length: D went from about 0.53 / 0.35 / 0.25 ns to about 1.28 / 0.81 / 0.57 ns at slow / tt / fast, so the added delay still spread 2.4 times, because the minimum inverters after the slow ramp set most of it. The time constant has to dominate the stages that follow it for the spread to shrink. A second deck with 20 kOhm and a 1u/2u second stage gave 1.52 / 1.88 ns at fast / tt (-20 C), so fast fell to 0.81 of tt against 0.71 with gate delays alone, while 85 C was 1.21 times -20 C through rsil's temperature coefficient, and the slow corner ran past the bench's 2.5 ns search span. Neither deck is drawn or run in the loop.
+
+Bench cost
+----------
+
+- With both drawn cells extracted, CI run 2 took 2575 s and 237 user CPU-minutes, which on 2 cores would come near the 120-minute limit. Per the run folders' times, the 80 dead-zone runs took 122 CPU-minutes, about 93 s each against 55 s with the comparator's schematic (one sample rerun both ways).
+  The deadzone bench now places the crossing at 15 ns with 30 ns windows and searches 4 ns spans in seven halvings (31 ps), which the 80 samples' thresholds of that run (1.40 to 2.49 ns leading, -0.69 to 0.37 ns lagging) clear by 1 ns or more. On four of its samples, the extreme ones among them, a run took 65 to 73 s and D moved by 21 ps or less.
 
 Recorded attempts on the tail margin
 ------------------------------------
@@ -133,8 +140,8 @@ The project's tail_margin row asks for 50 mV beyond saturation at every OTA tail
 
   The kept design has 37.5 mV at the slow corner, now set by the feedback tail xmct.
   Both variants that met 50 mV broke the 45 degree common-mode limit and were reverted.
-  xmct has vdd - vcm - |Vgs(xmc1)| across it, because the sense node sits at vcm, which is about 1.08 - 0.45 - 0.48 = 0.15 V at the slow corner against a saturation voltage of about 0.12 V.
-  The missing 12.5 mV must come from a lower |Vgs| in the feedback pair, where a wider pair loads the sense node against its 121 fF bypass capacitors and less current lowers the pole of the load diodes, or from a lower saturation voltage in a larger mirror, which gave only about 11 mV when doubled.
+  xmct has vdd - vcm less the source-gate voltage of xmc1 across it, because the sense node sits at vcm, which is about 1.08 - 0.45 - 0.48 = 0.15 V at the slow corner against a saturation voltage of about 0.12 V.
+  The missing 12.5 mV must come from a lower source-gate voltage in the feedback pair, where a wider pair loads the sense node against its 121 fF bypass capacitors and less current lowers the pole of the load diodes, or from a lower saturation voltage in a larger mirror, which gave only about 11 mV when doubled.
   Either way the common-mode margin falls well below 45 degrees, so the row stays open with 37.5 mV.
 
 Recorded attempts on the comparator's sine-to-edge skew

@@ -22,74 +22,123 @@ A dead-zone phase detector compares the squared filter output with the divider's
 Results
 -------
 
-The figures below come from `signoff run signoff/hustune.toml` in the clean-clone runs of .ci/run on 2026-12-23 (CI run 1, commit 7ac4a12; in that run one of the 80 dead-zone samples, slow at 85 C, stopped on a time step too small, which the bench's 100 ps step limit has since mended on that sample).
-The comparator and the rest of the channel are simulated from their schematics. The detector is simulated from its drawn layout, extracted with capacitance, in the tune, deadzone and lag benches.
+The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 3, the clean-clone run of .ci/run on 2026-12-23 at commit db4bb42, unless a cell names another run.
+Every bench simulates the comparator and the detector from their drawn layouts: the detector as signoff extracts it, with capacitance, and the comparator from that extraction with each coupling capacitor under 0.2 fF moved to ground on both its nodes (`make lumped`; 20 fF of 557 fF moved).
+The filter, mux, bias and banks are not drawn and are simulated from their schematics.
+The last column gives CI run 1 (commit 7ac4a12), in which the comparator was still simulated from its schematic, for comparison.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 9.97 | 10.06 | 10.34 |
-| final code | | 13 | 9 | 16 |
-| last code change after reset (settle) | at most 28 reference cycles | 8.3 | 16.3 | no change |
-| changes in cycles 28 to 36 (quiet) | 0 | 0 | 0 | 0 |
-| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 |
-| lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.59 ns | 0.32 ns | -0.46 ns |
-| tone at the filter output, peak differential | | 381 mV | 341 mV | 443 mV |
-| power during tuning (power) | at most 8 mW at tt | 7.86 mW | 5.82 mW | 10.09 mW |
-| D, 40 mismatch samples at -20 C and 85 C, detector extracted (dead_zone_lead, dead_zone_lag) | 0.65 to 1.20 ns | | 1.00 to 1.14 ns (79 of 80 samples, CI run 1; one did not run) | |
-| comparator offset, sigma of 40 samples (comp_offset) | at most 3 mV at tt | 2.62 mV | 2.64 mV | 3.11 mV |
-| offset path, half the rise-fall lag difference, 8 samples (lag_offset) | at most 0.4 ns at tt | 0.26 ns | | |
-| differential phase margin, worst OTA and code (pm_dm_*) | at least 60 deg | 62.2 | 63.6 | 61.4 |
-| common-mode phase margin, worst OTA and code (pm_cm_*) | at least 45 deg | 53.6 | 58.3 | 47.6 |
-| HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -88.8 | -92.8 | -82.1 |
-| output noise 1 kHz to 30 MHz, worst code (noise) | at most 300 uVrms | 233 | 206 | 268 |
-| smallest switch overdrive (switch_overdrive) | at least 150 mV | 426 | 228 | 633 |
-| smallest OTA tail margin, every tail (tail_margin) | at least 50 mV | 201 | **37.5 (open)** | 381 |
-| recovery from every OTA output at vdd (startup) | 1 | 1 | 1 | 1 |
-| controller outputs unknown after reset (logic_reset) | 0 | 0 | | |
+| row | limit | tt | slow | fast | under mismatch (make mismatch, or the row's own samples) | comparator schematic, CI run 1 (tt / slow / fast) |
+|---|---|---|---|---|---|---|
+| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 10.18 | 10.06 | 10.34 | 9.95 to 10.20 / 10.04 to 10.30 / 10.12 to 10.35 | 9.97 / 10.06 / 10.34 |
+| final code | | 12 | 9 | 16 | 12 to 13 / 8 to 9 / 16 to 17 | 13 / 9 / 16 |
+| last code change after reset (settle) | at most 28 reference cycles | 10.3 | 16.3 | 0 (no count) | at most 12.3 / 22.3 / 6.3 | 8.3 / 16.3 / 0 |
+| changes in cycles 28 to 36 (quiet) | 0 | 0 | 0 | 0 | 0 in every run | 0 / 0 / 0 |
+| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | 11 of 11 / 6 of 6 / **3 of 6** | 1 / 1 / 1 |
+| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | -0.12 ns | 0.63 ns | -0.38 ns | -0.51 to 0.60 / -0.80 to 0.90 / -0.38 to 0.62 ns | 0.59 / 0.32 / -0.46 ns |
+| tone at the filter output, peak differential | | 393 mV | 341 mV | 443 mV | | 381 / 341 / 443 mV |
+| power during tuning (power) | at most 8 mW at tt | 7.86 mW | 5.82 mW | 10.09 mW | | 7.86 / 5.82 / 10.09 mW |
+| D between the detector inputs (dead_zone_lead, dead_zone_lag) | 0.65 to 1.20 ns at slow | | | | 0.99 to 1.15 ns (40 samples each at -20 C and 85 C, slow) | 1.00 to 1.14 ns (79 of 80 samples ran) |
+| comparator offset, sigma of 40 samples (comp_offset) | at most 3 mV at tt | | | | 2.24 mV at tt | 2.62 mV at tt; 2.64 and 3.11 mV at slow and fast (signoff sim) |
+| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | 0.02 to 0.39 ns (worst 0.394 ns, seed 1) | 0.26 ns |
+| differential phase margin, worst OTA and code (pm_dm_*) | at least 60 deg | 61.9 | 63.3 | 61.1 | not run | worst 61.4 (fast) |
+| common-mode phase margin, worst OTA and code (pm_cm_*) | at least 45 deg | 53.6 | 58.3 | 47.6 | not run | worst 47.6 (fast) |
+| HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -88.8 | -92.8 | -82.1 | not run | worst -82.1 |
+| output noise 1 kHz to 30 MHz, worst code (noise) | at most 300 uVrms | 233 | 206 | 268 | not run | worst 268 |
+| smallest switch overdrive (switch_overdrive) | at least 150 mV | 426 | 228 | 633 | not run | 426 / 228 / 633 |
+| smallest OTA tail margin, every tail (tail_margin) | at least 50 mV | 201 | **37.5 (out of reach)** | 381 | not run | 201 / 37.5 / 381 |
+| recovery from every OTA output at vdd (startup) | 1 | 1 | 1 | 1 | not run | 1 / 1 / 1 |
+| controller outputs unknown after reset (logic_reset) | 0 | 0 | | | | 0 |
 
-The comparator offset at slow and fast comes from `signoff sim signoff/hustune.toml offset --corner slow,fast`, since the row runs at tt.
-The phase margins, HD3 and noise at tt and slow are from the same benches run with `signoff sim` while the loads and operating points were mended (the CI run prints only the worst of the three corners), and agree with the CI run's worst figures.
-At the fast corner the loop makes no count: code 16 already lies within the dead zone there, and its cut-off is 3.4 % high.
+The dead-zone, offset and lag rows run only at the corner their row names, with mismatch. The noise figure is an estimate from .noise on the filter alone (see Verification).
 
-The retarget rows run the tune bench at tt with other clocks, where the loop must move the code:
+The retarget rows run the tune bench at tt with other clocks, where the loop must move the code (CI run 3):
 
 | clock | target | cut-off | error (limit 4 %) | final code |
 |---|---|---|---|---|
-| 72 MHz | 9 MHz | 9.10 MHz | 1.1 % | 18 |
-| 88 MHz | 11 MHz | 11.04 MHz | 0.4 % | 8 |
+| 72 MHz | 9 MHz | 9.10 MHz | 1.08 % | 18 |
+| 88 MHz | 11 MHz | 11.04 MHz | 0.39 % | 8 |
 
-The stability bench also prints the -135 degree and -3 dB frequencies of the untuned filter. At code 16 and fast they are 10.20 and 10.35 MHz (CI run 1).
+With the comparator extracted, the typical corner tunes to code 12 rather than 13: the drawn comparator is slower on the sine than its schematic, which makes the filter look slow and moves the cut-off up by one code.
+At the fast corner the loop makes no count in the nominal run: code 16 already lies within the dead zone there, and its cut-off is 3.4 % high.
 
 ### Drawn cells
 
-| cell | configuration | size | DRC | LVS | own row |
+| cell | configuration | size | DRC | LVS | own row (CI run 3) |
 |---|---|---|---|---|---|
-| detector | signoff/hustune_pd.toml | 76.3 x 9.0 um, 94 MOS | 0 errors | match | D at slow, extracted: 1.04 to 1.07 ns at -20 C and 85 C (0.65 to 1.20) |
-| comparator | signoff/hustune_comp.toml | 164.8 x 36.8 um, 74 MOS, 84 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 1.13 / 1.93 / 1.09 ns at tt / slow / fast against 0.5 ns (open) |
+| detector | signoff/hustune_pd.toml | 76.3 x 9.0 um, 94 MOS | 0 errors | match | D at slow, extracted: 1.03 to 1.07 ns at -20 C and 85 C (0.65 to 1.20) |
+| comparator | signoff/hustune_comp.toml | 164.8 x 36.8 um, 74 MOS, 84 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 1.13 / 1.93 / 1.09 ns at tt / slow / fast against 0.5 ns (out of reach after three attempts) |
 
-Both configurations ran whole in CI run 1. The detector's configuration ends SIGNOFF PASS with its two planted faults caught. Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make pictures`).
-The comparator is simulated from its schematic in signoff/hustune.toml, because its extracted netlist made a tune run take 37 CPU-minutes against 9. With it extracted, one tune run at tt (the nominal run of an interrupted `make mismatch-tt`) tuned to code 12, 10.18 MHz, locked, at 7.86 mW.
+The detector's configuration ends SIGNOFF PASS with its two planted faults caught; the comparator's ends SIGNOFF OPEN on its skew row, whose three attempts are recorded in doc/attempts/.
+Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make pictures`).
 
 ### Whole-loop mismatch
 
-`make mismatch` has not completed on the present design. Two runs were started and stopped when the design changed under them. The completed samples of the first run are kept here because they show how mismatch acts on the loop. That run had the comparator of this landing with 15 kOhm loads, the doubled tone and the first-cut detector (seven chain stages), all as schematics, and used signoff's fixed seeds 1 to N:
+`make -j2 mismatch JOBS=4` on 2026-12-23, on the design of commit 4d7d202 (the same circuits and layouts as commit db4bb42): the tune bench with signoff's fixed seeds 1 to 10 at tt and 1 to 5 at slow and fast, with both drawn cells extracted, and the nominal run at each corner.
 
-| run | sample | code | cut-off | lag | locked |
-|---|---|---|---|---|---|
-| tt | nominal | 13 | 9.971 MHz | 0.59 ns | 1 |
-| tt | 1 to 5 | 12 each | 10.155 to 10.191 MHz | -0.55 to -0.27 ns | 1 each |
-| slow | nominal | 9 | 10.062 MHz | 0.32 ns | 1 |
-| slow | 1 to 4 | 9 each | 10.042 to 10.078 MHz | 0.42 to 0.75 ns | 1 each |
-| fast | nominal | 16 | 10.339 MHz | -0.46 ns | 1 |
+| corner | seed | code | cut-off | error | worst lag | settle (cycles) | re-tune counts | locked |
+|---|---|---|---|---|---|---|---|---|
+| tt | nominal | 12 | 10.176 | 1.76 % | -0.12 ns | 10.3 | 0 | 1 |
+| tt | 1 | 12 | 10.175 | 1.75 % | -0.51 ns | 10.3 | 0 | 1 |
+| tt | 2 | 13 | 9.951 | 0.49 % | 0.60 ns | 8.3 | 0 | 1 |
+| tt | 3 | 12 | 10.191 | 1.91 % | 0.06 ns | 10.3 | 0 | 1 |
+| tt | 4 | 12 | 10.186 | 1.86 % | -0.23 ns | 12.3 | 0 | 1 |
+| tt | 5 | 12 | 10.184 | 1.84 % | -0.26 ns | 10.3 | 0 | 1 |
+| tt | 6 | 12 | 10.195 | 1.95 % | -0.21 ns | 10.3 | 0 | 1 |
+| tt | 7 | 12 | 10.180 | 1.80 % | -0.33 ns | 10.3 | 0 | 1 |
+| tt | 8 | 12 | 10.177 | 1.77 % | -0.26 ns | 10.3 | 0 | 1 |
+| tt | 9 | 12 | 10.179 | 1.79 % | -0.12 ns | 10.3 | 0 | 1 |
+| tt | 10 | 12 | 10.162 | 1.62 % | -0.40 ns | 12.3 | 0 | 1 |
+| slow | nominal | 9 | 10.062 | 0.62 % | 0.63 ns | 16.3 | 0 | 1 |
+| slow | 1 | 8 | 10.288 | 2.88 % | -0.80 ns | 22.3 | 0 | 1 |
+| slow | 2 | 9 | 10.041 | 0.41 % | 0.53 ns | 16.3 | 0 | 1 |
+| slow | 3 | 9 | 10.078 | 0.78 % | 0.90 ns | 16.3 | 0 | 1 |
+| slow | 4 | 8 | 10.299 | 2.99 % | -0.49 ns | 20.3 | 0 | 1 |
+| slow | 5 | 9 | 10.071 | 0.71 % | 0.86 ns | 16.3 | 0 | 1 |
+| fast | nominal | 16 | 10.339 | 3.39 % | -0.38 ns | 0.0 | 0 | 1 |
+| fast | 1 | 17 | 10.145 | 1.45 % | 0.62 ns | 4.3 | 1 | 0 |
+| fast | 2 | 17 | 10.123 | 1.23 % | 0.31 ns | 6.3 | 0 | 1 |
+| fast | 3 | 16 | 10.353 | 3.53 % | -0.33 ns | 0.0 | 0 | 1 |
+| fast | 4 | 17 | 10.155 | 1.55 % | 0.61 ns | 6.3 | 1 | 0 |
+| fast | 5 | 17 | 10.150 | 1.50 % | 0.62 ns | 4.3 | 1 | 0 |
 
-Every sample at tt moved one code down from the nominal run. The nominal lag at code 13 (0.59 ns) sits just inside the dead zone at tt (0.61 ns on the schematic detector), so any offset that shifts one polarity's window past it makes the loop take one more step. The offset path at code 13 (lag bench, 8 samples) showed no mean shift of the lag against the nominal run (0.32 to 0.52 ns against 0.38 ns), so the kit's mismatch libraries add no shift of their own to this path.
+Every run lies within 3.0 % of 10 MHz, inside row 1's 4 %.
+Three runs at the fast corner (seeds 1, 4 and 5) did not lock: each held at code 17 on a reversal with one polarity's lag at about 0.61 ns, outside the dead zone of 0.47 ns at fast, and its re-tune stepped back to 16.
+At fast a code moves the lag by about 0.75 ns and the offset splits the two polarities by up to 0.5 ns, more than twice D, so no code is quiet for both polarities (design review finding 7). This is listed in signoff/pending as mismatch_fast_lock and is not mended yet.
 
 ### Crossings
 
-`make crossings` (the block benches at slow and cold, fast and hot at 1.08 V, and the two crossings of transistors against passives, and the tune bench at the last two) has not been run yet.
+`make -j2 crossings JOBS=4` on 2026-12-23, on the design of commit 4d7d202: each block bench once at each crossing with no mismatch, and the tune bench at the two crossings of transistors against passives. The slow corner is the slow-and-cold crossing.
 
-Open items are listed in signoff/pending, which CI prints: the real-number model, the closed-loop logic bench and the controller's flow are not built, the controller's planted fault is not built, the OTA tail margin misses by 12.5 mV at the slow corner after three attempts, the comparator is slower on the sine than on a sharp edge, and the drawn comparator is not yet simulated in the channel.
+| figure | slow (ss, 1.08 V, -20 C, wcs passives) | ff, 1.08 V, 85 C, bcs passives | ss, 1.08 V, -20 C, bcs passives | ff, 1.32 V, 85 C, wcs passives |
+|---|---|---|---|---|
+| smallest switch overdrive (at least 150 mV) | 228 mV | 393 mV | 228 mV | 633 mV |
+| smallest OTA tail margin (at least 50 mV) | **37.5 mV** | 148 mV | **37.5 mV** | 381 mV |
+| differential phase margin, worst OTA and code (at least 60 deg) | 63.3 | 61.5 | 60.6 | 60.2 |
+| common-mode phase margin, worst OTA and code (at least 45 deg) | 58.3 | 47.4 | **43.4** | 62.0 |
+| -3 dB frequency at codes 0 / 16 / 31 (MHz) | 12.40 / 8.79 / 6.90 | 14.66 / 10.37 / 8.13 | 20.52 / 14.45 / 11.30 | 8.88 / 6.32 / 4.97 |
+| recovery from every OTA output at vdd | 1 | 1 | 1 | 1 |
+| comparator offset, no mismatch | -0.03 mV | -0.13 mV | -0.03 mV | -0.38 mV |
+| D leading / lagging, detector extracted | 1.07 / 1.06 ns | 0.68 / 0.66 ns | 1.06 / 1.04 ns | 0.47 / 0.47 ns |
+| lag bench at code 13, mean lag | 4.02 ns | -2.40 ns | -13.30 ns | **no crossing in its window** |
+| tune bench | | | **code 31, 11.28 MHz, done low** | **code 0, 8.87 MHz, done low** |
+
+The tail margin at slow is the open row of the main table. With fast passives when cold, the bank spans 11.3 to 20.5 MHz, so the loop saturates at code 31 with the cut-off 12.8 % high, and the common-mode phase margin falls below 45 degrees.
+With slow passives when hot, the bank spans 4.97 to 8.88 MHz and the loop saturates at code 0 with the cut-off 11.3 % low; the lag bench's fixed code 13 is then so far from tune that its measure finds no crossing.
+In both, done stays low, as it should when the loop cannot tune. Both crossings lie outside the bank's span, as design review finding 11 expected, and are listed in signoff/pending.
+
+### CI cost
+
+| run | commit | wall time (8 cores) | user CPU time | notes |
+|---|---|---|---|---|
+| CI run 1 | 7ac4a12 | 2037 s | 175 min | comparator as schematic; one dead-zone sample failed to run |
+| CI run 2 | 4d7d202 | 2575 s | 237 min | both cells extracted; the dead-zone rows alone took 122 CPU-minutes |
+| CI run 3 | db4bb42 | 1924 s | 173 min | dead-zone bench shortened by a third |
+
+The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
+On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit.
+
+Open items are listed in signoff/pending, which CI prints: the real-number model, the closed-loop logic bench and the controller's flow are not built, the controller's planted fault is not built, the OTA tail margin misses by 12.5 mV at the slow corner and the comparator's sine-to-edge skew misses its 0.5 ns, both after three attempts, three of six mismatch runs at the fast corner do not lock, and the two crossings of transistors against passives lie outside the bank's span.
 
 Blocks and ports
 ----------------
@@ -123,18 +172,17 @@ The whole channel tuning itself at the typical corner, printing the final code (
 
     make tune
 
-The project's tests (controller testbench and reset test in Icarus, the controller in ngspice through d_cosim, and the measurement scripts' tests):
+The project's tests (controller testbench and reset test in Icarus, the controller in ngspice through d_cosim, and the tests of the measurement and netlist scripts):
 
     make test
 
 CI runs `bash .ci/run`, which installs what it uses, builds the controller's cosimulation library from source, runs `make test`, draws the detector and the comparator and writes the comparator's simulated netlist (`make lumped`, into build/), and then `signoff run` on every configuration in signoff/.
-CI run 1 on this 8-core machine took 2037 s (34 minutes) on a clean clone with an empty HOME on 2026-12-23, and its processes used 175 CPU-minutes (user time, from the `times` line that .ci/run prints). On 2 cores the same work would take about 90 to 110 minutes, inside the 120-minute limit but with little room.
-The five tune runs (three corners and two retarget clocks) take about 9 CPU-minutes each and the 80 dead-zone runs about 1 CPU-minute each.
+The wall and CPU times of the CI runs are in the CI cost table under Results. In CI run 3 the five tune runs (three corners and two retarget clocks) took about 9.7 CPU-minutes each and the 80 dead-zone runs about 1.1 CPU-minutes each (from the run folders' times).
 
 Runs kept outside CI:
 
     make -j2 mismatch JOBS=4     # the tune bench with seeds 1 to 10 at tt and 1 to 5 at slow and fast
-    make crossings               # block benches at the crossings, and the tune bench at the two passive crossings
+    make -j2 crossings JOBS=4    # block benches at the crossings, and the tune bench at the two passive crossings
     make pictures                # the layout pictures in doc/
 
 Verification
@@ -143,7 +191,7 @@ Verification
 | bench | deck | what it shows |
 |---|---|---|
 | tune | benches/tune.sp with scripts/tune_post.py | the whole channel from a supply ramp, the controller in d_cosim, 36 reference cycles of tuning, the cut-off from a multi-tone input after tuning, and a re-tune between frames with 1 MHz and 9 MHz tones of 400 mV peak-to-peak present |
-| deadzone | benches/deadzone.sp | the reference through the mux's own drivers and divider and the filter's sine at the corner's amplitude, into the two comparators and the detector; the lead on each side at which a pulse first appears, found by bisection, taken between the detector inputs (D) and also referred to the comparator inputs |
+| deadzone | benches/deadzone.sp | the reference through the mux's own drivers and divider and the filter's sine at the corner's amplitude, into the two comparators and the detector; the lead on each side at which a pulse first appears, found by bisection over a 4 ns span to 31 ps, taken between the detector inputs (D) and also referred to the comparator inputs |
 | offset | benches/offset.sp | the squaring comparator's input-referred trip point from a DC sweep |
 | lag | benches/lag.sp | the analog top at code 13 with the controller's tone and reference from sources, the lag of rising and of falling crossings between the squared output and the reference, and half their difference |
 | stability | benches/stability.sp | each OTA's differential and common-mode loop inside the filter at codes 0, 16 and 31, and the -135 degree and -3 dB frequencies |
@@ -154,6 +202,10 @@ Verification
 | logic | make logic-reset | the controller's outputs after reset in Icarus |
 | pd_deadzone | benches/pd_deadzone.sp | the detector alone (signoff/hustune_pd.toml), driven by transistor inverters, D on each side |
 | comp_delay | benches/comp_delay.sp | the comparator alone (signoff/hustune_comp.toml), its delay on the filter's sine and on a sharp edge |
+
+The comparator's simulated netlist is signoff's Magic extraction (`signoff extract`) passed through scripts/lump_caps.py, which moves each coupling capacitor under 0.2 fF to ground on both its nodes and keeps every node's total capacitance.
+Signoff checks that this netlist matches the schematic and holds at least half of the capacitance that Magic finds.
+Its many small couplings made the full extraction three times slower: one lag-bench run at tt took 331 CPU-seconds with it and 108 s with the lumped netlist, and the lag and offset shift moved by 9 ps and 0 ps.
 
 Every filter bench loads the outputs with the column ADC (0.5 pF a side) and an instance of the squaring comparator. The filter benches run at reltol 1e-3 and reach their operating point without ngspice's transient fallback.
 
@@ -180,4 +232,5 @@ Documents
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: design failures met, with cause and fix.
+- doc/attempts/: the records of the three attempts on each row kept open as out of reach (tail_margin, comp_sine_skew), which their rows name.
 - doc/hustune_pd.png and doc/hustune_comp.png: the drawn cells.
