@@ -132,8 +132,8 @@ In both, done stays low, as it should when the loop cannot tune. Both crossings 
 | run | commit | wall time (8 cores) | user CPU time | notes |
 |---|---|---|---|---|
 | CI run 1 | 7ac4a12 | 2037 s | 175 min | comparator as schematic; one dead-zone sample failed to run |
-| CI run 2 | 4d7d202 | 2575 s | 237 min | both cells extracted; the dead-zone rows alone took 122 CPU-minutes |
-| CI run 3 | db4bb42 | 1924 s | 173 min | dead-zone bench shortened by a third |
+| CI run 2 | 4d7d202 | 2575 s | 237 min | both cells extracted; the dead-zone rows alone took 122 CPU-minutes; two crossing tune runs and some scratch decks shared the machine for its first quarter hour |
+| CI run 3 | db4bb42 | 1924 s | 173 min | dead-zone bench shortened by a third (85 CPU-minutes for its 80 runs); a few short scratch decks of the detector alone ran beside it |
 
 The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
 On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit.
