@@ -111,7 +111,7 @@ Whole loop under mismatch
 - With the drawn comparator and detector extracted, 3 of the 6 tune runs at the fast corner in make mismatch (seeds 1, 4 and 5) ended with locked at 0, each at code 17 within 1.6 % of 10 MHz.
   The first tuning stepped from 16 to 17 and held there at the first reversal, with the lag of one polarity of crossing at about 0.61 ns and of the other at about 0.14 ns, and the re-tune, which clears the reversal hold, stepped back to 16.
   D at the fast corner is 0.47 ns (deadzone bench, no mismatch), while a code moves the lag by about 0.75 ns at 10 MHz and the offset splits the two polarities by up to 0.5 ns, so no code lies inside the dead zone for both polarities; this is the failing case of design review finding 7.
-  D comes from gate delays and spreads 2.2 times from slow to fast, and the slow corner's band (0.65 to 1.20 ns) leaves no room to raise it at fast. Not mended: it needs a dead zone that spreads less over the corners, for example one set by an rsil and cap_cmim time constant, which by reading moves about 1.2 times over the three corners' process and supply but also with rsil's 3100 ppm/K. It stays a listed miss.
+  D comes from gate delays and spreads 2.2 times from slow to fast, and the slow corner's band (0.65 to 1.20 ns) leaves no room to raise it at fast. Not mended: it needs a dead zone that spreads less over the corners, for example one set by an rsil and cap_cmim time constant. By reading, such a time constant is 1.07 and 0.91 of nominal at the slow and fast corners, but 1.48 at slow passives and 85 C, where the dead-zone rows also look, so even a pure time constant with D within 1.20 ns there would give at most about 0.74 ns at fast. It stays a listed miss.
   A first scratch deck of that idea (detector alone, pd_deadzone bench on the schematic, -20 C) put a 5 kOhm rsil and a 96 fF cap_cmim after a 2u/4u first chain stage with the later stages at minimum length: D went from about 0.53 / 0.35 / 0.25 ns to about 1.28 / 0.81 / 0.57 ns at slow / tt / fast, so the added delay still spread 2.4 times, because the minimum inverters after the slow ramp set most of it. The time constant has to dominate the stages that follow it for the spread to shrink. A second deck with 20 kOhm and a 1u/2u second stage gave 1.52 / 1.88 ns at fast / tt (-20 C), so fast fell to 0.81 of tt against 0.71 with gate delays alone, while 85 C was 1.21 times -20 C through rsil's temperature coefficient, and the slow corner ran past the bench's 2.5 ns search span. Neither deck is drawn or run in the loop.
 
 Bench cost
