@@ -50,7 +50,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - D built from gate delays is too small where fast transistors meet slow passives, and the counter toggles between two codes.
      - medium
      - The code holds at the first reversal of direction, which bounds the error by one step.
-     - The controller's testbench checks the hold. D of the drawn detector is 0.47 ns at the fast corner and at ff with slow passives and 85 C, and 0.66 to 0.68 ns at ff with 1.08 V and 85 C (deadzone bench in make crossings). In make mismatch 3 of the 6 runs at the fast corner held at code 17 on a reversal with one polarity's lag at 0.61 ns, and their re-tune stepped back to 16, so locked was 0 with the cut-off within 1.6 %: a code's lag step of about 0.75 ns and the offset's split of the two polarities exceed 2D. Open (listed in signoff/pending as mismatch_fast_lock); the model sweep is not built yet.
+     - The controller's testbench checks the hold. D of the drawn detector is 0.47 ns at the fast corner and at ff with slow passives and 85 C, and 0.66 to 0.68 ns at ff with 1.08 V and 85 C (deadzone bench in make crossings). In make mismatch 3 of the 6 runs at the fast corner held at code 17 on a reversal with one polarity's lag at 0.61 ns, and their re-tune stepped back to 16, so locked was 0 with the cut-off within 1.6 %: a code's lag step of about 0.75 ns and the offset's split of the two polarities exceed 2D. Three attempts at a dead zone that spreads less over the corners are recorded with the design failures: an rsil-line detector, drawn and extracted, locked all 23 runs of make mismatch (D 0.75 ns at fast) but reached 1.33 ns over the dead-zone rows' 40 samples at slow and 85 C, and larger reset devices that cut its mismatch lost the balance between the corners. Open, out of reach after those attempts (listed in signoff/pending as mismatch_fast_lock); the model sweep is not built yet.
    * - 8
      - The ends of the 7 to 13 MHz span cannot settle in 28 reference cycles from code 16.
      - low
@@ -69,8 +69,8 @@ Where the covering run belongs to work that is not built yet, the row says so.
    * - 11
      - The bank span does not cover rsil's temperature coefficient with fast passives when cold or slow passives when hot.
      - medium
-     - None within the specification's span. CI pairs slow with cold and fast with hot.
-     - make crossings: with bcs passives at -20 C the bank spans 11.3 to 20.5 MHz and the tune bench ends at code 31 with 11.28 MHz; with wcs passives at 85 C it spans 4.97 to 8.88 MHz and the tune bench ends at code 0 with 8.87 MHz. done stays low in both. Listed in signoff/pending; the datasheet will state the covered RC range.
+     - None within the specification's span of 0.7 to 1.3 of the nominal capacitance, which the specification fixes. CI pairs slow with cold and fast with hot.
+     - make crossings: with bcs passives at -20 C the bank spans 11.3 to 20.5 MHz and the tune bench ends at code 31 with 11.28 MHz; with wcs passives at 85 C it spans 4.97 to 8.88 MHz and the tune bench ends at code 0 with 8.87 MHz. done stays low in both. Listed in signoff/pending as out of reach within the fixed span; the datasheet will state the covered RC range.
    * - 12
      - A re-tune inherits the old reversal state and done flag, so it can stop after one step, and done stays high from the first tuning.
      - high

@@ -111,8 +111,19 @@ Whole loop under mismatch
 - With the drawn comparator and detector extracted, 3 of the 6 tune runs at the fast corner in make mismatch (seeds 1, 4 and 5) ended with locked at 0, each at code 17 within 1.6 % of 10 MHz.
   The first tuning stepped from 16 to 17 and held there at the first reversal, with the lag of one polarity of crossing at about 0.61 ns and of the other at about 0.14 ns, and the re-tune, which clears the reversal hold, stepped back to 16.
   D at the fast corner is 0.47 ns (deadzone bench, no mismatch), while a code moves the lag by about 0.75 ns at 10 MHz and the offset splits the two polarities by up to 0.5 ns, so no code lies inside the dead zone for both polarities; this is the failing case of design review finding 7.
-  D comes from gate delays and spreads 2.2 times from slow to fast, and the slow corner's band (0.65 to 1.20 ns) leaves no room to raise it at fast. Not mended: it needs a dead zone that spreads less over the corners, for example one set by an rsil and cap_cmim time constant. By reading, such a time constant is 1.07 and 0.91 of nominal at the slow and fast corners, but 1.48 at slow passives and 85 C, where the dead-zone rows also look, so even a pure time constant with D within 1.20 ns there would give at most about 0.74 ns at fast. It stays a listed miss.
-  A first scratch deck of that idea (detector alone, pd_deadzone bench on the schematic, -20 C) put a 5 kOhm rsil and a 96 fF cap_cmim after a 2u/4u first chain stage with the later stages at minimum length: D went from about 0.53 / 0.35 / 0.25 ns to about 1.28 / 0.81 / 0.57 ns at slow / tt / fast, so the added delay still spread 2.4 times, because the minimum inverters after the slow ramp set most of it. The time constant has to dominate the stages that follow it for the spread to shrink. A second deck with 20 kOhm and a 1u/2u second stage gave 1.52 / 1.88 ns at fast / tt (-20 C), so fast fell to 0.81 of tt against 0.71 with gate delays alone, while 85 C was 1.21 times -20 C through rsil's temperature coefficient, and the slow corner ran past the bench's 2.5 ns search span. Neither deck is drawn or run in the loop.
+  D comes from gate delays and spreads 2.2 times from slow to fast, and the slow corner's band (0.65 to 1.20 ns) leaves no room to raise it at fast.
+  Three attempts at a dead zone that spreads less over the corners are recorded below. None met both the fast corner's lock and the dead-zone rows, so the drawn detector was kept and the miss stays listed.
+
+Recorded attempts on the fast corner's lock
+-------------------------------------------
+
+The tune bench's locked figure must hold in every run of make mismatch, and the dead-zone rows ask for D within 0.65 to 1.20 ns at the slow corner, at both temperature ends, over 40 samples.
+
+- First attempt, scratch decks of the detector alone on the schematic: an rsil and cap_cmim time constant in each clock chain. With 5 kOhm and 96 fF D went from about 0.53 / 0.35 / 0.25 ns to about 1.28 / 0.81 / 0.57 ns at slow / tt / fast (-20 C), still a spread of 2.4 times, because the minimum inverters after the slow ramp set most of it; with 20 kOhm fast fell to 0.81 of tt against 0.71 with gate delays alone, but 85 C gave 1.21 times the delay at -20 C through rsil's temperature coefficient. Not drawn.
+- Second attempt, drawn and extracted: a 17.1 kOhm rsil line (36 segments of 34 um) in each clock path after a strong driver, sensed at its far end, and a reset delay of a 0.3u/0.13u inverter loaded by two 1u/4u NMOS gates. All 23 tune runs of make mismatch locked, within 3.6 % of 10 MHz, and D at fast and 85 C rose from 0.47 to 0.75 ns. But the dead-zone rows failed: over 40 samples D reached 1.15 ns at -20 C and 1.33 ns at 85 C (mean 0.86 and 1.10, sigma 0.09 and 0.08). The line's 3100 ppm/K puts 0.24 ns between the slow corner's temperature ends, and the weak reset inverter's mismatch moves both sides of D at once.
+- Third attempt, the reset delay of the second made larger or stacked (the detector's own bench, extracted, and 8 mismatch samples): inverters four times the area halved the sigma (0.036 ns) but put D at slow 0.6 ns above D at fast, and stacks of two or four short devices cut the sigma by a tenth to a fifth only. Short devices at a low overdrive give both the slow corner's compensation and the large mismatch.
+
+The records of the three attempts (Fast-corner lock under mismatch, first, second and third attempt) hold their figures and the analysis: a dead zone within the band at both ends and above about 0.65 ns at fast needs a line of about 0.75 ns at slow and -20 C and a reset path whose gates track the clock path's own gates at every corner, which was not drawn.
 
 Bench cost
 ----------

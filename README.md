@@ -104,7 +104,8 @@ Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make 
 
 Every run lies within 3.0 % of 10 MHz, inside row 1's 4 %.
 Three runs at the fast corner (seeds 1, 4 and 5) did not lock: each held at code 17 on a reversal with one polarity's lag at about 0.61 ns, outside the dead zone of 0.47 ns at fast, and its re-tune stepped back to 16.
-At fast a code moves the lag by about 0.75 ns and the offset splits the two polarities by up to 0.5 ns, more than twice D, so no code is quiet for both polarities (design review finding 7). This is listed in signoff/pending as mismatch_fast_lock and is not mended yet.
+At fast a code moves the lag by about 0.75 ns and the offset splits the two polarities by up to 0.5 ns, more than twice D, so no code is quiet for both polarities (design review finding 7). It is listed in signoff/pending as mismatch_fast_lock, out of reach after three recorded attempts (Design failures, Recorded attempts on the fast corner's lock).
+The second attempt, a detector whose dead zone came from an rsil line in each clock path, locked all 23 runs of a repeat of this table (2026-12-23), but its D at the slow corner reached 1.33 ns over the dead-zone rows' 40 samples at 85 C, against 1.20 ns, and it was reverted.
 
 ### Crossings
 
@@ -125,7 +126,7 @@ At fast a code moves the lag by about 0.75 ns and the offset splits the two pola
 
 The tail margin at slow is the open row of the main table. With fast passives when cold, the bank spans 11.3 to 20.5 MHz, so the loop saturates at code 31 with the cut-off 12.8 % high, and the common-mode phase margin falls below 45 degrees.
 With slow passives when hot, the bank spans 4.97 to 8.88 MHz and the loop saturates at code 0 with the cut-off 11.3 % low; the lag bench's fixed code 13 is then so far from tune that its measure finds no crossing.
-In both, done stays low, as it should when the loop cannot tune. Both crossings lie outside the bank's span, as design review finding 11 expected, and are listed in signoff/pending.
+In both, done stays low, as it should when the loop cannot tune. Both crossings lie outside the bank's span of 0.7 to 1.3 of the nominal capacitance, which the specification fixes, as design review finding 11 expected, and are listed in signoff/pending as out of reach within that span.
 
 ### CI cost
 
@@ -139,7 +140,7 @@ In both, done stays low, as it should when the loop cannot tune. Both crossings 
 The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
 On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI run 4 ended with the same verdicts as run 3.
 
-Open items are listed in signoff/pending, which CI prints: the real-number model, the closed-loop logic bench and the controller's flow are not built, the controller's planted fault is not built, the OTA tail margin misses by 12.5 mV at the slow corner and the comparator's sine-to-edge skew misses its 0.5 ns, both after three attempts, three of six mismatch runs at the fast corner do not lock, and the two crossings of transistors against passives lie outside the bank's span.
+Open items are listed in signoff/pending, which CI prints: the real-number model, the closed-loop logic bench and the controller's flow are not built, the controller's planted fault is not built, the OTA tail margin misses by 12.5 mV at the slow corner and the comparator's sine-to-edge skew misses its 0.5 ns, both after three attempts, three of six mismatch runs at the fast corner do not lock (out of reach after three attempts), and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
 
 Blocks and ports
 ----------------
@@ -233,5 +234,5 @@ Documents
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: design failures met, with cause and fix.
-- doc/attempts/: the records of the three attempts on each row kept open as out of reach (tail_margin, comp_sine_skew), which their rows name.
+- doc/attempts/: the records of the three attempts on each item kept open as out of reach (tail_margin, comp_sine_skew, mismatch_fast_lock).
 - doc/hustune_pd.png and doc/hustune_comp.png: the drawn cells.
