@@ -136,9 +136,10 @@ In both, done stays low, as it should when the loop cannot tune. Both crossings 
 | CI run 2 | 4d7d202 | 2575 s | 237 min | both cells extracted; the dead-zone rows alone took 122 CPU-minutes; two crossing tune runs and some scratch decks shared the machine for its first quarter hour |
 | CI run 3 | db4bb42 | 1924 s | 173 min | dead-zone bench shortened by a third (85 CPU-minutes for its 80 runs); a few short scratch decks of the detector alone ran beside it |
 | CI run 4 | 0e9c37e | 1707 s | 155 min | the same circuits and benches as run 3, with only the README and doc/ changed; the machine to itself |
+| CI run 5 | ab38d53 | 1894 s | 168 min | the same circuits and benches as runs 3 and 4, with doc/ and signoff/pending changed; the machine to itself |
 
 The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
-On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI run 4 ended with the same verdicts as run 3.
+On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI runs 4 and 5 ended with the same verdicts as run 3; at 168 CPU-minutes, run 5 would take about 85 to 90 minutes on 2 cores by the same count.
 
 Open items are listed in signoff/pending, which CI prints: the real-number model, the closed-loop logic bench and the controller's flow are not built, the controller's planted fault is not built, the OTA tail margin misses by 12.5 mV at the slow corner and the comparator's sine-to-edge skew misses its 0.5 ns, both after three attempts, three of six mismatch runs at the fast corner do not lock (out of reach after three attempts), and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
 
