@@ -120,8 +120,8 @@ Recorded attempts on the fast corner's lock
 The tune bench's locked figure must hold in every run of make mismatch, and the dead-zone rows ask for D within 0.65 to 1.20 ns at the slow corner, at both temperature ends, over 40 samples.
 
 - First attempt, scratch decks of the detector alone on the schematic: an rsil and cap_cmim time constant in each clock chain. With 5 kOhm and 96 fF D went from about 0.53 / 0.35 / 0.25 ns to about 1.28 / 0.81 / 0.57 ns at slow / tt / fast (-20 C), still a spread of 2.4 times, because the minimum inverters after the slow ramp set most of it; with 20 kOhm fast fell to 0.81 of tt against 0.71 with gate delays alone, but 85 C gave 1.21 times the delay at -20 C through rsil's temperature coefficient. Not drawn.
-- Second attempt, drawn and extracted: a 17.1 kOhm rsil line (36 segments of 34 um) in each clock path after a strong driver, sensed at its far end, and a reset delay of a 0.3u/0.13u inverter loaded by two 1u/4u NMOS gates. All 23 tune runs of make mismatch locked, within 3.6 % of 10 MHz, and D at fast and 85 C rose from 0.47 to 0.75 ns. But the dead-zone rows failed: over 40 samples D reached 1.15 ns at -20 C and 1.33 ns at 85 C (mean 0.86 and 1.10, sigma 0.09 and 0.08). The line's 3100 ppm/K puts 0.24 ns between the slow corner's temperature ends, and the weak reset inverter's mismatch moves both sides of D at once.
-- Third attempt, the reset delay of the second made larger or stacked (the detector's own bench, extracted, and 8 mismatch samples): inverters four times the area halved the sigma (0.036 ns) but put D at slow 0.6 ns above D at fast, and stacks of two or four short devices cut the sigma by a tenth to a fifth only. Short devices at a low overdrive give both the slow corner's compensation and the large mismatch.
+- Second attempt, drawn and extracted: a 17.1 kOhm rsil line (36 segments of 34 um) in each clock path after a strong driver, sensed at its far end, and a reset delay of a 0.3u/0.13u inverter loaded by two 1u/4u NMOS gates. All 23 tune runs of make mismatch locked, within 3.6 % of 10 MHz, and D at fast and 85 C rose from 0.47 to 0.75 ns. Its own bench first ran at the old 6 ns period, which left the line's far end not fully emptied before the measured edge; the bench's period went to 12 ns for this detector. But the dead-zone rows failed: over 40 samples D reached 1.15 ns at -20 C and 1.33 ns at 85 C (mean 0.86 and 1.10, sigma 0.09 and 0.08). The line's 3100 ppm/K puts 0.24 ns between the slow corner's temperature ends, and the weak reset inverter's mismatch moves both sides of D at once.
+- Third attempt, the reset delay of the second made larger or stacked (the detector's own bench, extracted, and 8 mismatch samples): inverters four times the area halved the sigma (0.036 ns) but put D at slow about 0.7 ns above D at fast, and stacks of two or four short devices cut the sigma by a tenth to a fifth only. Short devices at a low overdrive give both the slow corner's compensation and the large mismatch. An rppd line, whose temperature coefficient is small, failed LVS: the GDS that Magic writes of the kit's rppd generator carries no EXTBlock layer, so no resistor was extracted; it was dropped, not simulated.
 
 The records of the three attempts (Fast-corner lock under mismatch, first, second and third attempt) hold their figures and the analysis: a dead zone within the band at both ends and above about 0.65 ns at fast needs a line of about 0.75 ns at slow and -20 C and a reset path whose gates track the clock path's own gates at every corner, which was not drawn.
 

@@ -105,7 +105,7 @@ Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make 
 Every run lies within 3.0 % of 10 MHz, inside row 1's 4 %.
 Three runs at the fast corner (seeds 1, 4 and 5) did not lock: each held at code 17 on a reversal with one polarity's lag at about 0.61 ns, outside the dead zone of 0.47 ns at fast, and its re-tune stepped back to 16.
 At fast a code moves the lag by about 0.75 ns and the offset splits the two polarities by up to 0.5 ns, more than twice D, so no code is quiet for both polarities (design review finding 7). It is listed in signoff/pending as mismatch_fast_lock, out of reach after three recorded attempts (Design failures, Recorded attempts on the fast corner's lock).
-The second attempt, a detector whose dead zone came from an rsil line in each clock path, locked all 23 runs of a repeat of this table (2026-12-23), but its D at the slow corner reached 1.33 ns over the dead-zone rows' 40 samples at 85 C, against 1.20 ns, and it was reverted.
+The second attempt, a detector whose dead zone came from an rsil line in each clock path, locked all 23 runs of a repeat of this table (2026-12-23), but its D at the slow corner reached 1.33 ns over the dead-zone rows' 40 samples at 85 C, against 1.20 ns (signoff sim of the deadzone bench, both cells extracted), and it was reverted.
 
 ### Crossings
 
