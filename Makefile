@@ -7,10 +7,10 @@ COSIM_LIB := $(BUILD)/ctrl/hustune_ctrl.so
 # Each name is one file under tests/cases, run by the rule for its kind.
 SV_TESTS    := ctrl_tb ctrl_reset_tb
 SPICE_TESTS := ctrl_cosim
-PY_TESTS    := test_measure test_lump_caps
+PY_TESTS    := test_measure test_lump_caps test_model_bench test_flow_report
 TESTS       ?= $(SV_TESTS) $(SPICE_TESTS) $(PY_TESTS)
 
-.PHONY: all cosim test clean logic-reset tune layout lumped pictures $(addprefix test-,$(TESTS))
+.PHONY: all cosim test clean logic logic-reset logic-loop flow tune layout lumped pictures $(addprefix test-,$(TESTS))
 
 all: cosim
 
@@ -50,8 +50,23 @@ clean:
 	rm -rf $(BUILD)/ctrl $(BUILD)/tests
 
 # SIGNOFF LOGIC BENCH
-# prints unknown_outputs for the logic_reset row
+# The reset test prints unknown_outputs for the logic_reset row, and the closed loop of the
+# controller with the real-number model prints failures for the logic_bench row.
+MODEL_SV := model/hustune_filter_model.sv model/hustune_pair_model.sv model/hustune_pd_model.sv
+
+logic: logic-reset logic-loop
+
 logic-reset: test-ctrl_reset_tb
+
+logic-loop: tests/cases/loop_tb.sv $(MODEL_SV) rtl/hustune_ctrl.sv
+	mkdir -p $(BUILD)/tests
+	iverilog -g2012 -Wall -o $(BUILD)/tests/loop_tb $^
+	vvp -n $(BUILD)/tests/loop_tb
+
+# CONTROLLER FLOW
+# the stock OpenROAD flow on the controller, about two minutes on two cores
+flow:
+	flow/run.sh
 
 # MAIN JOB
 # the whole channel tuning itself at the typical corner
@@ -85,6 +100,31 @@ crossing-blocks:
 
 crossing-tune: cosim
 	signoff sim $(SWEEPS) tune --corner slow_fast_passives,fast_slow_passives -j $(JOBS) --out $(BUILD)/sweeps/crossing_tune
+
+# MODEL SWEEPS
+# model-runs runs the model bench at the three corners; model-sweep runs 601 starts from 7 to
+# 13 MHz on the figures of each corner's run, which MODEL_RUNS may point at another run's.
+MODEL_RUNS ?= $(BUILD)/sweeps/model/spec/model
+STARTS     ?= 601
+
+.PHONY: model-runs model-sweep datasheet-plots
+
+model-runs: cosim
+	signoff sim signoff/hustune.toml model --corner tt,slow,fast -j 3 --out $(BUILD)/sweeps/model
+
+model-sweep:
+	for corner in tt slow fast; do \
+	  python3 scripts/model_bench.py --sweep $(MODEL_RUNS)/$$corner/params.txt --starts $(STARTS) \
+	    --out $(BUILD)/sweeps/model_long/$$corner || exit 1; \
+	done
+
+# DATASHEET PLOTS
+# VALUES is the values.csv of a run that holds the dead-zone rows, such as a whole signoff run's
+VALUES ?= $(BUILD)/signoff/hustune/spec/values.csv
+
+datasheet-plots:
+	python3 scripts/datasheet_plots.py --model $(MODEL_RUNS) --values $(VALUES) \
+	  --sweeps $(BUILD)/sweeps/model_long --out doc
 
 # LAYOUT
 # Redrawn on every call, since a fault build must redraw from a patched script.

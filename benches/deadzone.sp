@@ -1,51 +1,10 @@
 Dead zone of the phase detector driven by the two comparators
 
-* SUPPLY AND BIAS
-vsupply vdd 0 {vdd}
-vground vss 0 0
-ibiassine ibias_sine vss 10u
-ibiasref ibias_ref vss 10u
-vpol pol_source vss 0
-rpol pol_source pol 1k
-
-* FILTER OUTPUT
-* 10 MHz, rising crossing at 15 ns, from 0.81 of its negative peak at the start, where the
-* operating point is taken. The filter's amplitude follows the tone driver's swing, so it
-* scales with vdd: 380 mV peak differential at 1.2 V (tune bench, tt).
-.param amp={0.38*vdd/1.2}
-vsinep sinep_source vss sin(0.45 {amp/2} 10meg 0 0 306)
-vsinen sinen_source vss sin(0.45 {-amp/2} 10meg 0 0 306)
-rsinep sinep_source sinep 100 ; OTA output resistance estimate
-rsinen sinen_source sinen 100
-csinep sinep vss 0.5p ; column ADC
-csinen sinen vss 0.5p
-
-* REFERENCE
-* The controller's ref pin drives the mux's own drivers and divider. Its rising edge is
-* moved by alter below; the tone path is idle with sel low.
-vcm vcm vss 0.45
-vref ref_source vss pulse(0 {vdd} 10n 100p 100p 50n 200n)
-rref ref_source ref 200 ; controller output driver
-vsel sel vss 0
-vtone tone vss 0
-xmux tone ref sel tonep tonen refp refn vcm vdd vss hustune_mux
-vtonep tonep vss 0.45 ; the filter's virtual ground
-vtonen tonen vss 0.45
-
 * COMPARATORS AND DETECTOR
-xcompsine sinep sinen pol a ibias_sine vdd vss hustune_comp
-xcompref refp refn pol b ibias_ref vdd vss hustune_comp
-xdetector a b up dn vdd vss hustune_pd
-ca a vss 3f ; wire estimate
-cb b vss 3f ; wire estimate
-
-* CONTROLLER INPUT LOAD
-xloadupn upb up vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xloadupp upb up vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xloaddnn dnb dn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xloaddnp dnb dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-cup up vss 5f ; wire estimate
-cdn dn vss 5f ; wire estimate
+* The filter's amplitude follows the tone driver's swing, so it scales with vdd: 380 mV peak
+* differential at 1.2 V (tune bench, tt).
+.param amp={0.38*vdd/1.2}
+.include $ROOT/benches/pair_drive.spice
 
 * Both flip-flops start cleared, as the reset of the previous cycle leaves them.
 .ic v(xdetector.qa)=0 v(xdetector.qb)=0 v(xdetector.saa)={vdd} v(xdetector.sab)={vdd}

@@ -10,7 +10,8 @@ Tune bench: whole channel from a supply ramp, controller in d_cosim, cut-off aft
 .param tclk={1/fclk}
 .param tref={8/fclk}
 .param t_rst={40*tclk}
-.param t_tune_end={t_rst + 36*tref}
+.param tune_cycles=36
+.param t_tune_end={t_rst + tune_cycles*tref}
 .param t_mt0={t_tune_end + 5*tref}
 .param t_mt1={t_mt0 + 10*tref}
 * Windows start 2.5 clk after reset, once tune has passed the synchroniser. tune rises
@@ -88,7 +89,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save b0 b1 b2 b3 b4 done xdut.a xdut.b inp inn outp outn vdd#branch
+save b0 b1 b2 b3 b4 done pol xdut.a xdut.b inp inn outp outn vdd#branch
 tran 50p $&t_end 0 200p
 
 * POWER DURING TUNING
@@ -118,7 +119,8 @@ let vinp = v(inp)
 let vinn = v(inn)
 let voutp = v(outp)
 let voutn = v(outn)
-wrdata tune.dat code0 code1 code2 code3 code4 done a b vinp vinn voutp voutn
+let polarity = v(pol)
+wrdata tune.dat code0 code1 code2 code3 code4 done polarity a b vinp vinn voutp voutn
 let tone0 = 0.1*fclk/8
 let tone1 = 0.9*fclk/8
 let tone2 = fclk/8

@@ -5,6 +5,7 @@ The plan was reviewed before design work, and the channel was then built to the 
 The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Findings 12 to 14 came from a second reading of the plan and were checked on the first-cut circuits.
 Findings 15 to 22 came from a reading of the first landing's netlists, benches and controller.
+Findings 23 and 24 came from the model bench and the controller's flow.
 Where the covering run belongs to work that is not built yet, the row says so.
 
 .. list-table::
@@ -45,17 +46,17 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - model_cutoff can fail at random while the loop works, because a one-code difference moves fc by 1.5 to 2.8 %.
      - medium
      - The model takes D, the comparator pair's delay difference and the per-code lag from block runs at the same corner and prints the transistor run's margin at the deciding code.
-     - The model bench is not built yet.
+     - The model bench (model_code, model_cutoff) at tt, slow and fast, signoff sim on 2026-12-23 with the comparator and detector extracted: the model lands on the transistors' code at every corner (12, 9 and 16) and its cut-off lies within 0.02 % of theirs. Its lags at the final code lie within 0.16 ns of the transistor run's (tt: 0.06 and 0.04 ns against -0.10 and -0.08 ns for rising and falling crossings), and the transistor run's margin to the nearer dead-zone edge is 0.56 ns at tt, 0.44 ns at slow and 0.10 ns at fast, so the fast corner is the one where a model error of 0.1 ns could move the code.
    * - 7
      - D built from gate delays is too small where fast transistors meet slow passives, and the counter toggles between two codes.
      - medium
      - The code holds at the first reversal of direction, which bounds the error by one step.
-     - The controller's testbench checks the hold. D of the drawn detector is 0.47 ns at the fast corner and at ff with slow passives and 85 C, and 0.66 to 0.68 ns at ff with 1.08 V and 85 C (deadzone bench in make crossings). In make mismatch 3 of the 6 runs at the fast corner held at code 17 on a reversal with one polarity's lag at 0.61 ns, and their re-tune stepped back to 16, so locked was 0 with the cut-off within 1.6 %: a code's lag step of about 0.75 ns and the offset's split of the two polarities exceed 2D. Three attempts at a dead zone that spreads less over the corners are recorded with the design failures: an rsil-line detector, drawn and extracted, locked all 23 runs of make mismatch (D 0.75 ns at fast) but reached 1.33 ns over the dead-zone rows' 40 samples at slow and 85 C, and larger reset devices that cut its mismatch lost the balance between the corners. Open, out of reach after those attempts (listed in signoff/pending as mismatch_fast_lock); the model sweep is not built yet.
+     - The controller's testbench checks the hold. D of the drawn detector is 0.47 ns at the fast corner and at ff with slow passives and 85 C, and 0.66 to 0.68 ns at ff with 1.08 V and 85 C (deadzone bench in make crossings). In make mismatch 3 of the 6 runs at the fast corner held at code 17 on a reversal with one polarity's lag at 0.61 ns, and their re-tune stepped back to 16, so locked was 0 with the cut-off within 1.6 %: a code's lag step of about 0.75 ns and the offset's split of the two polarities exceed 2D. Three attempts at a dead zone that spreads less over the corners are recorded with the design failures: an rsil-line detector, drawn and extracted, locked all 23 runs of make mismatch (D 0.75 ns at fast) but reached 1.33 ns over the dead-zone rows' 40 samples at slow and 85 C, and larger reset devices that cut its mismatch lost the balance between the corners. Open, out of reach after those attempts (listed in signoff/pending as mismatch_fast_lock). The model bench's sweep at fast (D 0.47 ns drawn with 0.04 ns sigma, 100 starts) holds row 2 for starts from 7.91 MHz up, and its starts from 7.0 to 7.6 MHz end at codes 0 to 2 with done low after 36 cycles, because they need more than 12 steps (finding 8).
    * - 8
      - The ends of the 7 to 13 MHz span cannot settle in 28 reference cycles from code 16.
      - low
-     - None within the specification, which fixes code 16 and the step rate. Row 2 holds for starts of about 7.2 to 12.9 MHz.
-     - The model's settle figures across its sweep, not built yet.
+     - None within the specification, which fixes code 16 and the step rate. The k-th step lands 2k + 2.25 reference cycles after reset, so 12 steps fit in 28 cycles and row 2 holds only for starts that need at most 12 steps from code 16.
+     - The model bench's sweep (100 starts from 7 to 13 MHz with D and the pair's delays drawn, signoff sim on 2026-12-23): row 2 holds for starts from 7.85 to 12.39 MHz at tt, 7.91 to 12.58 MHz at slow and 7.91 to 12.39 MHz at fast, and the slowest start settles at 34.25 cycles. The model figures settle_span_low_mhz and settle_span_high_mhz print the span at every corner.
    * - 9
      - With planted faults the CI run goes past 30 minutes.
      - low
@@ -126,4 +127,14 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - low
      - The tune bench starts its windows 2.5 clk after reset and raises tune 13.5 clk into a window, between clock edges. The rest were corrected.
      - None needed.
+   * - 23
+     - The loop's lock point sits above 10 MHz, so filters that start above the target and count up land near the upper edge of the dead zone. The lag beyond the Butterworth phase (1.4 to 1.7 ns, tone path included) is larger than the pair's delay difference (a 0.68 ns ahead of b), and the centre of the dead zone lies at 10.19 MHz at tt, 10.26 MHz at slow and 10.25 MHz at fast.
+     - medium
+     - None yet. About 0.75 ns more delay in the reference path would centre the lock point on 10 MHz.
+     - The model bench's stretch row model_yield: 94 % of the 100 starts land within 3 % at tt, 54 % at slow and 76 % at fast (signoff sim on 2026-12-23), against 99 %. Starts above the corner's own cut-off land up to 4.8 % high at slow in the model. Row 1 at the three corners is met (10.18, 10.06 and 10.34 MHz).
+   * - 24
+     - The tune bench's power leaves the controller out, and the controller at 80 MHz adds about 0.34 mW at 1.2 V and 25 C, which brings the total during tuning to about 8.2 mW against row 7's 8 mW.
+     - medium
+     - None yet. The analog blocks draw 7.86 mW at tt against the plan's 6.3 mW.
+     - The flow bench reports the controller's power at its slow and fast corners (0.27 and 0.41 mW with the flow's default switching activity), and a report_power run on the routed controller with the typical library gives 0.34 mW. Listed in signoff/pending as power_with_controller.
 

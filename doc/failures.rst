@@ -125,6 +125,20 @@ The tune bench's locked figure must hold in every run of make mismatch, and the 
 
 The records of the three attempts (Fast-corner lock under mismatch, first, second and third attempt) hold their figures and the analysis: a dead zone within the band at both ends and above about 0.65 ns at fast needs a line of about 0.75 ns at slow and -20 C and a reset path whose gates track the clock path's own gates at every corner, which was not drawn.
 
+Model, logic bench and flow
+---------------------------
+
+- The model bench's filter deck first printed a tone phase of 0 at every code, because the phase was taken as element 0 of a one-point AC result, which ngspice holds as a scalar.
+  The deck now takes the scalar itself.
+- Decks that the model bench writes itself found no MOS model when they were run by hand, since ngspice loads the kit's OSDI models from the start-up file that signoff names in SPICE_USERINIT_DIR.
+  The model bench runs its decks only under signoff, which sets that variable for commands too.
+- The first model run at the slow corner took 2 min 50 s for the filter deck alone, most of it in the 64 operating points of the AC runs (about 3 s each, with or without the comparator's load).
+  It was kept, since the filter's response at all 32 codes is what the model needs. The tune deck runs beside the block decks, so a corner takes about 8 minutes of wall time (12 CPU-minutes at slow).
+- In the controller's flow, pins on the left and right edges met the power ring's stacked vias, and one Metal3 spacing violation on up lasted 19 router iterations.
+  The pins are now placed on the top and bottom edges only.
+- OpenSTA does not time through clear pins by default, so the clears of the capture flops from arm and probe_arm were not timed.
+  The flow script's corner runs enable the preset and clear arcs. The assertion of rst_n is then timed through every register too, which sets the worst setup path (4.77 ns of slack against the flow's own 8.09 ns).
+
 Bench cost
 ----------
 
