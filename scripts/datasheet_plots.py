@@ -13,6 +13,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -64,6 +65,9 @@ def plot_response(model, out):
         axis.semilogx(freq / 1e6, gain, color=COLOURS[corner], label=f"{corner}, code {code}")
     axis.axhline(-3.0103, color="grey", linewidth=0.6)
     axis.axvspan(9.6, 10.4, color="grey", alpha=0.15)
+    axis.set_xticks([2, 5, 10, 20, 40])
+    axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain against 1.25 MHz (dB)")
     axis.set_ylim(-25, 2)
@@ -115,10 +119,10 @@ def read_sweep(path):
 
 def plot_sweep(model, sweeps, out):
     fig, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
+    for order, corner in enumerate(CORNERS):
         path = os.path.join(sweeps, corner, "sweep.csv") if sweeps else os.path.join(model, corner, "sweep.csv")
         start, fc = read_sweep(path)
-        axis.plot(start, fc, ".", markersize=2, color=COLOURS[corner], label=corner)
+        axis.plot(start, fc, ".", markersize=2, color=COLOURS[corner], label=corner, zorder=3 - order)
     axis.axhspan(9.7, 10.3, color="grey", alpha=0.15)
     axis.axhspan(9.6, 10.4, color="grey", alpha=0.1)
     axis.set_xlabel("cut-off at code 16 before tuning (MHz)")

@@ -22,7 +22,7 @@ A dead-zone phase detector compares the squared filter output with the divider's
 Results
 -------
 
-The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 3, the clean-clone run of .ci/run on 2026-12-23 at commit db4bb42, unless a cell names another run.
+The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 6, the clean-clone run of .ci/run on 2026-12-23 at commit a64e8f6, unless a cell names another run.
 Every bench simulates the comparator and the detector from their drawn layouts: the detector as signoff extracts it, with capacitance, and the comparator from that extraction with each coupling capacitor under 0.2 fF moved to ground on both its nodes (`make lumped`; 20 fF of 557 fF moved).
 The filter, mux, bias and banks are not drawn and are simulated from their schematics.
 The last column gives CI run 1 (commit 7ac4a12), in which the comparator was still simulated from its schematic, for comparison.
@@ -38,6 +38,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 | worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | -0.12 ns | 0.63 ns | -0.38 ns | -0.51 to 0.60 / -0.80 to 0.90 / -0.38 to 0.62 ns | 0.59 / 0.32 / -0.46 ns |
 | tone at the filter output, peak differential | | 393 mV | 341 mV | 443 mV | | 381 / 341 / 443 mV |
 | power during tuning (power) | at most 8 mW at tt | 7.86 mW | 5.82 mW | 10.09 mW | | 7.86 / 5.82 / 10.09 mW |
+| power during tuning with the controller (row 7, added by hand, open) | at most 8 mW at tt | **about 8.2 mW** (7.86 + 0.34) | | | | |
 | D between the detector inputs (dead_zone_lead, dead_zone_lag) | 0.65 to 1.20 ns at slow | | | | 0.99 to 1.15 ns (40 samples each at -20 C and 85 C, slow) | 1.00 to 1.14 ns (79 of 80 samples ran) |
 | comparator offset, sigma of 40 samples (comp_offset) | at most 3 mV at tt | | | | 2.24 mV at tt | 2.62 mV at tt; 2.64 and 3.11 mV at slow and fast (signoff sim) |
 | offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | 0.02 to 0.39 ns (worst 0.394 ns, seed 1) | 0.26 ns |
@@ -49,8 +50,19 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 | smallest OTA tail margin, every tail (tail_margin) | at least 50 mV | 201 | **37.5 (out of reach)** | 381 | not run | 201 / 37.5 / 381 |
 | recovery from every OTA output at vdd (startup) | 1 | 1 | 1 | 1 | not run | 1 / 1 / 1 |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | | | | 0 |
+| closed-loop logic bench failures (logic_bench) | 0 | 0 | | | | |
+| model against transistors, final code (model_code) | at most 1 code | 0 (12 and 12) | 0 (9 and 9) | 0 (16 and 16) | | |
+| model against transistors, cut-off (model_cutoff) | at most 1 % | 0.006 % | 0.011 % | 0.007 % | | |
+| transistor run's margin to the nearer dead-zone edge at its final code | | 0.56 ns | 0.44 ns | 0.10 ns | | |
+| model sweep, starts landing within 3 % of 10 MHz (model_yield, stretch) | at least 99 % | **94 %** | **54 %** | **76 %** | | |
+| model sweep, starts for which row 2 holds | | 7.85 to 12.39 MHz | 7.91 to 12.58 MHz | 7.91 to 12.39 MHz | | |
+| controller flow, worst setup and hold slack at its slow and fast corners (flow_setup, flow_hold) | at least 0 ns | 4.77 ns (slow) and 0.115 ns (fast) | | | | |
+| controller flow, detailed-route violations (flow_route) | 0 | 0 | | | | |
 
 The dead-zone, offset and lag rows run only at the corner their row names, with mismatch. The noise figure is an estimate from .noise on the filter alone (see Verification).
+The model rows come from the model bench, which runs its own block decks and a shortened tune deck at each corner (see Verification). The logic and flow rows have no analog corner.
+The controller's power is not in the tune bench's figure, because the controller runs in d_cosim. A report_power run on the routed controller with the typical library (1.2 V, 25 C) and the flow's default switching activity gives 0.34 mW, and the flow's own report gives 0.27 mW at its slow and 0.41 mW at its fast corner, so the total during tuning at tt is about 8.2 mW and misses row 7's 8 mW. It is listed in signoff/pending as power_with_controller (design review finding 24).
+The model sweep's yield misses its stretch row because the loop's lock point sits 1.9 to 2.6 % above 10 MHz (design review finding 23), so starts that need counts up land near the upper edge of the dead zone.
 
 The retarget rows run the tune bench at tt with other clocks, where the loop must move the code (CI run 3):
 
@@ -128,6 +140,20 @@ The tail margin at slow is the open row of the main table. With fast passives wh
 With slow passives when hot, the bank spans 4.97 to 8.88 MHz and the loop saturates at code 0 with the cut-off 11.3 % low; the lag bench's fixed code 13 is then so far from tune that its measure finds no crossing.
 In both, done stays low, as it should when the loop cannot tune. Both crossings lie outside the bank's span of 0.7 to 1.3 of the nominal capacitance, which the specification fixes, as design review finding 11 expected, and are listed in signoff/pending as out of reach within that span.
 
+### Model sweeps
+
+`make model-sweep` on 2026-12-23, on the model figures of CI run 6's model bench (MODEL_RUNS pointed at that run's folders): 601 starts from 7 to 13 MHz at each corner, with D and the pair's delays drawn from seed 1 as in the bench's own 100-start sweep.
+
+| corner | within 3 % of 10 MHz | row 2 holds for starts (MHz) | slowest settle (cycles) | bench's 100 starts: within 3 %, row 2 span |
+|---|---|---|---|---|
+| tt | 95.3 % | 8.05 to 12.31 | 34.25 | 94 %, 7.85 to 12.39 |
+| slow | 55.2 % | 8.05 to 12.51 | 34.25 | 54 %, 7.91 to 12.58 |
+| fast | 72.2 % | 8.04 to 12.43 | 34.25 | 76 %, 7.91 to 12.39 |
+
+The span is the unbroken run of starts around the corner's own start for which the last change comes within 28 cycles with none after, so one drawn start that misses ends it.
+Starts below about 7.1 MHz or above about 12.7 MHz need a code beyond the bank's 0 to 31 and end at the bank's edge.
+Most of the misses of the 3 % band are starts above the corner's own, which count up and stop near the upper edge of a dead zone centred 1.9 to 2.6 % above 10 MHz (design review finding 23). The plot is doc/sweep.png.
+
 ### CI cost
 
 | run | commit | wall time (8 cores) | user CPU time | notes |
@@ -137,11 +163,13 @@ In both, done stays low, as it should when the loop cannot tune. Both crossings 
 | CI run 3 | db4bb42 | 1924 s | 173 min | dead-zone bench shortened by a third (85 CPU-minutes for its 80 runs); a few short scratch decks of the detector alone ran beside it |
 | CI run 4 | 0e9c37e | 1707 s | 155 min | the same circuits and benches as run 3, with only the README and doc/ changed; the machine to itself |
 | CI run 5 | ab38d53 | 1894 s | 168 min | the same circuits and benches as runs 3 and 4, with doc/ and signoff/pending changed; the machine to itself |
+| CI run 6 | a64e8f6 | 2249 s | 219 min | the same circuits; the model bench at three corners, the closed-loop logic bench, the controller's flow and the fault fault_logic added; the machine to itself |
 
 The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
 On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI runs 4 and 5 ended with the same verdicts as run 3; at 168 CPU-minutes, run 5 would take about 85 to 90 minutes on 2 cores by the same count.
+CI run 6 ended SIGNOFF OPEN for hustune (tail_margin alone failing, the stretch row model_yield printed as missed), OPEN for hustune_comp and PASS for hustune_pd, with both of hustune's planted faults caught. Its 219 CPU-minutes would take about 110 minutes on 2 cores by the same count, inside the 120-minute limit with little to spare. The model bench took about 7.5 minutes of wall time at each corner, its tune deck running beside its block decks.
 
-Open items are listed in signoff/pending, which CI prints: the real-number model, the closed-loop logic bench and the controller's flow are not built, the controller's planted fault is not built, the OTA tail margin misses by 12.5 mV at the slow corner and the comparator's sine-to-edge skew misses its 0.5 ns, both after three attempts, three of six mismatch runs at the fast corner do not lock (out of reach after three attempts), and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
+Open items are listed in signoff/pending, which CI prints: the OTA tail margin misses by 12.5 mV at the slow corner and the comparator's sine-to-edge skew misses its 0.5 ns, both after three attempts, three of six mismatch runs at the fast corner do not lock (out of reach after three attempts), the two crossings of transistors against passives lie outside the bank's span, which the specification fixes, and the power during tuning with the controller counted is about 8.2 mW against 8 mW, with no attempt made yet.
 
 Blocks and ports
 ----------------
@@ -168,14 +196,14 @@ The controller's ref output is named reference in SystemVerilog, where ref is a 
 Using it
 --------
 
-The project needs `signoff`, the sign-off command installed on the design machines, besides the kit, ngspice 45 with OSDI, Verilator, Icarus Verilog, Python 3 with numpy and scipy, and make.
+The project needs `signoff`, the sign-off command installed on the design machines, besides the kit, ngspice 45 with OSDI, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its ihp-sg13g2 platform (in $FLOW_HOME), Python 3 with numpy and scipy, and make. The datasheet's plots also need matplotlib.
 Only a run whose last line reads SIGNOFF PASS is signed off. Until the open items in signoff/pending are closed, `signoff run` ends with SIGNOFF OPEN.
 
 The whole channel tuning itself at the typical corner, printing the final code (code_final), the cut-off (fc_mhz) and the settle time (settle_cycles) among the tune bench's figures:
 
     make tune
 
-The project's tests (controller testbench and reset test in Icarus, the controller in ngspice through d_cosim, and the tests of the measurement and netlist scripts):
+The project's tests (controller testbench and reset test in Icarus, the controller in ngspice through d_cosim, and the tests of the measurement, netlist, model bench and flow report scripts):
 
     make test
 
@@ -187,6 +215,9 @@ Runs kept outside CI:
     make -j2 mismatch JOBS=4     # the tune bench with seeds 1 to 10 at tt and 1 to 5 at slow and fast
     make -j2 crossings JOBS=4    # block benches at the crossings, and the tune bench at the two passive crossings
     make pictures                # the layout pictures in doc/
+    make model-runs              # the model bench at tt, slow and fast, into build/sweeps/model
+    make model-sweep             # 601 starts from 7 to 13 MHz on each corner's model figures
+    make datasheet-plots         # the datasheet's plots in doc/, from MODEL_RUNS, VALUES and the long sweeps
 
 Verification
 ------------
@@ -202,7 +233,9 @@ Verification
 | noise | benches/noise.sp | .noise from 1 kHz to 30 MHz at codes 0, 16 and 31 |
 | headroom | benches/headroom.sp | the smallest switch overdrive and the smallest margin of every OTA tail |
 | startup | benches/startup.sp | the filter recovering from every OTA output at vdd with vcm and ibias arriving late |
-| logic | make logic-reset | the controller's outputs after reset in Icarus |
+| model | scripts/model_bench.py with benches/model_filter.sp, benches/model_comp.sp, benches/deadzone.sp and benches/tune.sp | at each corner: the filter's lag at code 16 from a transient and its AC response at all 32 codes, the two comparators' delays on the filter's sine and the reference for both polarities, D, and a tune deck shortened to 28 cycles with no re-tune; the real-number model (model/) with the real controller in Icarus on those figures, compared with the tune deck's code and cut-off; and a sweep of 100 starts from 7 to 13 MHz |
+| logic | make logic | the controller's outputs after reset in Icarus, and the closed-loop bench tests/cases/loop_tb.sv: the controller with the model from reset both ways, a re-tune the other way, up and dn each stuck and each silent, saturation at codes 0 and 31 |
+| flow | make flow (flow/run.sh) | the controller through the stock OpenROAD flow for ihp-sg13g2, 80 MHz on clk, up and dn as clocks of their own, 5 % derate, each of the slow and fast corners timed on its own after routing |
 | pd_deadzone | benches/pd_deadzone.sp | the detector alone (signoff/hustune_pd.toml), driven by transistor inverters, D on each side |
 | comp_delay | benches/comp_delay.sp | the comparator alone (signoff/hustune_comp.toml), its delay on the filter's sine and on a sharp edge |
 
@@ -215,7 +248,12 @@ Every filter bench loads the outputs with the column ADC (0.5 pF a side) and an 
 The tune bench measures the cut-off with four equal tones at 0.1, 0.9, 1.0 and 1.1 times the reference frequency, whole periods in ten reference cycles.
 The -3 dB crossing of the gain relative to the lowest tone is interpolated between the two tones around it as a Butterworth response, in which log(10^(-G/10) - 1) is a straight line in log f.
 The locked figure is 1 only if done is high after 36 reference cycles, the code did not change in the last 8, the lag between the squared output and the reference stayed within 1.2 ns in the last 8, and the re-tune made no count and raised done again.
-Power is the average vdd current during tuning times the supply. It does not include the controller, which runs in d_cosim.
+Power is the average vdd current during tuning times the supply. It does not include the controller, which runs in d_cosim, and whose power comes from the routed controller (see Results).
+
+The model represents the filter by its cut-off at each code and the lag beyond the third-order Butterworth phase at the tone, the comparator pair by its delays for rising and falling crossings, and the detector by D on each side, with reset and clock paths as in the circuit.
+The filter's lag at code 16 comes from a transient from the tone pin, tone path included, and the AC phase at the tone carries it to the other codes. Its cut-off is the AC -3 dB point against the gain at 1.25 MHz, as the tune bench measures it.
+The filter's own difference between rising and falling crossings is given to the squaring comparator's delays. The sweep scales every code's cut-off to the start and draws D (0.04 ns sigma), the split between the polarities (0.2 ns) and the pair's common difference (0.1 ns) from seed 1. The first two sigmas come from the dead-zone and lag_offset rows, the third is chosen.
+The model samples the code on clk's falling edge and the tune bench on its rising edge, so the model's settle figures read 1/16 of a cycle lower.
 
 After each rise of tune the controller probes the detector in the first window: the reference rises two clk early before the rising crossing and falls two clk late after the falling crossing, and only a dn and then an up, each alone, pass. Until the detector has passed, nothing counts, done stays low and the code holds, and every second window probes again.
 
@@ -229,6 +267,7 @@ Planted faults, each a patch that signoff applies to a copy:
 | miller_half | signoff/hustune.toml | both Miller capacitors of the OTA at half area | the phase-margin rows |
 | fault_circuit_model | signoff/hustune_pd.toml | one clock chain of the detector left at seven stages, in schematic and layout | the detector's D row |
 | fault_layout | signoff/hustune_pd.toml | the slave input switch of both flip-flops drawn at twice its width, in the layout alone | LVS |
+| fault_logic | signoff/hustune.toml | the controller's count up loses its limit at code 31, so the code wraps to 0 | the logic bench's saturation checks |
 
 Documents
 ---------
@@ -236,4 +275,5 @@ Documents
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/attempts/: the records of the three attempts on each item kept open as out of reach (tail_margin, comp_sine_skew, mismatch_fast_lock).
+- doc/datasheet.md: the IP's datasheet, with its plots in doc/ (response, cutoff_code, tuning_code, sweep and deadzone PNGs, written by scripts/datasheet_plots.py from CI run 6's folders and the model sweeps).
 - doc/hustune_pd.png and doc/hustune_comp.png: the drawn cells.

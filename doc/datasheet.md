@@ -1,0 +1,89 @@
+# hustune datasheet
+
+hustune is a fully differential third-order Butterworth low-pass filter with a 10 MHz cut-off, in IHP SG13G2 at 1.2 V.
+It is the anti-alias filter of a time-of-flight sensor's receive channel and sits between the pixel column and the column ADC, whose 0.5 pF a side it drives.
+The filter tunes its own capacitors. At power-up and between frames it is taken off-line and fed a 10 MHz square wave, and a controller steps a 5-bit capacitor code until the filter's output crosses 135 degrees behind the tone, within the dead zone D of a phase detector.
+The filter is an active-RC real pole followed by a Tow-Thomas biquad, built from three two-stage Miller OTAs with rsil resistors and binary cap_cmim banks that span 0.7 to 1.3 of the nominal capacitance.
+
+The figures below come from CI run 6 (`signoff run` on every configuration, clean clone of commit a64e8f6, 2026-12-23) unless a row names another run.
+The comparator and the detector are simulated from their drawn layouts, extracted with capacitance. The filter, mux, bias and banks are simulated from their schematics with estimated wire loads.
+Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| inp, inn | input | differential signal from the pixel column, common mode 0.45 V |
+| outp, outn | output | differential output to the column ADC |
+| vcm | input | 0.45 V common-mode reference from the chip reference |
+| ibias | input | 10 uA sunk by the chip reference |
+| clk | input | 80 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| tune | input | a rising edge starts a tuning, and tune must stay high while it runs |
+| done | output | high when the code is tuned |
+| code[4:0] | output | capacitor code, 16 after reset |
+| vdd, vss | supply | 1.2 V nominal |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 85 | C |
+| vcm | | 0.45 | | V |
+| ibias | | 10 | | uA |
+| clk | | 80 | | MHz |
+| cut-off at code 16 before tuning, for row 2's settle time (model sweep of 601 starts, every corner) | 8.05 | | 12.31 | MHz |
+
+The bank reaches 10 MHz when the untuned cut-off at code 16 lies between about 7.1 and 12.7 MHz, since the cut-off at code 0 is 1.41 times and at code 31 0.785 times the one at code 16 at every corner.
+At the three corners the bank spans 7.40 to 13.30 MHz (tt), 6.90 to 12.40 MHz (slow) and 8.11 to 14.60 MHz (fast) from code 31 to code 0 (model bench, filter deck).
+Fast passives when cold and slow passives when hot lie outside the bank's span. There the loop saturates at code 31 or 0 with done low (make crossings, 11.28 MHz and 8.87 MHz).
+
+## Tuning sequence
+
+The controller counts clk in windows of 16 periods, two cycles of the 10 MHz tone, with the tone's rising edge at clk 0 of every window.
+
+1. rst_n low sets the code to 16 and done low.
+2. While tune is high, sel puts the tone on the filter's input in place of the signal, from the next window boundary.
+3. The first window after each rise of tune probes the detector. The reference rises two clk early and falls two clk late, and the detector must answer dn and then up. Until it does, no count is made, done stays low and every second window probes again.
+4. Every window after that compares the squared output with the reference three clk after the tone, on rising crossings and on falling crossings in turn, and counts the code up or down by one at clk 14. The k-th count lands 2k + 2.25 tone cycles after the reset release, so 12 counts fit in the 28 cycles of row 2.
+5. done rises after two windows in a row with no count, or at the first reversal of direction, where the code is then held. A count or a stuck detector output keeps done low.
+6. Taking tune low returns the signal to the filter at the next window boundary, and code and done are held. A later rise of tune re-tunes from the held code.
+
+A user should wait for done after each rise of tune, and at most 36 tone cycles (3.6 us) from the reset release at the three corners (tune bench).
+
+## Electrical characteristics
+
+Min, typ and max are over the three corners. Columns for mismatch and crossings give the spread of those runs, and the last column says where each figure comes from.
+
+| parameter | min | typ (tt) | max | under mismatch and at crossings | unit | source |
+|---|---|---|---|---|---|---|
+| cut-off after tuning (limit 9.6 to 10.4) | 10.06 | 10.18 | 10.34 | 9.95 to 10.35 over the 23 runs of make mismatch (2026-12-23, same circuits) | MHz | whole channel, comparator and detector extracted, tune bench |
+| final code | 9 | 12 | 16 | 8 to 17 | | tune bench |
+| last code change after reset (limit 28) | 0 | 10.3 | 16.3 | at most 22.3 | tone cycles | tune bench |
+| D, filter leading and lagging (limit 0.65 to 1.20 at slow) | 0.47 (fast) | 0.65 | 1.05 (slow) | 0.99 to 1.15 at slow over 80 samples at -20 C and 85 C | ns | detector and comparators extracted, deadzone and model benches |
+| comparator offset, sigma | | 2.24 | | 40 samples | mV | comparator extracted, offset bench |
+| differential phase margin, worst OTA and code (limit 60) | 61.1 | 61.9 | 63.3 | 60.2 at ff, 1.32 V, 85 C, wcs passives | deg | schematic, stability bench |
+| common-mode phase margin, worst OTA and code (limit 45) | 47.6 | 53.6 | 58.3 | 43.4 at ss, 1.08 V, -20 C, bcs passives | deg | schematic, stability bench |
+| HD3, 1 MHz, 400 mV peak-to-peak differential (limit -50) | -92.8 | -88.8 | -82.1 | | dBc | schematic, linearity bench |
+| output noise, 1 kHz to 30 MHz (limit 300) | 206 | 233 | 268 | | uVrms | schematic, .noise estimate |
+| analog power during tuning | 5.82 | 7.86 | 10.09 | | mW | tune bench |
+| controller power at 80 MHz | 0.27 | 0.34 | 0.41 | | mW | routed controller, OpenSTA with the flow's default activity |
+| model against transistors, final code | 0 | 0 | 0 | | codes | model bench |
+| model against transistors, cut-off | 0.006 | 0.006 | 0.011 | | % | model bench |
+| model sweep, starts landing within 3 % (stretch row, at least 99) | 54 | 94 | 94 | 55, 95 and 72 at slow, tt and fast over 601 starts (make model-sweep) | % | model bench, 100 starts from 7 to 13 MHz |
+
+Row 7 limits the power during tuning at tt to 8 mW. The analog blocks draw 7.86 mW there, and with the controller the total comes to about 8.2 mW, which misses the limit. It is an open item of the project.
+
+The loop locks the 135 degree point plus the comparator pair's delay difference and the tone path's extra lag, which puts the centre of the dead zone at 10.19 MHz (tt), 10.26 MHz (slow) and 10.25 MHz (fast) in the model. Filters that start above their target count up and land near the upper edge of the dead zone, up to 4.8 % high at the slow corner's figures in the model sweep.
+
+## Plots
+
+All plots are made by scripts/datasheet_plots.py from the run folders of CI run 6 and the long model sweep (`make model-sweep`).
+
+- doc/response.png: magnitude response after tuning at the three corners, relative to 1.25 MHz, at the code where the transistor run ended.
+- doc/cutoff_code.png: cut-off against code at the three corners (model bench, filter deck).
+- doc/tuning_code.png: the code from reset during tuning at the three corners (model bench, its transistor run).
+- doc/sweep.png: cut-off after tuning against the cut-off at code 16 before tuning (model, 601 starts per corner).
+- doc/deadzone.png: D over the dead-zone rows' 80 mismatch samples at slow.
+- doc/hustune_pd.png and doc/hustune_comp.png: the drawn detector and comparator.
