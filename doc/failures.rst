@@ -139,6 +139,12 @@ Model, logic bench and flow
 - OpenSTA does not time through clear pins by default, so the clears of the capture flops from arm and probe_arm were not timed.
   The flow script's corner runs enable the preset and clear arcs. The assertion of rst_n is then timed through every register too, which sets the worst setup path (4.77 ns of slack against the flow's own 8.09 ns).
 
+Power with the controller
+-------------------------
+
+- Row 7 counts the whole IP during tuning, and the controller at 80 MHz adds about 0.34 mW to the tune bench's 7.86 mW at tt, about 8.2 mW in all.
+  A first attempt cut every OTA's current by 7.7 % (bias diode 24u to 26u) and lengthened the lead resistors by 6.5 % to restore the -135 degree point. It gave 7.44 mW and held the tune, stability and block rows, but the lag_offset row rose from 0.3945 to 0.4026 ns against 0.4, so it was reverted and the item stays open (Power with the controller, first attempt).
+
 Bench cost
 ----------
 

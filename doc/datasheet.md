@@ -73,7 +73,7 @@ Min, typ and max are over the three corners. Columns for mismatch and crossings 
 | model against transistors, cut-off | 0.006 | 0.006 | 0.011 | | % | model bench |
 | model sweep, starts landing within 3 % (stretch row, at least 99) | 54 | 94 | 94 | 55, 95 and 72 at slow, tt and fast over 601 starts (make model-sweep) | % | model bench, 100 starts from 7 to 13 MHz |
 
-Row 7 limits the power during tuning at tt to 8 mW. The analog blocks draw 7.86 mW there, and with the controller the total comes to about 8.2 mW, which misses the limit. It is an open item of the project.
+Row 7 limits the power during tuning at tt to 8 mW. The analog blocks draw 7.86 mW there, and with the controller the total comes to about 8.2 mW, which misses the limit. It is an open item of the project. A first attempt with 7.7 % less OTA current brought the analog blocks to 7.44 mW but moved the offset path's lag row past its limit, and was reverted.
 
 The loop locks the 135 degree point plus the comparator pair's delay difference and the tone path's extra lag, which puts the centre of the dead zone at 10.19 MHz (tt), 10.26 MHz (slow) and 10.25 MHz (fast) in the model. Filters that start above their target count up and land near the upper edge of the dead zone, up to 4.8 % high at the slow corner's figures in the model sweep.
 
