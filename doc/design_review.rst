@@ -136,5 +136,5 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The tune bench's power leaves the controller out, and the controller at 80 MHz adds about 0.34 mW at 1.2 V and 25 C, which brings the total during tuning to about 8.2 mW against row 7's 8 mW.
      - medium
      - None yet. The analog blocks draw 7.86 mW at tt against the plan's 6.3 mW.
-     - The flow bench reports the controller's power at its slow and fast corners (0.27 and 0.41 mW with the flow's default switching activity), and a report_power run on the routed controller with the typical library gives 0.34 mW. A first attempt, every OTA's current cut by 7.7 % with the lead resistors lengthened 6.5 %, met the power with the controller (7.78 mW) and every row of the tune and stability benches, but moved lag_offset to 0.4026 ns against 0.4 and was reverted (Power with the controller, first attempt). Listed in signoff/pending as power_with_controller.
+     - The flow bench reports the controller's power at its slow and fast corners (0.27 and 0.41 mW with the flow's default switching activity), and a report_power run on the routed controller with the typical library gives 0.34 mW. A first attempt, every OTA's current cut by 7.7 % with the lead resistors lengthened 6.5 %, met the power with the controller (7.78 mW) and every row of the tune and stability benches, but moved lag_offset to 0.4026 ns against 0.4 and was reverted (Power with the controller, first attempt). A second with a 4 % cut met both at tt by 0.02 mW and 2.4 ps, within the uncertainty of the controller's figure, and was not adopted (second attempt). Listed in signoff/pending as power_with_controller.
 

@@ -144,6 +144,7 @@ Power with the controller
 
 - Row 7 counts the whole IP during tuning, and the controller at 80 MHz adds about 0.34 mW to the tune bench's 7.86 mW at tt, about 8.2 mW in all.
   A first attempt cut every OTA's current by 7.7 % (bias diode 24u to 26u) and lengthened the lead resistors by 6.5 % to restore the -135 degree point. It gave 7.44 mW and held the tune, stability and block rows, but the lag_offset row rose from 0.3945 to 0.4026 ns against 0.4, so it was reverted and the item stays open (Power with the controller, first attempt).
+  A second attempt with a 4 % cut gave 7.64 mW and lag_offset 0.3976 ns at tt, both within a few hundredths of their limits and not run at slow and fast, so it was not adopted (second attempt).
 
 Bench cost
 ----------

@@ -170,7 +170,7 @@ The CPU time is the user time of .ci/run's shell and everything it waited for, f
 On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI runs 4 and 5 ended with the same verdicts as run 3; at 168 CPU-minutes, run 5 would take about 85 to 90 minutes on 2 cores by the same count.
 CI run 6 ended SIGNOFF OPEN for hustune (tail_margin alone failing, the stretch row model_yield printed as missed), OPEN for hustune_comp and PASS for hustune_pd, with both of hustune's planted faults caught. Its 219 CPU-minutes would take about 110 minutes on 2 cores by the same count, inside the 120-minute limit with little to spare. CI run 7 ended with the same verdicts, and its 226 CPU-minutes would take about 113 minutes on 2 cores, so the next bench added must come with a saving; the dead-zone rows' 80 runs were the largest share in CI run 3 (85 CPU-minutes). The model bench took about 7.5 minutes of wall time at each corner, its tune deck running beside its block decks.
 
-Open items are listed in signoff/pending, which CI prints: the OTA tail margin misses by 12.5 mV at the slow corner and the comparator's sine-to-edge skew misses its 0.5 ns, both after three attempts, three of six mismatch runs at the fast corner do not lock (out of reach after three attempts), the two crossings of transistors against passives lie outside the bank's span, which the specification fixes, and the power during tuning with the controller counted is about 8.2 mW against 8 mW, where a first attempt at less OTA current met the power but moved the lag_offset row 2.6 ps past its limit.
+Open items are listed in signoff/pending, which CI prints: the OTA tail margin misses by 12.5 mV at the slow corner and the comparator's sine-to-edge skew misses its 0.5 ns, both after three attempts, three of six mismatch runs at the fast corner do not lock (out of reach after three attempts), the two crossings of transistors against passives lie outside the bank's span, which the specification fixes, and the power during tuning with the controller counted is about 8.2 mW against 8 mW, where a first attempt at less OTA current met the power but moved the lag_offset row 2.6 ps past its limit, and a second with half the cut met both at tt by margins smaller than the controller figure's uncertainty and was not adopted.
 
 Blocks and ports
 ----------------
@@ -275,6 +275,6 @@ Documents
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: design failures met, with cause and fix.
-- doc/attempts/: the records of the three attempts on each item kept open as out of reach (tail_margin, comp_sine_skew, mismatch_fast_lock), and the first attempt on power_with_controller.
+- doc/attempts/: the records of the three attempts on each item kept open as out of reach (tail_margin, comp_sine_skew, mismatch_fast_lock), and the first two attempts on power_with_controller.
 - doc/datasheet.md: the IP's datasheet, with its plots in doc/ (response, cutoff_code, tuning_code, sweep and deadzone PNGs, written by scripts/datasheet_plots.py from CI run 6's folders and the model sweeps).
 - doc/hustune_pd.png and doc/hustune_comp.png: the drawn cells.
