@@ -110,6 +110,9 @@ let vmax = -1
 let vmin = 1
 meas tran vmax max vd from=300n to=500n > /dev/null
 meas tran vmin min vd from=300n to=500n > /dev/null
+if vmax le vmin
+  let failed = 1
+end
 let lag_rise_ns = lag_rise * 1e9
 let lag_fall_ns = lag_fall * 1e9
 let amplitude_mv = (vmax - vmin) / 2 * 1e3

@@ -6,7 +6,6 @@ Every PNG in doc/ other than the layout pictures is written by this script (make
 import argparse
 import csv
 import os
-import re
 import sys
 
 import matplotlib
@@ -18,6 +17,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, column, read_params, read_wrdata, word  # noqa: E402
+from model_bench import parse_figures, parse_filter  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
@@ -26,10 +26,7 @@ SIZE = (5.0, 3.2)
 
 def figure_of(folder, name):
     with open(os.path.join(folder, "command.log")) as handle:
-        values = re.findall(rf"^{name} = (\S+)\s*$", handle.read(), re.M)
-    if len(values) != 1:
-        raise MeasureError(f"{folder}: no single figure {name}")
-    return float(values[0])
+        return parse_figures(handle.read(), [name])[name]
 
 
 def response(folder, code):
@@ -43,10 +40,7 @@ def response(folder, code):
 
 def cutoffs(folder):
     with open(os.path.join(folder, "filter.log")) as handle:
-        rows = re.findall(r"^code (\d+) fc_mhz (\S+) ", handle.read(), re.M)
-    if len(rows) != 32:
-        raise MeasureError(f"{folder}: {len(rows)} of 32 codes in filter.log")
-    return np.array([int(code) for code, _ in rows]), np.array([float(fc) for _, fc in rows])
+        return parse_filter(handle.read())["fc_mhz"]
 
 
 def save(fig, path):
@@ -79,8 +73,8 @@ def plot_response(model, out):
 def plot_cutoff_code(model, out):
     fig, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        codes, fc = cutoffs(os.path.join(model, corner))
-        axis.plot(codes, fc, ".-", color=COLOURS[corner], label=corner)
+        fc = cutoffs(os.path.join(model, corner))
+        axis.plot(range(len(fc)), fc, ".-", color=COLOURS[corner], label=corner)
     axis.axhspan(9.6, 10.4, color="grey", alpha=0.15)
     axis.set_xlabel("code")
     axis.set_ylabel("-3 dB cut-off (MHz)")

@@ -95,13 +95,18 @@ def crossings(time, values, threshold, rising=True):
     return time[index] + (threshold - v0) / (v1 - v0) * (time[index + 1] - time[index])
 
 
-def worst_lag(edges_a, edges_b, start, stop):
-    """Largest |tA - tB| over the B edges in [start, stop], each paired with its nearest A edge."""
+def paired_lags(edges_a, edges_b, start, stop):
+    """B edges in [start, stop], and tA - tB for each, paired with its nearest A edge."""
     edges_b = edges_b[(edges_b >= start) & (edges_b <= stop)]
     if len(edges_b) == 0 or len(edges_a) == 0:
         raise MeasureError("no edges to compare in the lag window")
-    lags = [edges_a[np.argmin(np.abs(edges_a - tb))] - tb for tb in edges_b]
-    return max(lags, key=abs)
+    return edges_b, np.array([edges_a[np.argmin(np.abs(edges_a - tb))] - tb for tb in edges_b])
+
+
+def worst_lag(edges_a, edges_b, start, stop):
+    """Largest |tA - tB| over the B edges in [start, stop], each paired with its nearest A edge."""
+    _, lags = paired_lags(edges_a, edges_b, start, stop)
+    return lags[np.argmax(np.abs(lags))]
 
 
 def phasors(time, values, freqs, start, stop, points=20000):

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, column, crossings, read_params, read_wrdata, sample  # noqa: E402
+from measure import MeasureError, column, crossings, paired_lags, read_params, read_wrdata, sample  # noqa: E402
 import tune_post  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -214,13 +214,10 @@ def polarity_lags(waves, params, start, stop):
     """Mean lag of a behind b over the b edges in [start, stop], for pol low and for pol high."""
     time = column(waves, "time")
     half = params["vdd"] / 2.0
-    edges_a = crossings(time, column(waves, "a"), half)
-    edges_b = crossings(time, column(waves, "b"), half)
-    edges_b = edges_b[(edges_b >= start) & (edges_b <= stop)]
-    if len(edges_a) == 0 or len(edges_b) == 0:
-        raise MeasureError("no edges of a or b in the last cycles")
+    edges_b, lags = paired_lags(crossings(time, column(waves, "a"), half),
+                                crossings(time, column(waves, "b"), half), start, stop)
     pol = sample(time, column(waves, "polarity"), edges_b) > half
-    lags = np.array([edges_a[np.argmin(np.abs(edges_a - edge))] - edge for edge in edges_b]) * 1e9
+    lags = lags * 1e9
     if not np.any(pol) or np.all(pol):
         raise MeasureError("the last cycles hold only one polarity")
     return float(np.mean(lags[~pol])), float(np.mean(lags[pol]))
@@ -322,8 +319,7 @@ def bench(folder, header, netlist, fclk_hz):
         deadzone = parse_figures(run_deck(folder, "deadzone", deck_text(
             os.path.join(ROOT, "benches", "deadzone.sp"), header_text, netlist)), ["d_lead_ns", "d_lag_ns"])
     finally:
-        tune_log = finish_deck(tune, tune_folder, "tune")
-    del tune_log
+        finish_deck(tune, tune_folder, "tune")
     transistors = transistor_figures(tune_folder)
 
     params = model_params(filter_run, pair, deadzone, fclk_hz)
