@@ -52,7 +52,7 @@ clean:
 # SIGNOFF LOGIC BENCH
 # The reset test prints unknown_outputs for the logic_reset row, and the closed loop of the
 # controller with the real-number model prints failures for the logic_bench row.
-MODEL_SV := model/hustune_filter_model.sv model/hustune_pair_model.sv model/hustune_pd_model.sv
+MODEL_SV := model/hustune_channel.sv model/hustune_filter_model.sv model/hustune_pair_model.sv model/hustune_pd_model.sv
 
 logic: logic-reset logic-loop
 
@@ -64,7 +64,8 @@ logic-loop: tests/cases/loop_tb.sv $(MODEL_SV) rtl/hustune_ctrl.sv
 	vvp -n $(BUILD)/tests/loop_tb
 
 # CONTROLLER FLOW
-# the stock OpenROAD flow on the controller, about two minutes on two cores
+# the stock OpenROAD flow on the controller and its power over a simulated tuning, about
+# two minutes on two cores
 flow:
 	flow/run.sh
 

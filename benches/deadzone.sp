@@ -9,88 +9,154 @@ Dead zone of the phase detector driven by the two comparators
 * Both flip-flops start cleared, as the reset of the previous cycle leaves them.
 .ic v(xdetector.qa)=0 v(xdetector.qb)=0 v(xdetector.saa)={vdd} v(xdetector.sab)={vdd}
 
-.options method=gear reltol=1e-4
-* A 100 ps step limit keeps the comparator's output buffer off 'timestep too small', which
-* stopped one of the 80 mismatch samples at the slow corner without it.
+* The direct Newton attempt at the operating point fails on this circuit, so noopiter goes
+* straight to gmin stepping, which reaches the same point in two thirds of the iterations.
+.options method=gear reltol=1e-4 noopiter
 .csparam vddc={vdd}
 
 .control
 set num_threads=1
-save v(sinep) v(sinen) v(refp) v(refn) v(a) v(b) v(up) v(dn)
+save v(sinep) v(sinen) v(refp) v(refn) v(a) v(b) v(up) v(dn) v(xdetector.qa) v(xdetector.qb)
 let half = @vsupply[dc] / 2
 let failed = 0
-
-* MUX DELAY
-* One run finds when the divider crosses after the ref pin rises, so that the searches
-* below place the reference crossing itself.
-let ref_delay = -1
-tran 0.5n 30n 0 100p
-meas tran ref_delay when v(refp)=v(refn) rise=1 from=5n > /dev/null
-let ref_delay = ref_delay - 10.05e-9
-if ref_delay lt 0
-  let failed = 1
-end
-destroy all
 
 * D is the detector's own dead zone, so it is taken between the comparator outputs a and b
 * at the threshold. The thresholds referred to the comparator inputs add the pair's delay
 * difference and offset, which the cut-off budget carries as lines of their own; they are
 * printed too.
-* The reference rising edge is centred at 15 ns + shift, where the sine rises.
-* A positive shift means the sine leads (expect up), a negative one that it lags (expect dn).
+* Each test is one transient from the operating point, with one rising edge on a and one on b.
+* A second test in the next sine cycle costs more than a test of its own, because the 100 ps
+* step limit holds through the 100 ns between crossings. A test is placed by x, the lead that
+* it should give: b after a on side 0 (expect up), a after b on side 1 (expect dn). A side is
+* done when a test without a pulse and a test with one lie at most 20 ps apart in x.
+
+* SPAN
+* D lay from 0.99 to 1.15 ns on both sides over the 80 mismatch samples at slow, and is
+* 0.47 ns at fast. A pulse at the short end or none at the long end fails the search, and so
+* does a side that needs more than 12 tests.
+let span_lo = 0
+let span_hi = 2.5e-9
+let bracket = 20e-12
+let run_limit = 12
+
+* GUIDE CURVE
+* Peak of the leading side's flip-flop output (qa or qb) as a fraction of vdd, against x less
+* the threshold, averaged over six mismatch samples at slow, both sides, in scratch runs of this
+* deck made to draw it. It rises smoothly through the
+* threshold, so one test tells roughly how far away the threshold lies. The curve only places
+* the next test, and the bracket rests on the tests alone.
+compose guide_x values (-650p) (-550p) (-450p) (-300p) (-200p) (-150p) (-120p) (-100p) (-60p) (-20p) 0 40p 60p 100p 150p 200p
+compose guide_q values 0.016 0.035 0.057 0.097 0.127 0.188 0.283 0.361 0.547 0.706 0.765 0.846 0.874 0.931 0.982 1.021
+
+* SEARCH STATE
+* Vectors made after a transient die with its plot, so every one is made here.
+let start = 15.2e-9
+let stop = 25e-9
+let t_a_first = 0
+let ref_to_b = 0
+let x = 0
+let target = 0
+let lo = 0
+let hi = 0
+let lo_tested = 0
+let hi_tested = 0
+let lead_lo = 0
+let lead_hi = 0
+let input_lo = 0
+let input_hi = 0
+let level_lo = 0
+let level_hi = 0
+let level_shift = 0
+let level = 0
+let offset = 0
+let best_offset = 0
+let best_x = 0
+let estimate = 0
+let lower = 0
+let upper = 0
+let runs = 0
+let done = 0
+let k = 0
+let t_sine = -1
+let t_ref = -1
+let t_a = -1
+let t_b = -1
+let peak = -1
+let peak_q = -1
+let lead = 0
+let input_lead = 0
+let pulse = 0
+let on_curve = 0
+let jump = 0
 let d_result = vector(2)
 let d_input = vector(2)
+
 let side = 0
 while side lt 2
-  * The shift at which a pulse first appears lay from 1.40 to 2.49 ns on the leading side and
-  * from -0.69 to 0.37 ns on the lagging side over the 80 mismatch samples at slow, since the
-  * squaring comparator is the slower one and offset moves it. Each 4 ns span keeps 1 ns or
-  * more beyond those, and its ends are checked below.
-  if side = 0
-    let lo = -0.5e-9
-    let hi = 3.5e-9
-  else
-    let lo = 1.5e-9
-    let hi = -2.5e-9
-  end
-  let lead_lo = 0
-  let lead_hi = 0
-  let input_lo = 0
-  let input_hi = 0
-  let step = 0
-  while step lt 9
+  let lo_tested = 0
+  let hi_tested = 0
+  let best_offset = 1
+  let jump = 250e-12
+  let runs = 0
+  let done = 0
 
-    * ENDPOINTS FIRST, THEN BISECTION
-    * Seven halvings of the 4 ns span leave 31 ps, against a band of 550 ps.
-    if step = 0
-      let shift = lo
-    else
-      if step = 1
-        let shift = hi
+  * The lag side starts 50 ps below the lead side's D, on the steep part of the curve. It
+  * takes the level at which the lead side's pulse appeared as its threshold level, in place
+  * of the curve's 0.765, since the two sides of a sample lie closer together than samples do.
+  if side = 1
+    let x = d_result[0] - 50e-12
+    let level_shift = (level_lo + level_hi) / 2 - 0.765
+  end
+  while done = 0
+
+    * PLACE THE REFERENCE EDGE
+    * The first test is placed by a fixed start, within 0.7 ns of D at slow. It gives the time
+    * of a and the delay from the ref pin to b, which place every later test. A transient
+    * ends 2.5 ns after the later edge, when the pulse and the reset are over.
+    if side = 1 or runs gt 0
+      if side = 0
+        let target = t_a_first + x
       else
-        let shift = (lo + hi) / 2
+        let target = t_a_first - x
+      end
+      let start = target - ref_to_b
+      let stop = target + 2.5e-9
+      if target lt t_a_first
+        let stop = t_a_first + 2.5e-9
       end
     end
-    let start = 15e-9 + shift - ref_delay - 0.05e-9
     alter @vref[pulse] = [ 0 $&vddc $&start 100p 100p 50n 200n ]
-    tran 0.5n 30n 0 100p
+    * A 100 ps step limit keeps the comparator's output buffer off 'timestep too small', which
+    * stopped one of the 80 mismatch samples at the slow corner without it.
+    tran 0.5n $&stop 0 100p
 
+    * MEASURE
     let t_sine = -1
     let t_ref = -1
     let t_a = -1
     let t_b = -1
     let peak = -1
+    let peak_q = -1
     meas tran t_sine when v(sinep)=v(sinen) rise=1 from=5n > /dev/null
     meas tran t_ref when v(refp)=v(refn) rise=1 from=5n > /dev/null
     meas tran t_a when v(a)=half rise=1 from=5n > /dev/null
     meas tran t_b when v(b)=half rise=1 from=5n > /dev/null
     if side = 0
-      meas tran peak max v(up) from=10n to=30n > /dev/null
+      meas tran peak max v(up) from=10n > /dev/null
+      meas tran peak_q max v(xdetector.qa) from=10n > /dev/null
     else
-      meas tran peak max v(dn) from=10n to=30n > /dev/null
+      meas tran peak max v(dn) from=10n > /dev/null
+      meas tran peak_q max v(xdetector.qb) from=10n > /dev/null
     end
-    if t_sine lt 0 or t_ref lt 0 or t_a lt 0 or t_b lt 0 or peak lt 0
+    destroy all
+    if t_sine lt 0 or t_ref lt 0 or t_a lt 0 or t_b lt 0 or peak lt 0 or peak_q lt 0
       let failed = 1
+      break
+    end
+    if side = 0 and runs = 0
+      let t_a_first = t_a
+      let ref_to_b = t_b - start
+      let x = t_b - t_a
     end
     if side = 0
       let lead = t_b - t_a
@@ -100,26 +166,103 @@ while side lt 2
       let input_lead = t_sine - t_ref
     end
     let pulse = peak gt half
+    let runs = runs + 1
 
-    * the short end must give no pulse and the long end one
-    if step = 0 and pulse
-      let failed = 1
-    end
-    if step = 1 and not pulse
-      let failed = 1
-    end
-    if step = 0 or (step gt 1 and not pulse)
-      let lo = shift
-      let lead_lo = lead
-      let input_lo = input_lead
-    end
-    if step = 1 or (step gt 1 and pulse)
-      let hi = shift
+    * BRACKET
+    if pulse
+      let hi = x
+      let hi_tested = 1
       let lead_hi = lead
       let input_hi = input_lead
+      let level_hi = peak_q / @vsupply[dc]
+      if x le span_lo
+        let failed = 1
+      end
+    else
+      let lo = x
+      let lo_tested = 1
+      let lead_lo = lead
+      let input_lo = input_lead
+      let level_lo = peak_q / @vsupply[dc]
+      if x ge span_hi
+        let failed = 1
+      end
     end
-    destroy all
-    let step = step + 1
+    if failed or runs ge run_limit
+      let failed = 1
+      break
+    end
+    if lo_tested and hi_tested
+      if hi - lo le bracket * 1.001
+        let done = 1
+        break
+      end
+    end
+
+    * NEXT TEST
+    * The guide curve turns the peak into an offset from the threshold. The test nearest the
+    * threshold gives the estimate, and the next test lands half a bracket below it, or a
+    * bracket beyond a tested end that lies close to it. A peak beyond either end of the curve
+    * says only that the threshold lies farther than the curve reaches, so until a test falls on
+    * the curve the search steps away from the tested end by 250 ps, doubling each time, or
+    * halves once both ends are tested. After six tests, plain halving.
+    let level = peak_q / @vsupply[dc] - level_shift
+    let on_curve = 0
+    if level gt guide_q[0] and level lt guide_q[length(guide_q) - 1]
+      let on_curve = 1
+      let k = 1
+      while k lt length(guide_q)
+        if level le guide_q[k]
+          let offset = guide_x[k - 1] + (level - guide_q[k - 1]) * (guide_x[k] - guide_x[k - 1]) / (guide_q[k] - guide_q[k - 1])
+          break
+        end
+        let k = k + 1
+      end
+      if abs(offset) lt abs(best_offset)
+        let best_offset = offset
+        let best_x = x
+      end
+    end
+    let estimate = best_x - best_offset
+    if lo_tested and hi_tested and (runs ge 6 or best_offset = 1)
+      let x = (lo + hi) / 2
+    else
+      if best_offset = 1
+        if pulse
+          let x = hi - jump
+        else
+          let x = lo + jump
+        end
+        let jump = 2 * jump
+      else
+        if lo_tested and estimate - lo le 0.9 * bracket
+          let x = lo + bracket
+        else
+          if hi_tested and hi - estimate le 0.9 * bracket
+            let x = hi - bracket
+          else
+            let x = estimate - bracket / 2
+          end
+        end
+      end
+    end
+    let lower = span_lo
+    if lo_tested and lo + bracket / 4 gt span_lo
+      let lower = lo + bracket / 4
+    end
+    let upper = span_hi
+    if hi_tested and hi - bracket / 4 lt span_hi
+      let upper = hi - bracket / 4
+    end
+    if x lt lower
+      let x = lower
+    end
+    if x gt upper
+      let x = upper
+    end
+  end
+  if failed
+    break
   end
   let d_result[side] = (lead_lo + lead_hi) / 2
   let d_input[side] = (input_lo + input_hi) / 2

@@ -28,8 +28,8 @@ vsp sp 0 dc 0.45
 vsn sn 0 dc 0.45
 rsp sp inp 100
 rsn sn inn 100
-xrip inp sip 0 rsil w=1u l=720u
-xrin inn sin 0 rsil w=1u l=720u
+xrip inp sip 0 rsil w=1u l=714u
+xrin inn sin 0 rsil w=1u l=714u
 xsspn sip vdd a1p 0 sg13_lv_nmos w=48u l=0.5u ng=4 as={48u*0.3u} ad={48u*0.3u} ps={2*(48u+0.3u)} pd={2*(48u+0.3u)}
 xsspp sip 0 a1p vdd sg13_lv_pmos w=24u l=0.5u ng=2 as={24u*0.3u} ad={24u*0.3u} ps={2*(24u+0.3u)} pd={2*(24u+0.3u)}
 xssnn sin vdd a1n 0 sg13_lv_nmos w=48u l=0.5u ng=4 as={48u*0.3u} ad={48u*0.3u} ps={2*(48u+0.3u)} pd={2*(48u+0.3u)}
@@ -46,27 +46,27 @@ vi1p o1p q1p dc 0 ac 0
 vi1n o1n q1n dc 0 ac 0
 ii1p 0 o1p dc 0 ac 0
 ii1n 0 o1n dc 0 ac 0
-xrf1p o1n a1p 0 rsil w=1u l=720u
-xrf1n o1p a1n 0 rsil w=1u l=720u
+xrf1p o1n a1p 0 rsil w=1u l=714u
+xrf1n o1p a1n 0 rsil w=1u l=714u
 xbk1p o1n a1p b0 b1 b2 b3 b4 vdd 0 hustune_bank
 xbk1n o1p a1n b0 b1 b2 b3 b4 vdd 0 hustune_bank
 
-xri2p o1p a2p 0 rsil w=1u l=720u
-xri2n o1n a2n 0 rsil w=1u l=720u
-xrb2p o3n a2p 0 rsil w=1u l=720u
-xrb2n o3p a2n 0 rsil w=1u l=720u
+xri2p o1p a2p 0 rsil w=1u l=714u
+xri2n o1n a2n 0 rsil w=1u l=714u
+xrb2p o3n a2p 0 rsil w=1u l=714u
+xrb2n o3p a2n 0 rsil w=1u l=714u
 xota2 a2p a2n q2p q2n vcm2 ib2 vdd 0 hustune_ota drive=3
 vi2p o2p q2p dc 0 ac 0
 vi2n o2n q2n dc 0 ac 0
 ii2p 0 o2p dc 0 ac 0
 ii2n 0 o2n dc 0 ac 0
-xrq2p o2n a2p 0 rsil w=1u l=720u
-xrq2n o2p a2n 0 rsil w=1u l=720u
+xrq2p o2n a2p 0 rsil w=1u l=714u
+xrq2n o2p a2n 0 rsil w=1u l=714u
 xbk2p o2n a2p b0 b1 b2 b3 b4 vdd 0 hustune_bank
 xbk2n o2p a2n b0 b1 b2 b3 b4 vdd 0 hustune_bank
 
-xri3p o2p a3p 0 rsil w=1u l=720u
-xri3n o2n a3n 0 rsil w=1u l=720u
+xri3p o2p a3p 0 rsil w=1u l=714u
+xri3n o2n a3n 0 rsil w=1u l=714u
 xota3 a3p a3n q3p q3n vcm3 ib3 vdd 0 hustune_ota drive=5
 vi3p o3p q3p dc 0 ac 0
 vi3n o3n q3n dc 0 ac 0
@@ -115,7 +115,7 @@ cwsqf fsqout 0 5f
 .nodeset v(o1p)=0.45 v(o1n)=0.45 v(o2p)=0.45 v(o2n)=0.45 v(o3p)=0.45 v(o3n)=0.45 v(a1p)=0.45 v(a1n)=0.45 v(a2p)=0.45 v(a2n)=0.45 v(a3p)=0.45 v(a3n)=0.45
 .nodeset v(xfilt.o1p)=0.45 v(xfilt.o1n)=0.45 v(xfilt.o2p)=0.45 v(xfilt.o2n)=0.45 v(foutp)=0.45 v(foutn)=0.45 v(xfilt.a1p)=0.45 v(xfilt.a1n)=0.45 v(xfilt.a2p)=0.45 v(xfilt.a2n)=0.45 v(xfilt.a3p)=0.45 v(xfilt.a3n)=0.45
 .csparam vddc = {vdd}
-.save v(o1p) v(o1n) v(q1p) v(q1n) v(o2p) v(o2n) v(q2p) v(q2n) v(o3p) v(o3n) v(q3p) v(q3n) i(vi1p) i(vi1n) i(vi2p) i(vi2n) i(vi3p) i(vi3n) v(foutp) v(foutn) v(xota1.cms) v(xota2.cms) v(xota3.cms)
+.save v(o1p) v(o1n) v(q1p) v(q1n) v(o2p) v(o2n) v(q2p) v(q2n) v(o3p) v(o3n) v(q3p) v(q3n) i(vi1p) i(vi1n) i(vi2p) i(vi2n) i(vi3p) i(vi3n) v(foutp) v(foutn) v(xota1.cms) v(xota2.cms) v(xota3.cms) v(xota1.cmref) v(xota2.cmref) v(xota3.cmref)
 
 .control
 set num_threads=1
@@ -205,11 +205,13 @@ foreach code 0 16 31
     let slot = slot + 1
 
     * The common-mode loop closes inside the OTA, from its outputs through the sense resistors
-    * to its error amplifier. Its gain comes from the sense node's response to the OTA's own vcm,
-    * H = T/(1 + T), so T = H/(1 - H).
+    * to its error amplifier. Its gain comes from the sense node's response to the reference gate
+    * cmref, driven from the OTA's own vcm, H = T/(1 + T), so T = H/(1 - H). The reference is
+    * taken at cmref rather than at vcm, because the level-shift network between them has a pole
+    * and zero of its own that would read as loop gain.
     alter vcm{$ota} acmag = 1
     ac dec 40 1meg 20g
-    let h = v(xota{$ota}.cms)
+    let h = v(xota{$ota}.cms) / v(xota{$ota}.cmref)
     let t = h / (1 - h)
     alter vcm{$ota} acmag = 0
     let tdb = db(t)

@@ -6,6 +6,7 @@ The table keeps each finding with its failing case, its severity, the fix or the
 Findings 12 to 14 came from a second reading of the plan and were checked on the first-cut circuits.
 Findings 15 to 22 came from a reading of the first landing's netlists, benches and controller.
 Findings 23 and 24 came from the model bench and the controller's flow.
+Findings L4, L6 and L7 came from a reading of the drawn channel and its model with operating points at the three corners, and keep the numbers of that reading.
 Where the covering run belongs to work that is not built yet, the row says so.
 
 .. list-table::
@@ -31,7 +32,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - DC offsets shift the sine's crossing, by about 1.8 % of fc with small devices.
      - high
      - pol toggles every window, so the detector compares falling crossings in alternate windows and an offset narrows the dead zone instead of shifting it. Input pairs are 60 um2 a side. The comparator was redesigned (finding 15) and the tuning tone doubled, so that the offset's time shift stays well inside D.
-     - The project rows comp_offset (comparator offset sigma over 40 samples) and lag_offset (half the difference between the lags of rising and falling crossings through filter, comparators and detector, 8 samples at tt) in CI. make mismatch with both drawn cells extracted: every run at tt (10 samples and nominal) and at slow (5 and nominal) locked within 3.0 % of 10 MHz; at fast 3 of 6 did not lock (finding 7). The OTAs' own offset (about 3.7 mV at the filter output by reading) is carried by lag_offset and has not been reduced.
+     - The project rows comp_offset (comparator offset sigma over 40 samples) and lag_offset (half the difference between the lags of rising and falling crossings through filter, comparators and detector, 8 samples at tt) in CI. make mismatch with both drawn cells extracted: every run at tt (10 samples and nominal) and at slow (5 and nominal) locked within 3.0 % of 10 MHz; at fast 3 of 6 did not lock (finding 7). The OTAs' own offset (about 3.7 mV at the filter output by reading) is carried by lag_offset and has not been reduced. After the bias rework of finding L4 the fixed seeds draw other values, and lag_offset reads 0.616 ns in sample 2 against 0.4 (signoff sim on 2026-12-24), listed in signoff/pending: the squaring comparator trips at 6.9 mV there, and the filter's output offset is 4.83 mV rms over 24 seeds, mostly from the OTA loads.
    * - 4
      - A switch from signal to tuning between frames leaves the signal's state in the filter and can make a false count.
      - medium
@@ -121,7 +122,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The headroom bench checked only the input pairs' tails, and the feedback tail had 23 mV at slow.
      - high
      - Every tail is measured. The mirrors from ibias run at L = 0.5 um. The feedback pair is balanced within 0.5 % at tt with the present ratio.
-     - Project row tail_margin: 37.5 mV at slow, open after three recorded attempts (Design failures, Recorded attempts on the tail margin).
+     - Project row tail_margin: 37.5 mV at slow after three recorded attempts, then 60.9 mV at slow with the level shift of finding L6 (Tail margin, fourth attempt).
    * - 22
      - Comments that read wrong: the re-tune time, the tone's resistance in the filter, repeated device comments in the comparator, header lines in two cells.
      - low
@@ -135,6 +136,20 @@ Where the covering run belongs to work that is not built yet, the row says so.
    * - 24
      - The tune bench's power leaves the controller out, and the controller at 80 MHz adds about 0.34 mW at 1.2 V and 25 C, which brings the total during tuning to about 8.2 mW against row 7's 8 mW.
      - medium
-     - None yet. The analog blocks draw 7.86 mW at tt against the plan's 6.3 mW.
+     - The OTAs ran 36 % above their stated currents and were brought to them (finding L4). The controller's power now comes from a simulated tuning.
      - The flow bench reports the controller's power at its slow and fast corners (0.27 and 0.41 mW with the flow's default switching activity), and a report_power run on the routed controller with the typical library gives 0.34 mW. A first attempt, every OTA's current cut by 7.7 % with the lead resistors lengthened 6.5 %, met the power with the controller (7.78 mW) and every row of the tune and stability benches, but moved lag_offset to 0.4026 ns against 0.4 and was reverted (Power with the controller, first attempt). A second with a 4 % cut met both at tt by 0.02 mW and 2.4 ps, within the uncertainty of the controller's figure, and was not adopted (second attempt). Listed in signoff/pending as power_with_controller.
-
+   * - L4
+     - The OTAs ran about 36 % above their stated currents: ibias reached each OTA as 11.6 uA, the pull-up reference xmnm carried 27.8 uA against 20 (Vds 0.55 V against its diode's 0.44 V), and the output stages carried 814, 611 and 1018 uA a side against 600, 450 and 750. The filter drew 5.45 mA against about 4.07 mA, and row 7 with the controller missed by about 0.2 mW.
+     - medium
+     - The bias distribution and the pull-up reference cascoded, each cascode gate one rsil drop above its mirror gate; every finger of the reference 2 um wide; comments state the operating point (10.2 uA into each OTA, 645, 484 and 806 uA a side at tt). Miller capacitors 15 um squares and lead resistors 1.28 times longer, nulled at tt; the filter's resistors 714 um rather than 720 um, which keeps each corner's final code clear of the dead zone's edge. Row 7 split into the project rows power_analog (tune.power_mw at most 7.5 mW) and power_controller (flow.power_mw at most 0.5 mW), the latter from the routed controller's activity over a tuning from reset simulated in Icarus.
+     - signoff sim on 2026-12-24: tune bench 6.57 mW at tt (5.10 at slow, 8.34 at fast), cut-off 10.12 / 9.96 / 10.31 MHz at tt / slow / fast, locked at every corner, final lag 0.07 / 0.63 / -0.11 ns; flow bench 0.29 mW; stability bench, worst margins 63.3 (differential) and 49.3 degrees (common mode), both at fast, -135 degree and -3 dB frequencies within 0.3 % at tt; linearity, noise, headroom and startup met at the three corners. lag_offset is open (finding 3).
+   * - L6
+     - tail_margin was held out of reach at 37.5 mV at slow with a plain change untried.
+     - medium
+     - A matched DC level shift in the common-mode feedback: 6.0 uA sunk at the sense node and at the end of a copy of the sense network from vcm, which feeds the reference gate, lowers both feedback gates by 30 mV.
+     - Headroom bench: 60.9 mV at slow, 236 at tt and 423 at fast; stability bench: common-mode margin at least 49.3 degrees at fast, measured from the reference gate (signoff sim on 2026-12-24; Tail margin, fourth attempt).
+   * - L7
+     - CI took 233 user CPU-minutes, about 117 minutes on 2 cores against its 120-minute limit; the dead-zone rows' 80 runs took about 85 of them.
+     - medium
+     - The deadzone bench places each test by the peak of the leading flip-flop's output and stops at a 20 ps bracket, with about 6 short transients a side in place of 10 of 30 ns, and the same failure guards.
+     - The dead-zone rows over their 80 samples: 0.99 to 1.14 ns, within 20 ps of the bisection on the 11 samples run both ways, in 23 s of wall time a run against 140 s for the bisection, side by side on one loaded machine (signoff sim on 2026-12-24). CI_RUN_8_TIMES

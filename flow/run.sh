@@ -59,6 +59,82 @@ for corner in slow fast; do
   corners+=(--corner "$corner=$work/sta_$corner.log")
 done
 
+# TUNING SIMULATION
+# The routed netlist tunes from reset against the real-number model of the loop, and the
+# bench dumps the activity of the controller from the release of rst_n to the end.
+# The netlist runs with zero delay, because Icarus cannot parse the conditional
+# IOPATH entries of the SDF that OpenSTA writes, so glitches are not counted.
+cells=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+power=$work/power
+mkdir -p "$power"
+if ! iverilog -g2012 -o "$power/power_tb" "$root/flow/power_tb.sv" \
+    "$root/model/hustune_channel.sv" "$root/model/hustune_filter_model.sv" "$root/model/hustune_pair_model.sv" \
+    "$root/model/hustune_pd_model.sv" "$results/6_final.v" \
+    "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" > "$power/iverilog.log" 2>&1; then
+  cat "$power/iverilog.log" >&2
+  echo "run.sh: the routed netlist does not compile" >&2
+  exit 1
+fi
+if ! (cd "$power" && vvp -n power_tb +vcd=tuning.vcd) > "$power/sim.log" 2>&1 \
+    || ! grep -q "^power_tb: pass" "$power/sim.log"; then
+  cat "$power/sim.log" >&2
+  echo "run.sh: the routed netlist did not tune, see $power/sim.log" >&2
+  exit 1
+fi
+
+# TUNING POWER
+cat > "$work/power.tcl" <<'TCL'
+read_db $::env(POWER_RESULTS)/6_final.odb
+foreach liberty $::env(POWER_LIBERTY) { read_liberty $liberty }
+read_spef $::env(POWER_RESULTS)/6_final.spef
+read_sdc $::env(POWER_SDC)
+set_propagated_clock [all_clocks]
+puts "Activity: default"
+report_power -digits 4
+
+# up and dn are clocks in the SDC, and the power engine would take their 100 ns period as
+# the activity of the detector's clock trees. They pulse only a few times in a tuning, so
+# both clocks are removed here and their nets keep the simulated activity.
+delete_clock [get_clocks {up dn}]
+read_vcd -scope power_tb/loop/ctrl $::env(POWER_VCD)
+report_activity_annotation
+puts "Activity: vcd"
+report_power -digits 4
+
+# NET ORIGINS
+# Supply nets are skipped, because get_ports returns NULL for them.
+set supplies {}
+foreach net [[ord::get_db_block] getNets] {
+  if {[$net getSigType] in {POWER GROUND}} {
+    lappend supplies [$net getName]
+  }
+}
+set origins [dict create]
+foreach net [get_nets *] {
+  if {[get_full_name $net] in $supplies} {
+    continue
+  }
+  set drivers [concat [get_pins -quiet -of_objects $net -filter "direction == output"] \
+                 [get_ports -quiet -of_objects $net -filter "direction == input"]]
+  if {[llength $drivers] == 1} {
+    dict incr origins [lindex [get_property [lindex $drivers 0] activity] 2]
+  } else {
+    dict incr origins undriven
+  }
+}
+dict for {origin count} $origins {
+  puts "Net activity: $origin $count"
+}
+TCL
+
+liberty=$(flow_var TYP_LIB_FILES)
+if ! POWER_RESULTS=$results POWER_LIBERTY=$liberty POWER_SDC=$root/flow/constraint.sdc \
+    POWER_VCD=$power/tuning.vcd openroad -no_init -exit "$work/power.tcl" > "$work/power.log" 2>&1; then
+  cat "$work/power.log" >&2
+  echo "run.sh: the power report failed" >&2
+  exit 1
+fi
+
 # FIGURES
 python3 "$root/scripts/flow_report.py" "${corners[@]}" \
-  --route "$logs/5_2_route.json" --final "$reports/6_finish.rpt"
+  --route "$logs/5_2_route.json" --final "$reports/6_finish.rpt" --activity "$work/power.log"

@@ -24,40 +24,8 @@ module hustune_loop;
   logic       a;
   logic       b;
 
-  hustune_ctrl ctrl (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .tune      (tune),
-    .up        (up),
-    .dn        (dn),
-    .code      (code),
-    .tone      (tone),
-    .reference (reference),
-    .sel       (sel),
-    .pol       (pol),
-    .done      (done)
-  );
-
-  hustune_filter_model filter (
-    .tone     (tone),
-    .code     (code),
-    .crossing (crossing)
-  );
-
-  hustune_pair_model pair (
-    .crossing  (crossing),
-    .reference (reference),
-    .pol       (pol),
-    .a         (a),
-    .b         (b)
-  );
-
-  hustune_pd_model detector (
-    .a  (a),
-    .b  (b),
-    .up (up),
-    .dn (dn)
-  );
+  // the detector drives the controller straight
+  hustune_channel loop (.detector_up (up), .detector_dn (dn), .*);
 
   // PARAMETER FILE
   string names [FIGURE_COUNT];
@@ -158,11 +126,11 @@ module hustune_loop;
     fclk_hz = value_of("fclk_hz");
     tclk_ns = 1.0e9 / fclk_hz;
     tref_ns = 8.0 * tclk_ns;
-    filter.set_clock(fclk_hz);
+    loop.filter.set_clock(fclk_hz);
     for (int i = 0; i < 32; i++)
-      filter.set_code(i, value_of($sformatf("fc_mhz_%0d", i)), value_of($sformatf("excess_ns_%0d", i)));
-    pair.set_delays(value_of("a_rise_ns"), value_of("a_fall_ns"), value_of("b_rise_ns"), value_of("b_fall_ns"));
-    detector.set_dead_zone(value_of("d_lead_ns"), value_of("d_lag_ns"));
+      loop.filter.set_code(i, value_of($sformatf("fc_mhz_%0d", i)), value_of($sformatf("excess_ns_%0d", i)));
+    loop.pair.set_delays(value_of("a_rise_ns"), value_of("a_fall_ns"), value_of("b_rise_ns"), value_of("b_fall_ns"));
+    loop.detector.set_dead_zone(value_of("d_lead_ns"), value_of("d_lag_ns"));
   endtask
 
   // CLOCK

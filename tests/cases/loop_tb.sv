@@ -44,40 +44,7 @@ module loop_tb;
   assign up = !cut_up && (detector_up || stuck_up);
   assign dn = !cut_dn && (detector_dn || stuck_dn);
 
-  hustune_ctrl ctrl (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .tune      (tune),
-    .up        (up),
-    .dn        (dn),
-    .code      (code),
-    .tone      (tone),
-    .reference (reference),
-    .sel       (sel),
-    .pol       (pol),
-    .done      (done)
-  );
-
-  hustune_filter_model filter (
-    .tone     (tone),
-    .code     (code),
-    .crossing (crossing)
-  );
-
-  hustune_pair_model pair (
-    .crossing  (crossing),
-    .reference (reference),
-    .pol       (pol),
-    .a         (a),
-    .b         (b)
-  );
-
-  hustune_pd_model detector (
-    .a  (a),
-    .b  (b),
-    .up (detector_up),
-    .dn (detector_dn)
-  );
+  hustune_channel loop (.*);
 
   initial begin : clock
     for (longint k = 0; ; k++) begin
@@ -87,24 +54,17 @@ module loop_tb;
   end
 
   // BLOCK FIGURES
-  function automatic real fc_mhz(input int index);
-    return fc16_mhz * (0.7 + 0.6 * 16.0 / 31.0) / (0.7 + 0.6 * index / 31.0);
-  endfunction
-
   task automatic set_filter(input real cutoff_mhz);
     fc16_mhz = cutoff_mhz;
-    filter.set_clock(1.0e9 / TCLK_NS);
-    for (int i = 0; i < 32; i++)
-      filter.set_code(i, fc_mhz(i), excess_ns);
-    pair.set_delays(a_rise_ns, a_fall_ns, b_rise_ns, b_fall_ns);
-    detector.set_dead_zone(d_lead_ns, d_lag_ns);
+    loop.set_figures(1.0e9 / TCLK_NS, fc16_mhz, excess_ns, a_rise_ns, a_fall_ns, b_rise_ns, b_fall_ns,
+                     d_lead_ns, d_lag_ns);
   endtask
 
   // EXPECTED CODE
   // The reference reaches b three clk after the tone edge, through its own comparator.
   function automatic int demand(input int index, input real a_ns, input real b_ns);
     real error;
-    error = filter.lag_ns(index) + a_ns - (3.0 * TCLK_NS + b_ns);
+    error = loop.filter.lag_ns(index) + a_ns - (3.0 * TCLK_NS + b_ns);
     if (error < -d_lead_ns)
       return 1;
     if (error > d_lag_ns)

@@ -22,57 +22,59 @@ A dead-zone phase detector compares the squared filter output with the divider's
 Results
 -------
 
-The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 6, the clean-clone run of .ci/run on 2026-12-23 at commit a64e8f6, unless a cell names another run.
+The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 8, the clean-clone run of .ci/run on 2026-12-24 at commit CI8_COMMIT, unless a cell names another run.
 Every bench simulates the comparator and the detector from their drawn layouts: the detector as signoff extracts it, with capacitance, and the comparator from that extraction with each coupling capacitor under 0.2 fF moved to ground on both its nodes (`make lumped`; 20 fF of 557 fF moved).
 The filter, mux, bias and banks are not drawn and are simulated from their schematics.
-The last column gives CI run 1 (commit 7ac4a12), in which the comparator was still simulated from its schematic, for comparison.
+The last column gives CI run 1 (commit 7ac4a12), in which the comparator was still simulated from its schematic and the OTAs ran about 36 % above their stated currents, for comparison.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | tt | slow | fast | under mismatch (make mismatch, or the row's own samples) | comparator schematic, CI run 1 (tt / slow / fast) |
 |---|---|---|---|---|---|---|
-| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 10.18 | 10.06 | 10.34 | 9.95 to 10.20 / 10.04 to 10.30 / 10.12 to 10.35 | 9.97 / 10.06 / 10.34 |
-| final code | | 12 | 9 | 16 | 12 to 13 / 8 to 9 / 16 to 17 | 13 / 9 / 16 |
-| last code change after reset (settle) | at most 28 reference cycles | 10.3 | 16.3 | 0 (no count) | at most 12.3 / 22.3 / 6.3 | 8.3 / 16.3 / 0 |
-| changes in cycles 28 to 36 (quiet) | 0 | 0 | 0 | 0 | 0 in every run | 0 / 0 / 0 |
-| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | 11 of 11 / 6 of 6 / **3 of 6** | 1 / 1 / 1 |
-| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | -0.12 ns | 0.63 ns | -0.38 ns | -0.51 to 0.60 / -0.80 to 0.90 / -0.38 to 0.62 ns | 0.59 / 0.32 / -0.46 ns |
-| tone at the filter output, peak differential | | 393 mV | 341 mV | 443 mV | | 381 / 341 / 443 mV |
-| power during tuning (power) | at most 8 mW at tt | 7.86 mW | 5.82 mW | 10.09 mW | | 7.86 / 5.82 / 10.09 mW |
-| power during tuning with the controller (row 7, added by hand, open) | at most 8 mW at tt | **about 8.2 mW** (7.86 + 0.34) | | | | |
-| D between the detector inputs (dead_zone_lead, dead_zone_lag) | 0.65 to 1.20 ns at slow | | | | 0.99 to 1.15 ns (40 samples each at -20 C and 85 C, slow) | 1.00 to 1.14 ns (79 of 80 samples ran) |
+| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 10.12 | 9.96 | 10.31 | MISMATCH_FC | 9.97 / 10.06 / 10.34 |
+| final code | | 12 | 9 | 16 | MISMATCH_CODE | 13 / 9 / 16 |
+| last code change after reset (settle) | at most 28 reference cycles | 10.3 | 16.3 | 0 (no count) | MISMATCH_SETTLE | 8.3 / 16.3 / 0 |
+| changes in cycles 28 to 36 (quiet) | 0 | 0 | 0 | 0 | MISMATCH_QUIET | 0 / 0 / 0 |
+| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | MISMATCH_LOCKED | 1 / 1 / 1 |
+| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.07 ns | 0.63 ns | -0.11 ns | MISMATCH_LAG | 0.59 / 0.32 / -0.46 ns |
+| tone at the filter output, peak differential | | 387 mV | 333 mV | 439 mV | | 381 / 341 / 443 mV |
+| power during tuning, analog blocks (power; power_analog, the budget of 7.5 mW) | at most 8 mW at tt | 6.57 mW | 5.10 mW | 8.34 mW | | 7.86 / 5.82 / 10.09 mW |
+| controller power during a tuning from reset (power_controller, the budget of 0.5 mW) | | 0.29 mW | | | | |
+| row 7, the two figures added | at most 8 mW at tt | 6.86 mW | | | | |
+| D between the detector inputs (dead_zone_lead, dead_zone_lag) | 0.65 to 1.20 ns at slow | | | | 0.99 to 1.14 ns (40 samples each at -20 C and 85 C, slow) | 1.00 to 1.14 ns (79 of 80 samples ran) |
 | comparator offset, sigma of 40 samples (comp_offset) | at most 3 mV at tt | | | | 2.24 mV at tt | 2.62 mV at tt; 2.64 and 3.11 mV at slow and fast (signoff sim) |
-| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | 0.02 to 0.39 ns (worst 0.394 ns, seed 1) | 0.26 ns |
-| differential phase margin, worst OTA and code (pm_dm_*) | at least 60 deg | 61.9 | 63.3 | 61.1 | not run | worst 61.4 (fast) |
-| common-mode phase margin, worst OTA and code (pm_cm_*) | at least 45 deg | 53.6 | 58.3 | 47.6 | not run | worst 47.6 (fast) |
-| HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -88.8 | -92.8 | -82.1 | not run | worst -82.1 |
-| output noise 1 kHz to 30 MHz, worst code (noise) | at most 300 uVrms | 233 | 206 | 268 | not run | worst 268 |
-| smallest switch overdrive (switch_overdrive) | at least 150 mV | 426 | 228 | 633 | not run | 426 / 228 / 633 |
-| smallest OTA tail margin, every tail (tail_margin) | at least 50 mV | 201 | **37.5 (out of reach)** | 381 | not run | 201 / 37.5 / 381 |
+| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | LAGOFF_RANGE | 0.26 ns |
+| differential phase margin, worst OTA and code (pm_dm_*) | at least 60 deg | 65.9 | 67.8 | 63.3 | not run | worst 61.4 (fast) |
+| common-mode phase margin, worst OTA and code (pm_cm_*) | at least 45 deg | 55.0 | 59.1 | 49.3 | not run | worst 47.6 (fast) |
+| HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -90.9 | -93.6 | -85.5 | not run | worst -82.1 |
+| output noise 1 kHz to 30 MHz, worst code (noise) | at most 300 uVrms | 237 | 208 | 276 | not run | worst 268 |
+| smallest switch overdrive (switch_overdrive) | at least 150 mV | 425 | 226 | 633 | not run | 426 / 228 / 633 |
+| smallest OTA tail margin, every tail (tail_margin) | at least 50 mV | 236 | 60.9 | 423 | not run | 201 / 37.5 / 381 |
 | recovery from every OTA output at vdd (startup) | 1 | 1 | 1 | 1 | not run | 1 / 1 / 1 |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | | | | 0 |
 | closed-loop logic bench failures (logic_bench) | 0 | 0 | | | | |
 | model against transistors, final code (model_code) | at most 1 code | 0 (12 and 12) | 0 (9 and 9) | 0 (16 and 16) | | |
-| model against transistors, cut-off (model_cutoff) | at most 1 % | 0.006 % | 0.011 % | 0.007 % | | |
-| transistor run's margin to the nearer dead-zone edge at its final code | | 0.56 ns | 0.44 ns | 0.10 ns | | |
-| model sweep, starts landing within 3 % of 10 MHz (model_yield, stretch) | at least 99 % | **94 %** | **54 %** | **76 %** | | |
-| model sweep, starts for which row 2 holds | | 7.85 to 12.39 MHz | 7.91 to 12.58 MHz | 7.91 to 12.39 MHz | | |
+| model against transistors, cut-off (model_cutoff) | at most 1 % | 0.007 % | 0.022 % | 0.010 % | | |
+| transistor run's margin to the nearer dead-zone edge at its final code | | 0.57 ns | 0.44 ns | 0.37 ns | | |
+| model sweep, starts landing within 3 % of 10 MHz (model_yield, stretch) | at least 99 % | **97 %** | **71 %** | **59 %** | | |
+| model sweep, starts for which row 2 holds | | 7.91 to 12.45 MHz | 8.03 to 12.45 MHz | 8.21 to 12.39 MHz | | |
 | controller flow, worst setup and hold slack at its slow and fast corners (flow_setup, flow_hold) | at least 0 ns | 4.77 ns (slow) and 0.115 ns (fast) | | | | |
 | controller flow, detailed-route violations (flow_route) | 0 | 0 | | | | |
 
 The dead-zone, offset and lag rows run only at the corner their row names, with mismatch. The noise figure is an estimate from .noise on the filter alone (see Verification).
 The model rows come from the model bench, which runs its own block decks and a shortened tune deck at each corner (see Verification). The logic and flow rows have no analog corner.
-The controller's power is not in the tune bench's figure, because the controller runs in d_cosim. A report_power run on the routed controller with the typical library (1.2 V, 25 C) and the flow's default switching activity gives 0.34 mW, and the flow's own report gives 0.27 mW at its slow and 0.41 mW at its fast corner, so the total during tuning at tt is about 8.2 mW and misses row 7's 8 mW. It is listed in signoff/pending as power_with_controller (design review finding 24).
-The model sweep's yield misses its stretch row because the loop's lock point sits 1.9 to 2.6 % above 10 MHz (design review finding 23), so starts that need counts up land near the upper edge of the dead zone.
+Row 7 counts the whole IP during tuning. The tune bench's figure leaves the controller out, because the controller runs in d_cosim, so the row is held as two project rows in signoff/hustune.toml: the analog blocks at most 7.5 mW (tune.power_mw) and the controller at most 0.5 mW (flow.power_mw). The flow bench simulates the routed controller in Icarus through a tuning from reset against the real-number model, and report_power with the typical library (1.2 V, 25 C) reads that switching activity: 0.29 mW, against 0.34 mW with the flow's default activity. The two figures of the same run add to 6.86 mW.
+lag_offset misses at tt: 0.6 ns in mismatch sample 2, where the squaring comparator's offset alone gives about 0.36 ns and the filter's output offset, set mostly by the OTA loads, the rest (signoff/pending and Design failures).
+The model sweep's yield misses its stretch row because the loop's lock point does not sit on 10 MHz at every corner (design review finding 23), so starts that need counts up land near the upper edge of the dead zone.
 
-The retarget rows run the tune bench at tt with other clocks, where the loop must move the code (CI run 3):
+The retarget rows run the tune bench at tt with other clocks, where the loop must move the code (CI run 8):
 
 | clock | target | cut-off | error (limit 4 %) | final code |
 |---|---|---|---|---|
-| 72 MHz | 9 MHz | 9.10 MHz | 1.08 % | 18 |
-| 88 MHz | 11 MHz | 11.04 MHz | 0.39 % | 8 |
+| 72 MHz | 9 MHz | 9.21 MHz | 2.33 % | 17 |
+| 88 MHz | 11 MHz | 10.96 MHz | 0.34 % | 8 |
 
 With the comparator extracted, the typical corner tunes to code 12 rather than 13: the drawn comparator is slower on the sine than its schematic, which makes the filter look slow and moves the cut-off up by one code.
-At the fast corner the loop makes no count in the nominal run: code 16 already lies within the dead zone there, and its cut-off is 3.4 % high.
+At the fast corner the loop makes no count in the nominal run: code 16 already lies within the dead zone there, and its cut-off is 3.1 % high.
 
 ### Drawn cells
 
@@ -226,7 +228,7 @@ Verification
 | bench | deck | what it shows |
 |---|---|---|
 | tune | benches/tune.sp with scripts/tune_post.py | the whole channel from a supply ramp, the controller in d_cosim, 36 reference cycles of tuning, the cut-off from a multi-tone input after tuning, and a re-tune between frames with 1 MHz and 9 MHz tones of 400 mV peak-to-peak present |
-| deadzone | benches/deadzone.sp | the reference through the mux's own drivers and divider and the filter's sine at the corner's amplitude, into the two comparators and the detector; the lead on each side at which a pulse first appears, found by bisection over a 4 ns span to 31 ps, taken between the detector inputs (D) and also referred to the comparator inputs |
+| deadzone | benches/deadzone.sp | the reference through the mux's own drivers and divider and the filter's sine at the corner's amplitude, into the two comparators and the detector; the lead on each side at which a pulse first appears, taken between the detector inputs (D) and also referred to the comparator inputs; each test is one short transient with one edge on each input, placed from the peak of the leading flip-flop's output in the tests before (by plain halving after six), until a test with a pulse and one without lie within 20 ps |
 | offset | benches/offset.sp | the squaring comparator's input-referred trip point from a DC sweep |
 | lag | benches/lag.sp | the analog top at code 13 with the controller's tone and reference from sources, the lag of rising and of falling crossings between the squared output and the reference, and half their difference |
 | stability | benches/stability.sp | each OTA's differential and common-mode loop inside the filter at codes 0, 16 and 31, and the -135 degree and -3 dB frequencies |
@@ -236,7 +238,7 @@ Verification
 | startup | benches/startup.sp | the filter recovering from every OTA output at vdd with vcm and ibias arriving late |
 | model | scripts/model_bench.py with benches/model_filter.sp, benches/model_comp.sp, benches/deadzone.sp and benches/tune.sp | at each corner: the filter's lag at code 16 from a transient and its AC response at all 32 codes, the two comparators' delays on the filter's sine and the reference for both polarities, D, and a tune deck shortened to 28 cycles with no re-tune; the real-number model (model/) with the real controller in Icarus on those figures, compared with the tune deck's code and cut-off; and a sweep of 100 starts from 7 to 13 MHz |
 | logic | make logic | the controller's outputs after reset in Icarus, and the closed-loop bench tests/cases/loop_tb.sv: the controller with the model from reset both ways, a re-tune the other way, up and dn each stuck and each silent, saturation at codes 0 and 31 |
-| flow | make flow (flow/run.sh) | the controller through the stock OpenROAD flow for ihp-sg13g2, 80 MHz on clk, up and dn as clocks of their own, 5 % derate, each of the slow and fast corners timed on its own after routing |
+| flow | make flow (flow/run.sh) | the controller through the stock OpenROAD flow for ihp-sg13g2, 80 MHz on clk, up and dn as clocks of their own, 5 % derate, each of the slow and fast corners timed on its own after routing; then the routed netlist simulated in Icarus through a tuning from reset (flow/power_tb.sv), its switching activity read into report_power with the typical library (flow.power_mw) |
 | pd_deadzone | benches/pd_deadzone.sp | the detector alone (signoff/hustune_pd.toml), driven by transistor inverters, D on each side |
 | comp_delay | benches/comp_delay.sp | the comparator alone (signoff/hustune_comp.toml), its delay on the filter's sine and on a sharp edge |
 
