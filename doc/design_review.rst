@@ -32,7 +32,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - DC offsets shift the sine's crossing, by about 1.8 % of fc with small devices.
      - high
      - pol toggles every window, so the detector compares falling crossings in alternate windows and an offset narrows the dead zone instead of shifting it. Input pairs are 60 um2 a side. The comparator was redesigned (finding 15) and the tuning tone doubled, so that the offset's time shift stays well inside D.
-     - The project rows comp_offset (comparator offset sigma over 40 samples) and lag_offset (half the difference between the lags of rising and falling crossings through filter, comparators and detector, 8 samples at tt) in CI. make mismatch with both drawn cells extracted: every run at tt (10 samples and nominal) and at slow (5 and nominal) locked within 3.0 % of 10 MHz; at fast 3 of 6 did not lock (finding 7). The OTAs' own offset (about 3.7 mV at the filter output by reading) is carried by lag_offset and has not been reduced. After the bias rework of finding L4 the fixed seeds draw other values, and lag_offset reads 0.616 ns in sample 2 against 0.4 (signoff sim on 2026-12-24), listed in signoff/pending: the squaring comparator trips at 6.9 mV there, and the filter's output offset is 4.83 mV rms over 24 seeds, mostly from the OTA loads.
+     - The project rows comp_offset (comparator offset sigma over 40 samples) and lag_offset (half the difference between the lags of rising and falling crossings through filter, comparators and detector, 8 samples at tt) in CI. make mismatch with both drawn cells extracted: every run at tt (10 samples and nominal) and at slow (5 and nominal) locked within 3.0 % of 10 MHz; at fast 3 of 6 did not lock (finding 7). The OTAs' own offset (about 3.7 mV at the filter output by reading) is carried by lag_offset and has not been reduced. After the bias rework of finding L4 the fixed seeds draw other values, and lag_offset reads 0.615 ns in sample 2 against 0.4 (signoff sim on 2026-12-24), listed in signoff/pending: the squaring comparator trips at 6.9 mV there, and the filter's output offset is 4.83 mV rms over 24 seeds, mostly from the OTA loads.
    * - 4
      - A switch from signal to tuning between frames leaves the signal's state in the filter and can make a false count.
      - medium
@@ -137,7 +137,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The tune bench's power leaves the controller out, and the controller at 80 MHz adds about 0.34 mW at 1.2 V and 25 C, which brings the total during tuning to about 8.2 mW against row 7's 8 mW.
      - medium
      - The OTAs ran 36 % above their stated currents and were brought to them (finding L4). The controller's power now comes from a simulated tuning.
-     - The flow bench reports the controller's power at its slow and fast corners (0.27 and 0.41 mW with the flow's default switching activity), and a report_power run on the routed controller with the typical library gives 0.34 mW. A first attempt, every OTA's current cut by 7.7 % with the lead resistors lengthened 6.5 %, met the power with the controller (7.78 mW) and every row of the tune and stability benches, but moved lag_offset to 0.4026 ns against 0.4 and was reverted (Power with the controller, first attempt). A second with a 4 % cut met both at tt by 0.02 mW and 2.4 ps, within the uncertainty of the controller's figure, and was not adopted (second attempt). Listed in signoff/pending as power_with_controller.
+     - The flow bench reports the controller's power at its slow and fast corners (0.27 and 0.41 mW with the flow's default switching activity), and a report_power run on the routed controller with the typical library gives 0.34 mW. A first attempt, every OTA's current cut by 7.7 % with the lead resistors lengthened 6.5 %, met the power with the controller (7.78 mW) and every row of the tune and stability benches, but moved lag_offset to 0.4026 ns against 0.4 and was reverted (Power with the controller, first attempt). A second with a 4 % cut met both at tt by 0.02 mW and 2.4 ps, within the uncertainty of the controller's figure, and was not adopted (second attempt). With the OTAs at their stated currents (finding L4) the project rows power_analog and power_controller are met: 6.57 mW and 0.29 mW at tt, the latter from a simulated tuning (signoff sim on 2026-12-24).
    * - L4
      - The OTAs ran about 36 % above their stated currents: ibias reached each OTA as 11.6 uA, the pull-up reference xmnm carried 27.8 uA against 20 (Vds 0.55 V against its diode's 0.44 V), and the output stages carried 814, 611 and 1018 uA a side against 600, 450 and 750. The filter drew 5.45 mA against about 4.07 mA, and row 7 with the controller missed by about 0.2 mW.
      - medium
@@ -152,4 +152,4 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - CI took 233 user CPU-minutes, about 117 minutes on 2 cores against its 120-minute limit; the dead-zone rows' 80 runs took about 85 of them.
      - medium
      - The deadzone bench places each test by the peak of the leading flip-flop's output and stops at a 20 ps bracket, with about 6 short transients a side in place of 10 of 30 ns, and the same failure guards.
-     - The dead-zone rows over their 80 samples: 0.99 to 1.14 ns, within 20 ps of the bisection on the 11 samples run both ways, in 23 s of wall time a run against 140 s for the bisection, side by side on one loaded machine (signoff sim on 2026-12-24). CI_RUN_8_TIMES
+     - The dead-zone rows over their 80 samples: 0.99 to 1.14 ns, within 20 ps of the bisection on the 11 samples run both ways, in 23 s of wall time a run against 140 s for the bisection, side by side on one loaded machine (signoff sim on 2026-12-24). CI run 8 (commit ec229b8) took 218 user CPU-minutes and 3429 s, but other simulations shared its machine for its first 45 minutes, so the aim of 170 CPU-minutes is not yet shown; open until a run with the machine to itself.

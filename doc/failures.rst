@@ -37,6 +37,7 @@ OTA and filter
 - With the OTAs at their stated currents the cut-off fell by about 1.4 % at every code (9.32 against 9.44 MHz at code 16 at tt, stability bench), and each corner's final code moved towards the dead zone's edge: 0.24 ns inside it at tt and 0.11 ns at slow (model bench, transistor runs).
   make mismatch then locked only 6 of 11 runs at tt and 3 of 6 at fast, three of them at code 15 with the cut-off 4.1 to 4.2 % high, and the model bench's slow corner ended one code away from the transistors' (model_cutoff 2.26 %), because the model's lag there exceeds the transistors' by 0.15 and 0.47 ns for the two polarities and the margin was smaller.
   Every filter resistor went from 720 um to 714 um, which puts the final lag at 0.07 ns at tt, 0.63 ns at slow and -0.11 ns at fast (tune bench), with margins of 0.57, 0.44 and 0.37 ns in the model bench's transistor runs; 710 um had overshot, leaving tt's final code 13 on the edge (lag 0.65 ns against D of 0.65 ns).
+  With 714 um, 5 of the 6 tt runs that make mismatch finished locked, the other being lag_offset's sample 2, and 5 of 5 at slow; the sweep was stopped before its fast seeds ran.
   The final code's place in the dead zone follows the code grid, which any change to the filter's bandwidth moves, so the dead zone's width against a code step and the offset (design review findings 7 and L2) remain the real limit.
 
 Controller and mux
@@ -127,7 +128,7 @@ Whole loop under mismatch
   D comes from gate delays and spreads 2.2 times from slow to fast, and the slow corner's band (0.65 to 1.20 ns) leaves no room to raise it at fast.
   Three attempts at a dead zone that spreads less over the corners are recorded below. None met both the fast corner's lock and the dead-zone rows, so the drawn detector was kept and the miss stays listed.
 
-- After the bias rework, lag_offset read 0.616 ns at tt in mismatch sample 2 against 0.4 ns (lag bench, 8 samples), where the worst sample had given 0.3945 ns before.
+- After the bias rework, lag_offset read 0.616 ns at tt in mismatch sample 2 against 0.4 ns (lag bench, 8 samples; 0.615 ns with the filter resistors of 714 um), where the worst sample had given 0.3945 ns before.
   The rework added devices ahead of the comparators in the netlist, and ngspice draws the mismatch device by device in netlist order, so each fixed seed now draws other values.
   Scratch runs of that sample's deck found the squaring comparator tripping at 6.9 mV of filter output (3.1 times comp_offset's sigma) and the filter's output offset at -5.1 mV; with the comparators' mismatch set to zero the sample gives 0.218 ns.
   Over 24 seeds of a DC operating point the filter's output offset is 4.83 mV rms, against 4.59 mV before the rework, and the OTA loads xm3 and xm4 set most of it (5.0 mV rms with only their mismatch, 1.9 mV with only the input pair's).
@@ -176,6 +177,8 @@ Bench cost
 - Even so, the dead-zone rows took about 85 of CI's 226 to 233 user CPU-minutes, which left CI near its 120-minute limit on 2 cores.
   Each sample ran ten transients of 30 ns, two for the span's ends and seven halvings, with the 100 ps step limit throughout.
   The bench now runs one short transient a test, with one edge on each detector input, and places the next test from the peak of the leading flip-flop's output, which rises smoothly through the threshold, until a test with a pulse and one without lie within 20 ps. Over the 80 samples a run took 4 to 9 transients for both sides, and 23 s against 140 s for the bisection side by side on one loaded machine; on the 11 samples run both ways D moved by 20 ps or less (signoff sim on 2026-12-24).
+- The first version of that search failed at ff, 1.32 V, 85 C with wcs passives (make crossings): its first test lay 0.7 ns beyond D, where the flip-flop's peak sits above the guide curve's top, and the search then stepped 20 ps a test until its limit of 12.
+  A peak beyond either end of the curve now only bounds the threshold, and the search steps 250 ps away from the tested end, doubling each time, until a test falls on the curve or both ends are tested; that crossing then gave 0.47 ns on both sides in 13 tests.
 
 Recorded attempts on the tail margin
 ------------------------------------

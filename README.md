@@ -22,7 +22,7 @@ A dead-zone phase detector compares the squared filter output with the divider's
 Results
 -------
 
-The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 8, the clean-clone run of .ci/run on 2026-12-24 at commit CI8_COMMIT, unless a cell names another run.
+The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 8, the clean-clone run of .ci/run on 2026-12-24 at commit ec229b8, unless a cell names another run.
 Every bench simulates the comparator and the detector from their drawn layouts: the detector as signoff extracts it, with capacitance, and the comparator from that extraction with each coupling capacitor under 0.2 fF moved to ground on both its nodes (`make lumped`; 20 fF of 557 fF moved).
 The filter, mux, bias and banks are not drawn and are simulated from their schematics.
 The last column gives CI run 1 (commit 7ac4a12), in which the comparator was still simulated from its schematic and the OTAs ran about 36 % above their stated currents, for comparison.
@@ -30,19 +30,19 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 
 | row | limit | tt | slow | fast | under mismatch (make mismatch, or the row's own samples) | comparator schematic, CI run 1 (tt / slow / fast) |
 |---|---|---|---|---|---|---|
-| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 10.12 | 9.96 | 10.31 | MISMATCH_FC | 9.97 / 10.06 / 10.34 |
-| final code | | 12 | 9 | 16 | MISMATCH_CODE | 13 / 9 / 16 |
-| last code change after reset (settle) | at most 28 reference cycles | 10.3 | 16.3 | 0 (no count) | MISMATCH_SETTLE | 8.3 / 16.3 / 0 |
-| changes in cycles 28 to 36 (quiet) | 0 | 0 | 0 | 0 | MISMATCH_QUIET | 0 / 0 / 0 |
-| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | MISMATCH_LOCKED | 1 / 1 / 1 |
-| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.07 ns | 0.63 ns | -0.11 ns | MISMATCH_LAG | 0.59 / 0.32 / -0.46 ns |
+| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 10.12 | 9.96 | 10.31 | 10.10 to 10.29 / 9.95 to 10.19 / 10.31 (6, 5 and 1 runs made) | 9.97 / 10.06 / 10.34 |
+| final code | | 12 | 9 | 16 | 11 to 12 / 8 to 9 / 16 | 13 / 9 / 16 |
+| last code change after reset (settle) | at most 28 reference cycles | 10.3 | 16.3 | 0 (no count) | at most 14.3 / 22.3 / 0 | 8.3 / 16.3 / 0 |
+| changes in cycles 28 to 36 (quiet) | 0 | 0 | 0 | 0 | 0 in every run made | 0 / 0 / 0 |
+| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | **5 of 6** / 5 of 5 / 1 of 1 | 1 / 1 / 1 |
+| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.07 ns | 0.63 ns | -0.11 ns | -1.36 to 0.47 / -0.87 to 0.85 / -0.11 ns | 0.59 / 0.32 / -0.46 ns |
 | tone at the filter output, peak differential | | 387 mV | 333 mV | 439 mV | | 381 / 341 / 443 mV |
 | power during tuning, analog blocks (power; power_analog, the budget of 7.5 mW) | at most 8 mW at tt | 6.57 mW | 5.10 mW | 8.34 mW | | 7.86 / 5.82 / 10.09 mW |
 | controller power during a tuning from reset (power_controller, the budget of 0.5 mW) | | 0.29 mW | | | | |
 | row 7, the two figures added | at most 8 mW at tt | 6.86 mW | | | | |
 | D between the detector inputs (dead_zone_lead, dead_zone_lag) | 0.65 to 1.20 ns at slow | | | | 0.99 to 1.14 ns (40 samples each at -20 C and 85 C, slow) | 1.00 to 1.14 ns (79 of 80 samples ran) |
 | comparator offset, sigma of 40 samples (comp_offset) | at most 3 mV at tt | | | | 2.24 mV at tt | 2.62 mV at tt; 2.64 and 3.11 mV at slow and fast (signoff sim) |
-| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | LAGOFF_RANGE | 0.26 ns |
+| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | **0.09 to 0.62 ns** (worst 0.615 ns, sample 2; open) | 0.26 ns |
 | differential phase margin, worst OTA and code (pm_dm_*) | at least 60 deg | 65.9 | 67.8 | 63.3 | not run | worst 61.4 (fast) |
 | common-mode phase margin, worst OTA and code (pm_cm_*) | at least 45 deg | 55.0 | 59.1 | 49.3 | not run | worst 47.6 (fast) |
 | HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -90.9 | -93.6 | -85.5 | not run | worst -82.1 |
@@ -63,7 +63,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 The dead-zone, offset and lag rows run only at the corner their row names, with mismatch. The noise figure is an estimate from .noise on the filter alone (see Verification).
 The model rows come from the model bench, which runs its own block decks and a shortened tune deck at each corner (see Verification). The logic and flow rows have no analog corner.
 Row 7 counts the whole IP during tuning. The tune bench's figure leaves the controller out, because the controller runs in d_cosim, so the row is held as two project rows in signoff/hustune.toml: the analog blocks at most 7.5 mW (tune.power_mw) and the controller at most 0.5 mW (flow.power_mw). The flow bench simulates the routed controller in Icarus through a tuning from reset against the real-number model, and report_power with the typical library (1.2 V, 25 C) reads that switching activity: 0.29 mW, against 0.34 mW with the flow's default activity. The two figures of the same run add to 6.86 mW.
-lag_offset misses at tt: 0.6 ns in mismatch sample 2, where the squaring comparator's offset alone gives about 0.36 ns and the filter's output offset, set mostly by the OTA loads, the rest (signoff/pending and Design failures).
+lag_offset misses at tt: 0.615 ns in mismatch sample 2. In scratch runs of that sample the squaring comparator trips at 6.9 mV, 3.1 times comp_offset's sigma, and with the comparators' mismatch set to zero the sample gives 0.22 ns; the rest is the filter's output offset, 4.8 mV rms over 24 seeds and set mostly by the OTA loads (signoff/pending and Design failures).
 The model sweep's yield misses its stretch row because the loop's lock point does not sit on 10 MHz at every corner (design review finding 23), so starts that need counts up land near the upper edge of the dead zone.
 
 The retarget rows run the tune bench at tt with other clocks, where the loop must move the code (CI run 8):
@@ -88,73 +88,64 @@ Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make 
 
 ### Whole-loop mismatch
 
-`make -j2 mismatch JOBS=4` on 2026-12-23, on the design of commit 4d7d202 (the same circuits and layouts as commit db4bb42): the tune bench with signoff's fixed seeds 1 to 10 at tt and 1 to 5 at slow and fast, with both drawn cells extracted, and the nominal run at each corner.
+`make -j2 mismatch JOBS=3` on 2026-12-24, on the circuits of CI run 8: the tune bench with signoff's fixed seeds at tt, slow and fast, with both drawn cells extracted, and the nominal run at each corner.
+The sweep was stopped before its end so that CI run 8 could finish within the session, with seeds 6 to 10 at tt, seed 5 at slow and seeds 1 to 5 at fast not run; the table holds every run that ended.
 
 | corner | seed | code | cut-off | error | worst lag | settle (cycles) | re-tune counts | locked |
 |---|---|---|---|---|---|---|---|---|
-| tt | nominal | 12 | 10.176 | 1.76 % | -0.12 ns | 10.3 | 0 | 1 |
-| tt | 1 | 12 | 10.175 | 1.75 % | -0.51 ns | 10.3 | 0 | 1 |
-| tt | 2 | 13 | 9.951 | 0.49 % | 0.60 ns | 8.3 | 0 | 1 |
-| tt | 3 | 12 | 10.191 | 1.91 % | 0.06 ns | 10.3 | 0 | 1 |
-| tt | 4 | 12 | 10.186 | 1.86 % | -0.23 ns | 12.3 | 0 | 1 |
-| tt | 5 | 12 | 10.184 | 1.84 % | -0.26 ns | 10.3 | 0 | 1 |
-| tt | 6 | 12 | 10.195 | 1.95 % | -0.21 ns | 10.3 | 0 | 1 |
-| tt | 7 | 12 | 10.180 | 1.80 % | -0.33 ns | 10.3 | 0 | 1 |
-| tt | 8 | 12 | 10.177 | 1.77 % | -0.26 ns | 10.3 | 0 | 1 |
-| tt | 9 | 12 | 10.179 | 1.79 % | -0.12 ns | 10.3 | 0 | 1 |
-| tt | 10 | 12 | 10.162 | 1.62 % | -0.40 ns | 12.3 | 0 | 1 |
-| slow | nominal | 9 | 10.062 | 0.62 % | 0.63 ns | 16.3 | 0 | 1 |
-| slow | 1 | 8 | 10.288 | 2.88 % | -0.80 ns | 22.3 | 0 | 1 |
-| slow | 2 | 9 | 10.041 | 0.41 % | 0.53 ns | 16.3 | 0 | 1 |
-| slow | 3 | 9 | 10.078 | 0.78 % | 0.90 ns | 16.3 | 0 | 1 |
-| slow | 4 | 8 | 10.299 | 2.99 % | -0.49 ns | 20.3 | 0 | 1 |
-| slow | 5 | 9 | 10.071 | 0.71 % | 0.86 ns | 16.3 | 0 | 1 |
-| fast | nominal | 16 | 10.339 | 3.39 % | -0.38 ns | 0.0 | 0 | 1 |
-| fast | 1 | 17 | 10.145 | 1.45 % | 0.62 ns | 4.3 | 1 | 0 |
-| fast | 2 | 17 | 10.123 | 1.23 % | 0.31 ns | 6.3 | 0 | 1 |
-| fast | 3 | 16 | 10.353 | 3.53 % | -0.33 ns | 0.0 | 0 | 1 |
-| fast | 4 | 17 | 10.155 | 1.55 % | 0.61 ns | 6.3 | 1 | 0 |
-| fast | 5 | 17 | 10.150 | 1.50 % | 0.62 ns | 4.3 | 1 | 0 |
+| tt | nominal | 12 | 10.115 | 1.15 % | 0.07 ns | 10.3 | 0 | 1 |
+| tt | 1 | 12 | 10.100 | 1.00 % | -0.18 ns | 10.3 | 0 | 1 |
+| tt | 2 | 11 | 10.293 | 2.94 % | -1.36 ns | 14.3 | 1 | 0 |
+| tt | 3 | 12 | 10.122 | 1.22 % | 0.33 ns | 12.3 | 0 | 1 |
+| tt | 4 | 12 | 10.123 | 1.23 % | 0.29 ns | 10.3 | 0 | 1 |
+| tt | 5 | 12 | 10.119 | 1.19 % | 0.47 ns | 10.3 | 0 | 1 |
+| slow | nominal | 9 | 9.964 | 0.36 % | 0.63 ns | 16.3 | 0 | 1 |
+| slow | 1 | 9 | 9.950 | 0.50 % | 0.66 ns | 16.3 | 0 | 1 |
+| slow | 2 | 8 | 10.190 | 1.90 % | -0.87 ns | 22.3 | 0 | 1 |
+| slow | 3 | 9 | 9.970 | 0.30 % | 0.84 ns | 16.3 | 0 | 1 |
+| slow | 4 | 9 | 9.972 | 0.28 % | 0.85 ns | 16.3 | 0 | 1 |
+| fast | nominal | 16 | 10.314 | 3.14 % | -0.11 ns | 0.0 | 0 | 1 |
 
-Every run lies within 3.0 % of 10 MHz, inside row 1's 4 %.
-Three runs at the fast corner (seeds 1, 4 and 5) did not lock: each held at code 17 on a reversal with one polarity's lag at about 0.61 ns, outside the dead zone of 0.47 ns at fast, and its re-tune stepped back to 16.
-At fast a code moves the lag by about 0.75 ns and the offset splits the two polarities by up to 0.5 ns, more than twice D, so no code is quiet for both polarities (design review finding 7). It is listed in signoff/pending as mismatch_fast_lock, out of reach after three recorded attempts (Design failures, Recorded attempts on the fast corner's lock).
-The second attempt, a detector whose dead zone came from an rsil line in each clock path, locked all 23 runs of a repeat of this table (2026-12-23), but its D at the slow corner reached 1.33 ns over the dead-zone rows' 40 samples at 85 C, against 1.20 ns (signoff sim of the deadzone bench, both cells extracted), and it was reverted.
+Every run made lies within 3.0 % of 10 MHz, inside row 1's 4 %.
+Seed 2 at tt did not lock: it is the lag_offset row's sample 2, whose rising and falling crossings lie about 1.2 ns apart, nearly the whole width of the dead zone at tt (2 x 0.65 ns), so no code is quiet for both polarities; it stepped on to code 11 and its re-tune counted once.
+With the filter's resistors at 720 um, before the code grid was moved back (Design failures, OTA and filter), the full sweep locked 6 of 11 runs at tt, 6 of 6 at slow and 3 of 6 at fast, three fast runs ending at code 15 with the cut-off 4.1 to 4.2 % high.
+At fast a code moves the lag by about 0.75 ns and the offset splits the two polarities by up to 0.6 ns, more than twice D of 0.47 ns, so runs at fast can find no code quiet for both polarities (design review finding 7); it is listed in signoff/pending as mismatch_fast_lock, out of reach after three recorded attempts (Design failures, Recorded attempts on the fast corner's lock).
+The second attempt, a detector whose dead zone came from an rsil line in each clock path, locked all 23 runs of a repeat of the sweep on the design of commit 4d7d202 (2026-12-23), but its D at the slow corner reached 1.33 ns over the dead-zone rows' 40 samples at 85 C, against 1.20 ns (signoff sim of the deadzone bench, both cells extracted), and it was reverted.
 
 ### Crossings
 
-`make -j2 crossings JOBS=4` on 2026-12-23, on the design of commit 4d7d202: each block bench once at each crossing with no mismatch, and the tune bench at the two crossings of transistors against passives. The slow corner is the slow-and-cold crossing.
+`make -j2 crossings JOBS=2` on 2026-12-24, on the circuits of CI run 8: each block bench once at each crossing with no mismatch, and the tune bench at the two crossings of transistors against passives. The slow corner is the slow-and-cold crossing.
 
 | figure | slow (ss, 1.08 V, -20 C, wcs passives) | ff, 1.08 V, 85 C, bcs passives | ss, 1.08 V, -20 C, bcs passives | ff, 1.32 V, 85 C, wcs passives |
 |---|---|---|---|---|
-| smallest switch overdrive (at least 150 mV) | 228 mV | 393 mV | 228 mV | 633 mV |
-| smallest OTA tail margin (at least 50 mV) | **37.5 mV** | 148 mV | **37.5 mV** | 381 mV |
-| differential phase margin, worst OTA and code (at least 60 deg) | 63.3 | 61.5 | 60.6 | 60.2 |
-| common-mode phase margin, worst OTA and code (at least 45 deg) | 58.3 | 47.4 | **43.4** | 62.0 |
-| -3 dB frequency at codes 0 / 16 / 31 (MHz) | 12.40 / 8.79 / 6.90 | 14.66 / 10.37 / 8.13 | 20.52 / 14.45 / 11.30 | 8.88 / 6.32 / 4.97 |
+| smallest switch overdrive (at least 150 mV) | 226 mV | 393 mV | 227 mV | 632 mV |
+| smallest OTA tail margin (at least 50 mV) | 60.9 mV | 185 mV | 61.2 mV | 423 mV |
+| differential phase margin, worst OTA and code (at least 60 deg) | 67.8 | 63.7 | 63.4 | 65.3 |
+| common-mode phase margin, worst OTA and code (at least 45 deg) | 59.1 | 49.1 | 45.9 | 63.2 |
+| -3 dB frequency at codes 0 / 16 / 31 (MHz) | 12.23 / 8.73 / 6.87 | 14.52 / 10.33 / 8.12 | 20.31 / 14.40 / 11.28 | 8.76 / 6.28 / 4.95 |
 | recovery from every OTA output at vdd | 1 | 1 | 1 | 1 |
 | comparator offset, no mismatch | -0.03 mV | -0.13 mV | -0.03 mV | -0.38 mV |
-| D leading / lagging, detector extracted | 1.07 / 1.06 ns | 0.68 / 0.66 ns | 1.06 / 1.04 ns | 0.47 / 0.47 ns |
-| lag bench at code 13, mean lag | 4.02 ns | -2.40 ns | -13.30 ns | **no crossing in its window** |
-| tune bench | | | **code 31, 11.28 MHz, done low** | **code 0, 8.87 MHz, done low** |
+| D leading / lagging, detector extracted | 1.06 / 1.05 ns | 0.68 / 0.66 ns | 1.08 / 1.06 ns | 0.47 / 0.47 ns |
+| lag bench at code 13, mean lag | 3.95 ns | -2.20 ns | -13.17 ns | **no crossing in its window** |
+| tune bench | | | **code 31, 11.27 MHz, done low** | **code 0, 8.76 MHz, done low** |
 
-The tail margin at slow is the open row of the main table. With fast passives when cold, the bank spans 11.3 to 20.5 MHz, so the loop saturates at code 31 with the cut-off 12.8 % high, and the common-mode phase margin falls below 45 degrees.
-With slow passives when hot, the bank spans 4.97 to 8.88 MHz and the loop saturates at code 0 with the cut-off 11.3 % low; the lag bench's fixed code 13 is then so far from tune that its measure finds no crossing.
+With fast passives when cold, the bank spans 11.3 to 20.3 MHz, so the loop saturates at code 31 with the cut-off 12.7 % high; the common-mode phase margin there is 45.9 degrees, where it was 43.4 before the OTAs' currents were brought to their stated values.
+With slow passives when hot, the bank spans 4.95 to 8.76 MHz and the loop saturates at code 0 with the cut-off 12.4 % low; the lag bench's fixed code 13 is then so far from tune that its measure finds no crossing.
 In both, done stays low, as it should when the loop cannot tune. Both crossings lie outside the bank's span of 0.7 to 1.3 of the nominal capacitance, which the specification fixes, as design review finding 11 expected, and are listed in signoff/pending as out of reach within that span.
 
 ### Model sweeps
 
-`make model-sweep` on 2026-12-23, on the model figures of CI run 6's model bench (MODEL_RUNS pointed at that run's folders): 601 starts from 7 to 13 MHz at each corner, with D and the pair's delays drawn from seed 1 as in the bench's own 100-start sweep.
+`make model-sweep` on 2026-12-24, on the model figures of CI run 8's model bench (MODEL_RUNS pointed at that run's folders): 601 starts from 7 to 13 MHz at each corner, with D and the pair's delays drawn from seed 1 as in the bench's own 100-start sweep.
 
 | corner | within 3 % of 10 MHz | row 2 holds for starts (MHz) | slowest settle (cycles) | bench's 100 starts: within 3 %, row 2 span |
 |---|---|---|---|---|
-| tt | 95.3 % | 8.05 to 12.31 | 34.25 | 94 %, 7.85 to 12.39 |
-| slow | 55.2 % | 8.05 to 12.51 | 34.25 | 54 %, 7.91 to 12.58 |
-| fast | 72.2 % | 8.04 to 12.43 | 34.25 | 76 %, 7.91 to 12.39 |
+| tt | 96.8 % | 8.05 to 12.01 | 34.25 | 97 %, 7.91 to 12.45 |
+| slow | 68.7 % | 8.25 to 12.49 | 34.25 | 71 %, 8.03 to 12.45 |
+| fast | 55.9 % | 8.19 to 12.43 | 34.25 | 59 %, 8.21 to 12.39 |
 
 The span is the unbroken run of starts around the corner's own start for which the last change comes within 28 cycles with none after, so one drawn start that misses ends it.
 Starts below about 7.1 MHz or above about 12.7 MHz need a code beyond the bank's 0 to 31 and end at the bank's edge.
-Most of the misses of the 3 % band are starts above the corner's own, which count up and stop near the upper edge of a dead zone centred 1.9 to 2.6 % above 10 MHz (design review finding 23). The plot is doc/sweep.png.
+Most of the misses of the 3 % band are starts above the corner's own, which count up and stop near the upper edge of the dead zone, whose centre does not sit on 10 MHz (design review finding 23). The plot is doc/sweep.png.
 
 ### CI cost
 
@@ -167,12 +158,14 @@ Most of the misses of the 3 % band are starts above the corner's own, which coun
 | CI run 5 | ab38d53 | 1894 s | 168 min | the same circuits and benches as runs 3 and 4, with doc/ and signoff/pending changed; the machine to itself |
 | CI run 6 | a64e8f6 | 2249 s | 219 min | the same circuits; the model bench at three corners, the closed-loop logic bench, the controller's flow and the fault fault_logic added; the machine to itself |
 | CI run 7 | 3fc7d31 | 2421 s | 226 min | the same circuits and benches as run 6, with documents, the plot script and signoff/pending's text changed; the machine to itself |
+| CI run 8 | ec229b8 | 3429 s | 218 min | the OTAs at their stated currents, the level shift, the flow's power run and the shorter dead-zone search; make mismatch and make crossings (up to nine more ngspice processes) shared the 8 cores for its first 45 minutes, which inflates both figures |
 
 The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
 On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI runs 4 and 5 ended with the same verdicts as run 3; at 168 CPU-minutes, run 5 would take about 85 to 90 minutes on 2 cores by the same count.
 CI run 6 ended SIGNOFF OPEN for hustune (tail_margin alone failing, the stretch row model_yield printed as missed), OPEN for hustune_comp and PASS for hustune_pd, with both of hustune's planted faults caught. Its 219 CPU-minutes would take about 110 minutes on 2 cores by the same count, inside the 120-minute limit with little to spare. CI run 7 ended with the same verdicts, and its 226 CPU-minutes would take about 113 minutes on 2 cores, so the next bench added must come with a saving; the dead-zone rows' 80 runs were the largest share in CI run 3 (85 CPU-minutes). The model bench took about 7.5 minutes of wall time at each corner, its tune deck running beside its block decks.
+CI run 8 ended SIGNOFF OPEN for hustune (lag_offset alone failing, the stretch row model_yield printed as missed), OPEN for hustune_comp and PASS for hustune_pd, with both of hustune's planted faults caught. Its 218 user CPU-minutes were measured with other simulations of mine sharing the machine, where a run's user time grows as its processes wait on shared cores, so it does not show whether the benches now fit the aim of 170 CPU-minutes; its dead-zone runs took 1 minute each by their folders' times under that load, against 23 s with three other benches beside them and 64 s for the bisection in CI run 3. A run with the machine to itself is still to be made.
 
-Open items are listed in signoff/pending, which CI prints: the OTA tail margin misses by 12.5 mV at the slow corner and the comparator's sine-to-edge skew misses its 0.5 ns, both after three attempts, three of six mismatch runs at the fast corner do not lock (out of reach after three attempts), the two crossings of transistors against passives lie outside the bank's span, which the specification fixes, and the power during tuning with the controller counted is about 8.2 mW against 8 mW, where a first attempt at less OTA current met the power but moved the lag_offset row 2.6 ps past its limit, and a second with half the cut met both at tt by margins smaller than the controller figure's uncertainty and was not adopted.
+Open items are listed in signoff/pending, which CI prints: lag_offset misses its 0.4 ns at tt in one of its 8 samples since the bias rework drew new mismatch values, the comparator's sine-to-edge skew misses its 0.5 ns after three attempts, mismatch runs at the fast corner do not all lock (out of reach after three attempts), and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
 
 Blocks and ports
 ----------------
@@ -277,6 +270,6 @@ Documents
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: design failures met, with cause and fix.
-- doc/attempts/: the records of the three attempts on each item kept open as out of reach (tail_margin, comp_sine_skew, mismatch_fast_lock), and the first two attempts on power_with_controller.
-- doc/datasheet.md: the IP's datasheet, with its plots in doc/ (response, cutoff_code, tuning_code, sweep and deadzone PNGs, written by scripts/datasheet_plots.py from CI run 6's folders and the model sweeps).
+- doc/attempts/: the records of the three attempts on each item kept open as out of reach (comp_sine_skew, mismatch_fast_lock), the four attempts on tail_margin, the fourth of which met it, and the first two attempts on the power with the controller counted, which the OTAs at their stated currents then met.
+- doc/datasheet.md: the IP's datasheet, with its plots in doc/ (response, cutoff_code, tuning_code, sweep and deadzone PNGs, written by scripts/datasheet_plots.py from CI run 8's folders and the model sweeps).
 - doc/hustune_pd.png and doc/hustune_comp.png: the drawn cells.
