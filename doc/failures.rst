@@ -37,7 +37,7 @@ OTA and filter
 - With the OTAs at their stated currents the cut-off fell by about 1.4 % at every code (9.32 against 9.44 MHz at code 16 at tt, stability bench), and each corner's final code moved towards the dead zone's edge: 0.24 ns inside it at tt and 0.11 ns at slow (model bench, transistor runs).
   make mismatch then locked only 6 of 11 runs at tt and 3 of 6 at fast, three of them at code 15 with the cut-off 4.1 to 4.2 % high, and the model bench's slow corner ended one code away from the transistors' (model_cutoff 2.26 %), because the model's lag there exceeds the transistors' by 0.15 and 0.47 ns for the two polarities and the margin was smaller.
   Every filter resistor went from 720 um to 714 um, which puts the final lag at 0.07 ns at tt, 0.63 ns at slow and -0.11 ns at fast (tune bench), with margins of 0.57, 0.44 and 0.37 ns in the model bench's transistor runs; 710 um had overshot, leaving tt's final code 13 on the edge (lag 0.65 ns against D of 0.65 ns).
-  With 714 um, 5 of the 6 tt runs that make mismatch finished locked, the other being lag_offset's sample 2, and 5 of 5 at slow; the sweep was stopped before its fast seeds ran.
+  With 714 um, 5 of the 6 tt runs that make mismatch finished locked, the other being lag_offset's sample 2, 5 of 5 at slow, and 5 of 6 at fast in a run of the fast seeds on their own; seeds 6 to 10 at tt and 5 at slow were not run.
   The final code's place in the dead zone follows the code grid, which any change to the filter's bandwidth moves, so the dead zone's width against a code step and the offset (design review findings 7 and L2) remain the real limit.
 
 Controller and mux

@@ -30,12 +30,12 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 
 | row | limit | tt | slow | fast | under mismatch (make mismatch, or the row's own samples) | comparator schematic, CI run 1 (tt / slow / fast) |
 |---|---|---|---|---|---|---|
-| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 10.12 | 9.96 | 10.31 | 10.10 to 10.29 / 9.95 to 10.19 / 10.31 (6, 5 and 1 runs made) | 9.97 / 10.06 / 10.34 |
-| final code | | 12 | 9 | 16 | 11 to 12 / 8 to 9 / 16 | 13 / 9 / 16 |
-| last code change after reset (settle) | at most 28 reference cycles | 10.3 | 16.3 | 0 (no count) | at most 14.3 / 22.3 / 0 | 8.3 / 16.3 / 0 |
+| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 10.12 | 9.96 | 10.31 | 10.10 to 10.29 / 9.95 to 10.19 / 10.12 to 10.32 (6, 5 and 6 runs made) | 9.97 / 10.06 / 10.34 |
+| final code | | 12 | 9 | 16 | 11 to 12 / 8 to 9 / 16 to 17 | 13 / 9 / 16 |
+| last code change after reset (settle) | at most 28 reference cycles | 10.3 | 16.3 | 0 (no count) | at most 14.3 / 22.3 / 4.3 | 8.3 / 16.3 / 0 |
 | changes in cycles 28 to 36 (quiet) | 0 | 0 | 0 | 0 | 0 in every run made | 0 / 0 / 0 |
-| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | **5 of 6** / 5 of 5 / 1 of 1 | 1 / 1 / 1 |
-| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.07 ns | 0.63 ns | -0.11 ns | -1.36 to 0.47 / -0.87 to 0.85 / -0.11 ns | 0.59 / 0.32 / -0.46 ns |
+| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | **5 of 6** / 5 of 5 / **5 of 6** | 1 / 1 / 1 |
+| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.07 ns | 0.63 ns | -0.11 ns | -1.36 to 0.47 / -0.87 to 0.85 / -0.35 to 1.27 ns | 0.59 / 0.32 / -0.46 ns |
 | tone at the filter output, peak differential | | 387 mV | 333 mV | 439 mV | | 381 / 341 / 443 mV |
 | power during tuning, analog blocks (power; power_analog, the budget of 7.5 mW) | at most 8 mW at tt | 6.57 mW | 5.10 mW | 8.34 mW | | 7.86 / 5.82 / 10.09 mW |
 | controller power during a tuning from reset (power_controller, the budget of 0.5 mW) | | 0.29 mW | | | | |
@@ -89,7 +89,7 @@ Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make 
 ### Whole-loop mismatch
 
 `make -j2 mismatch JOBS=3` on 2026-12-24, on the circuits of CI run 8: the tune bench with signoff's fixed seeds at tt, slow and fast, with both drawn cells extracted, and the nominal run at each corner.
-The sweep was stopped before its end so that CI run 8 could finish within the session, with seeds 6 to 10 at tt, seed 5 at slow and seeds 1 to 5 at fast not run; the table holds every run that ended.
+The sweep was stopped before its end so that CI run 8 could finish within the session, with seeds 6 to 10 at tt, seed 5 at slow and seeds 1 to 5 at fast not run; the fast corner's seeds then ran on their own after CI run 8 (`signoff sim sweeps/sweeps.toml tune --corner fast --samples 5`, same day). Seeds 6 to 10 at tt and 5 at slow were not run.
 
 | corner | seed | code | cut-off | error | worst lag | settle (cycles) | re-tune counts | locked |
 |---|---|---|---|---|---|---|---|---|
@@ -105,9 +105,14 @@ The sweep was stopped before its end so that CI run 8 could finish within the se
 | slow | 3 | 9 | 9.970 | 0.30 % | 0.84 ns | 16.3 | 0 | 1 |
 | slow | 4 | 9 | 9.972 | 0.28 % | 0.85 ns | 16.3 | 0 | 1 |
 | fast | nominal | 16 | 10.314 | 3.14 % | -0.11 ns | 0.0 | 0 | 1 |
+| fast | 1 | 16 | 10.299 | 2.99 % | -0.28 ns | 0.0 | 0 | 1 |
+| fast | 2 | 17 | 10.117 | 1.17 % | 1.27 ns | 4.3 | 1 | 0 |
+| fast | 3 | 16 | 10.321 | 3.21 % | -0.35 ns | 0.0 | 0 | 1 |
+| fast | 4 | 16 | 10.321 | 3.21 % | 0.09 ns | 0.0 | 0 | 1 |
+| fast | 5 | 16 | 10.317 | 3.17 % | -0.35 ns | 0.0 | 0 | 1 |
 
-Every run made lies within 3.0 % of 10 MHz, inside row 1's 4 %.
-Seed 2 at tt did not lock: it is the lag_offset row's sample 2, whose rising and falling crossings lie about 1.2 ns apart, nearly the whole width of the dead zone at tt (2 x 0.65 ns), so no code is quiet for both polarities; it stepped on to code 11 and its re-tune counted once.
+Every run made lies within 3.3 % of 10 MHz, inside row 1's 4 %.
+Seed 2 at fast did not lock either: it stepped to code 17 and back on the re-tune, as in finding 7. Seed 2 at tt did not lock: it is the lag_offset row's sample 2, whose rising and falling crossings lie about 1.2 ns apart, nearly the whole width of the dead zone at tt (2 x 0.65 ns), so no code is quiet for both polarities; it stepped on to code 11 and its re-tune counted once.
 With the filter's resistors at 720 um, before the code grid was moved back (Design failures, OTA and filter), the full sweep locked 6 of 11 runs at tt, 6 of 6 at slow and 3 of 6 at fast, three fast runs ending at code 15 with the cut-off 4.1 to 4.2 % high.
 At fast a code moves the lag by about 0.75 ns and the offset splits the two polarities by up to 0.6 ns, more than twice D of 0.47 ns, so runs at fast can find no code quiet for both polarities (design review finding 7); it is listed in signoff/pending as mismatch_fast_lock, out of reach after three recorded attempts (Design failures, Recorded attempts on the fast corner's lock).
 The second attempt, a detector whose dead zone came from an rsil line in each clock path, locked all 23 runs of a repeat of the sweep on the design of commit 4d7d202 (2026-12-23), but its D at the slow corner reached 1.33 ns over the dead-zone rows' 40 samples at 85 C, against 1.20 ns (signoff sim of the deadzone bench, both cells extracted), and it was reverted.

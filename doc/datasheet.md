@@ -58,8 +58,8 @@ Min, typ and max are over the three corners. Columns for mismatch and crossings 
 
 | parameter | min | typ (tt) | max | under mismatch and at crossings | unit | source |
 |---|---|---|---|---|---|---|
-| cut-off after tuning (limit 9.6 to 10.4) | 9.96 | 10.12 | 10.31 | 9.95 to 10.31 over the 12 runs of make mismatch that ended (2026-12-24, same circuits; the sweep was stopped before the rest) | MHz | whole channel, comparator and detector extracted, tune bench |
-| final code | 9 | 12 | 16 | 8 to 16 | | tune bench |
+| cut-off after tuning (limit 9.6 to 10.4) | 9.96 | 10.12 | 10.31 | 9.95 to 10.32 over the 17 runs of make mismatch made (2026-12-24, same circuits; seeds 6 to 10 at tt and 5 at slow not run) | MHz | whole channel, comparator and detector extracted, tune bench |
+| final code | 9 | 12 | 16 | 8 to 17 | | tune bench |
 | last code change after reset (limit 28) | 0 | 10.3 | 16.3 | at most 22.3 | tone cycles | tune bench |
 | D, filter leading and lagging (limit 0.65 to 1.20 at slow) | 0.47 (fast) | 0.65 | 1.05 (slow) | 0.99 to 1.14 at slow over 80 samples at -20 C and 85 C | ns | detector and comparators extracted, deadzone and model benches |
 | comparator offset, sigma | | 2.24 | | 40 samples | mV | comparator extracted, offset bench |
