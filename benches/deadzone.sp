@@ -42,9 +42,9 @@ let run_limit = 12
 * GUIDE CURVE
 * Peak of the leading side's flip-flop output (qa or qb) as a fraction of vdd, against x less
 * the threshold, averaged over six mismatch samples at slow, both sides, in scratch runs of this
-* deck made to draw it. It rises smoothly through the
-* threshold, so one test tells roughly how far away the threshold lies. The curve only places
-* the next test, and the bracket rests on the tests alone.
+* deck made to draw it. It rises smoothly through the threshold, so one test tells roughly how
+* far away the threshold lies. The curve only places the next test, and the bracket rests on the
+* tests alone.
 compose guide_x values (-650p) (-550p) (-450p) (-300p) (-200p) (-150p) (-120p) (-100p) (-60p) (-20p) 0 40p 60p 100p 150p 200p
 compose guide_q values 0.016 0.035 0.057 0.097 0.127 0.188 0.283 0.361 0.547 0.706 0.765 0.846 0.874 0.931 0.982 1.021
 
@@ -83,10 +83,10 @@ let t_a = -1
 let t_b = -1
 let peak = -1
 let peak_q = -1
+let q = 0
 let lead = 0
 let input_lead = 0
 let pulse = 0
-let on_curve = 0
 let jump = 0
 let d_result = vector(2)
 let d_input = vector(2)
@@ -166,6 +166,7 @@ while side lt 2
       let input_lead = t_sine - t_ref
     end
     let pulse = peak gt half
+    let q = peak_q / @vsupply[dc]
     let runs = runs + 1
 
     * BRACKET
@@ -174,7 +175,7 @@ while side lt 2
       let hi_tested = 1
       let lead_hi = lead
       let input_hi = input_lead
-      let level_hi = peak_q / @vsupply[dc]
+      let level_hi = q
       if x le span_lo
         let failed = 1
       end
@@ -183,7 +184,7 @@ while side lt 2
       let lo_tested = 1
       let lead_lo = lead
       let input_lo = input_lead
-      let level_lo = peak_q / @vsupply[dc]
+      let level_lo = q
       if x ge span_hi
         let failed = 1
       end
@@ -206,10 +207,8 @@ while side lt 2
     * says only that the threshold lies farther than the curve reaches, so until a test falls on
     * the curve the search steps away from the tested end by 250 ps, doubling each time, or
     * halves once both ends are tested. After six tests, plain halving.
-    let level = peak_q / @vsupply[dc] - level_shift
-    let on_curve = 0
+    let level = q - level_shift
     if level gt guide_q[0] and level lt guide_q[length(guide_q) - 1]
-      let on_curve = 1
       let k = 1
       while k lt length(guide_q)
         if level le guide_q[k]
