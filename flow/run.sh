@@ -30,6 +30,25 @@ results=$(flow_var RESULTS_DIR)
 reports=$(flow_var REPORTS_DIR)
 logs=$(flow_var LOG_DIR)
 
+# ROUTED DESIGN UNDER OPENSTA
+# The corner timing and the tuning power read the routed design the same way, each with its own
+# library set, and then run their own script.
+cat > "$work/load.tcl" <<'TCL'
+read_db $::env(STA_RESULTS)/6_final.odb
+foreach liberty $::env(STA_LIBERTY) { read_liberty $liberty }
+read_spef $::env(STA_RESULTS)/6_final.spef
+read_sdc $::env(STA_SDC)
+set_propagated_clock [all_clocks]
+TCL
+
+# sta SCRIPT LIBERTY LOG [NAME=VALUE ...]: SCRIPT on the routed design, its output in LOG
+sta() {
+  local script=$1 liberty=$2 log=$3
+  shift 3
+  env STA_LOAD="$work/load.tcl" STA_RESULTS="$results" STA_LIBERTY="$liberty" \
+    STA_SDC="$root/flow/constraint.sdc" "$@" openroad -no_init -exit "$script" > "$log" 2>&1
+}
+
 # CORNER TIMING
 # The flow reports one slack over both corners, so each corner is timed again on its own.
 # Preset and clear arcs are enabled, so that the clears from arm and probe_arm are
@@ -37,11 +56,7 @@ logs=$(flow_var LOG_DIR)
 # assertion of rst_n is then timed through every register too, so the setup figure
 # can lie below the flow's own.
 cat > "$work/corner.tcl" <<'TCL'
-read_db $::env(CORNER_RESULTS)/6_final.odb
-foreach liberty $::env(CORNER_LIBERTY) { read_liberty $liberty }
-read_spef $::env(CORNER_RESULTS)/6_final.spef
-read_sdc $::env(CORNER_SDC)
-set_propagated_clock [all_clocks]
+source $::env(STA_LOAD)
 set sta_preset_clear_arcs_enabled 1
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
@@ -50,8 +65,7 @@ TCL
 corners=()
 for corner in slow fast; do
   liberty=$(flow_var "${corner^^}_LIB_FILES")
-  if ! CORNER_RESULTS=$results CORNER_LIBERTY=$liberty CORNER_SDC=$root/flow/constraint.sdc \
-      openroad -no_init -exit "$work/corner.tcl" > "$work/sta_$corner.log" 2>&1; then
+  if ! sta "$work/corner.tcl" "$liberty" "$work/sta_$corner.log"; then
     cat "$work/sta_$corner.log" >&2
     echo "run.sh: timing at the $corner corner failed" >&2
     exit 1
@@ -84,11 +98,7 @@ fi
 
 # TUNING POWER
 cat > "$work/power.tcl" <<'TCL'
-read_db $::env(POWER_RESULTS)/6_final.odb
-foreach liberty $::env(POWER_LIBERTY) { read_liberty $liberty }
-read_spef $::env(POWER_RESULTS)/6_final.spef
-read_sdc $::env(POWER_SDC)
-set_propagated_clock [all_clocks]
+source $::env(STA_LOAD)
 puts "Activity: default"
 report_power -digits 4
 
@@ -128,8 +138,7 @@ dict for {origin count} $origins {
 TCL
 
 liberty=$(flow_var TYP_LIB_FILES)
-if ! POWER_RESULTS=$results POWER_LIBERTY=$liberty POWER_SDC=$root/flow/constraint.sdc \
-    POWER_VCD=$power/tuning.vcd openroad -no_init -exit "$work/power.tcl" > "$work/power.log" 2>&1; then
+if ! sta "$work/power.tcl" "$liberty" "$work/power.log" POWER_VCD="$power/tuning.vcd"; then
   cat "$work/power.log" >&2
   echo "run.sh: the power report failed" >&2
   exit 1
