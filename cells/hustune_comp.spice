@@ -19,32 +19,35 @@ Xr1n o1n c1 vss rsil w=0.5u l=1428u
 * Diode-connected inverters set every later stage at the inverter trip point, and the
 * half-strength cross-coupled pair raises the differential gain without hysteresis.
 * Stage 2 is 1.5 times the width of stage 3, because its mismatch is divided only by stage 1.
-Xmain2pn o2p o1n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; 4/3 of the diode load
-Xmain2pp o2p o1n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
-Xmain2nn o2n o1p vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-Xmain2np o2n o1p vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
-Xdio2pn o2p o2p vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u pd=1.5u
-Xdio2pp o2p o2p vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.27p ad=0.27p ps=2.4u pd=2.4u
-Xdio2nn o2n o2n vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u pd=1.5u
-Xdio2np o2n o2n vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.27p ad=0.27p ps=2.4u pd=2.4u
-Xcross2pn o2p o2n vss vss sg13_lv_nmos w=0.23u l=0.13u as=0.069p ad=0.069p ps=1.06u pd=1.06u ; half the diode strength, on the 10 nm width grid
-Xcross2pp o2p o2n vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u pd=1.5u
-Xcross2nn o2n o2p vss vss sg13_lv_nmos w=0.23u l=0.13u as=0.069p ad=0.069p ps=1.06u pd=1.06u
-Xcross2np o2n o2p vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u pd=1.5u
+* Both stages run at L = 0.26 um, four times the gate area of minimum devices at the same W/L:
+* their mismatch made up about half of comp_offset's variance, and the offset bench's sigma went
+* from 2.24 to 1.70 mV over its 40 samples.
+Xmain2pn o2p o1n vss vss sg13_lv_nmos w=1.2u l=0.26u as=0.36p ad=0.36p ps=3u pd=3u ; 4/3 of the diode load
+Xmain2pp o2p o1n vdd vdd sg13_lv_pmos w=2.4u l=0.26u as=0.72p ad=0.72p ps=5.4u pd=5.4u
+Xmain2nn o2n o1p vss vss sg13_lv_nmos w=1.2u l=0.26u as=0.36p ad=0.36p ps=3u pd=3u
+Xmain2np o2n o1p vdd vdd sg13_lv_pmos w=2.4u l=0.26u as=0.72p ad=0.72p ps=5.4u pd=5.4u
+Xdio2pn o2p o2p vss vss sg13_lv_nmos w=0.9u l=0.26u as=0.27p ad=0.27p ps=2.4u pd=2.4u
+Xdio2pp o2p o2p vdd vdd sg13_lv_pmos w=1.8u l=0.26u as=0.54p ad=0.54p ps=4.2u pd=4.2u
+Xdio2nn o2n o2n vss vss sg13_lv_nmos w=0.9u l=0.26u as=0.27p ad=0.27p ps=2.4u pd=2.4u
+Xdio2np o2n o2n vdd vdd sg13_lv_pmos w=1.8u l=0.26u as=0.54p ad=0.54p ps=4.2u pd=4.2u
+Xcross2pn o2p o2n vss vss sg13_lv_nmos w=0.46u l=0.26u as=0.138p ad=0.138p ps=1.52u pd=1.52u ; half the diode strength, on the 10 nm width grid
+Xcross2pp o2p o2n vdd vdd sg13_lv_pmos w=0.9u l=0.26u as=0.27p ad=0.27p ps=2.4u pd=2.4u
+Xcross2nn o2n o2p vss vss sg13_lv_nmos w=0.46u l=0.26u as=0.138p ad=0.138p ps=1.52u pd=1.52u
+Xcross2np o2n o2p vdd vdd sg13_lv_pmos w=0.9u l=0.26u as=0.27p ad=0.27p ps=2.4u pd=2.4u
 
 * INVERTER GAIN STAGE 3
-Xmain3pn o3p o2n vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; 4/3 of the diode load, stage gain about 3
-Xmain3pp o3p o2n vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
-Xmain3nn o3n o2p vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-Xmain3np o3n o2p vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
-Xdio3pn o3p o3p vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; 1:2 ratio like every stage inverter
-Xdio3pp o3p o3p vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-Xdio3nn o3n o3n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xdio3np o3n o3n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-Xcross3pn o3p o3n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u ; half the diode strength
-Xcross3pp o3p o3n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xcross3nn o3n o3p vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-Xcross3np o3n o3p vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+Xmain3pn o3p o2n vss vss sg13_lv_nmos w=0.8u l=0.26u as=0.24p ad=0.24p ps=2.2u pd=2.2u ; 4/3 of the diode load, stage gain about 3
+Xmain3pp o3p o2n vdd vdd sg13_lv_pmos w=1.6u l=0.26u as=0.48p ad=0.48p ps=3.8u pd=3.8u
+Xmain3nn o3n o2p vss vss sg13_lv_nmos w=0.8u l=0.26u as=0.24p ad=0.24p ps=2.2u pd=2.2u
+Xmain3np o3n o2p vdd vdd sg13_lv_pmos w=1.6u l=0.26u as=0.48p ad=0.48p ps=3.8u pd=3.8u
+Xdio3pn o3p o3p vss vss sg13_lv_nmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; 1:2 ratio like every stage inverter
+Xdio3pp o3p o3p vdd vdd sg13_lv_pmos w=1.2u l=0.26u as=0.36p ad=0.36p ps=3u pd=3u
+Xdio3nn o3n o3n vss vss sg13_lv_nmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+Xdio3np o3n o3n vdd vdd sg13_lv_pmos w=1.2u l=0.26u as=0.36p ad=0.36p ps=3u pd=3u
+Xcross3pn o3p o3n vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; half the diode strength
+Xcross3pp o3p o3n vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+Xcross3nn o3n o3p vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+Xcross3np o3n o3p vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 * LOGIC LEVEL
 * A current comparison of o3p against o3n trips at their crossing whatever their

@@ -20,8 +20,10 @@ xmt tail ibias vdd vdd sg13_lv_pmos w=168u l=0.5u ng=21 as={168u*0.3u} ad={168u*
 * Wide pair in weak inversion so the tail keeps 50 mV of margin at ss, 1.08 V, -20 C, and 60 um2 a side for offset
 xm1 x1n inp tail tail sg13_lv_pmos w=120u l=0.5u ng=12 as={120u*0.3u} ad={120u*0.3u} ps={2*(120u+0.3u)} pd={2*(120u+0.3u)}
 xm2 x1p inn tail tail sg13_lv_pmos w=120u l=0.5u ng=12 as={120u*0.3u} ad={120u*0.3u} ps={2*(120u+0.3u)} pd={2*(120u+0.3u)}
-xm3 x1n cmc vss vss sg13_lv_nmos w=6u l=1u as={6u*0.3u} ad={6u*0.3u} ps={2*(6u+0.3u)} pd={2*(6u+0.3u)}   ; small gate so the feedback pole stays high
-xm4 x1p cmc vss vss sg13_lv_nmos w=6u l=1u as={6u*0.3u} ad={6u*0.3u} ps={2*(6u+0.3u)} pd={2*(6u+0.3u)}
+* The loads set most of the filter's offset. At L = 2 um and W/L = 1.75 their gm is 0.29 of the
+* pair's at tt (0.49 at 6u/1u) on the same 7 um2, so the feedback pole keeps its gate area.
+xm3 x1n cmc vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}   ; 39 uA, Vds 0.51 V against Vdsat 0.31 V at tt, 0.45 against 0.37 at fast
+xm4 x1p cmc vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}
 * Start-up bleed. With the outputs stuck high the pair is cut off and the feedback turns the loads off,
 * so this current lifts the second-stage gates and pulls the outputs down.
 xma1 x1n ibias vdd vdd sg13_lv_pmos w=9.6u l=0.5u as={9.6u*0.3u} ad={9.6u*0.3u} ps={2*(9.6u+0.3u)} pd={2*(9.6u+0.3u)}   ; 4.2 uA
@@ -49,22 +51,22 @@ xcsp outp cms cap_cmim w=9u l=9u
 xcsn outn cms cap_cmim w=9u l=9u
 
 * LEVEL SHIFT
-* Equal sinks at the sense node and at the reference gate lower both feedback gates by 30 mV,
+* Equal sinks at the sense node and at the reference gate lower both feedback gates by 64 mV,
 * which gives the feedback tail as much more Vds. The reference repeats the sense network, so the
 * output common mode stays at vcm and the loop gets no new pole.
-xmls cms nb vss vss sg13_lv_nmos w=2u l=1u as={2u*0.3u} ad={2u*0.3u} ps={2*(2u+0.3u)} pd={2*(2u+0.3u)}   ; 6.0 uA at tt
-xmlr cmref nb vss vss sg13_lv_nmos w=2u l=1u as={2u*0.3u} ad={2u*0.3u} ps={2*(2u+0.3u)} pd={2*(2u+0.3u)}
+xmls cms nb vss vss sg13_lv_nmos w=4u l=1u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}   ; 13.2 uA at tt, for the feedback pair's larger Vsg at 40 uA
+xmlr cmref nb vss vss sg13_lv_nmos w=4u l=1u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
 xrrp vcm cmref vss rsil w=0.5u l=727u
 xrrn vcm cmref vss rsil w=0.5u l=727u
 xcrp vcm cmref cap_cmim w=9u l=9u
 xcrn vcm cmref cap_cmim w=9u l=9u
 
 * FEEDBACK AMPLIFIER
-xmct ctail ibias vdd vdd sg13_lv_pmos w=96u l=0.5u ng=12 as={96u*0.3u} ad={96u*0.3u} ps={2*(96u+0.3u)} pd={2*(96u+0.3u)}   ; 40.6 uA at tt
-xmc1 cmc cms ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}   ; weak inversion for tail headroom
+xmct ctail ibias vdd vdd sg13_lv_pmos w=192u l=0.5u ng=24 as={192u*0.3u} ad={192u*0.3u} ps={2*(192u+0.3u)} pd={2*(192u+0.3u)}   ; 80 uA at tt, so each diode matches a load 1:1
+xmc1 cmc cms ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}   ; 40 uA, Vsd 0.19 V against Vdsat 0.17 V at fast, its tightest corner
 xmc2 cmr cmref ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}
-xmd1 cmc cmc vss vss sg13_lv_nmos w=3.5u l=1u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}
-xmd2 cmr cmr vss vss sg13_lv_nmos w=3.5u l=1u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}
+xmd1 cmc cmc vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}   ; the loads' size at 40 uA, cmc at 0.59 V at tt
+xmd2 cmr cmr vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}
 
 * WIRE LOADS (estimated)
 cw1 x1n vss 3f

@@ -37,30 +37,30 @@ set bias_columns {
 }
 
 set stage_columns {
-    0  Xmain2pn n 0.6  0.13 o2p o1n vss 0
-    0  Xmain2pp p 1.2  0.13 o2p o1n vdd 0
-    1  Xdio2pn  n 0.45 0.13 o2p o2p vss 0
-    1  Xdio2pp  p 0.9  0.13 o2p o2p vdd 0
-    2  Xcross2pn n 0.23 0.13 o2p o2n vss 0
-    2  Xcross2pp p 0.45 0.13 o2p o2n vdd 0
-    3  Xcross2nn n 0.23 0.13 o2n o2p vss 1
-    3  Xcross2np p 0.45 0.13 o2n o2p vdd 1
-    4  Xdio2nn  n 0.45 0.13 o2n o2n vss 1
-    4  Xdio2np  p 0.9  0.13 o2n o2n vdd 1
-    5  Xmain2nn n 0.6  0.13 o2n o1p vss 1
-    5  Xmain2np p 1.2  0.13 o2n o1p vdd 1
-    6  Xmain3pn n 0.4  0.13 o3p o2n vss 0
-    6  Xmain3pp p 0.8  0.13 o3p o2n vdd 0
-    7  Xdio3pn  n 0.3  0.13 o3p o3p vss 0
-    7  Xdio3pp  p 0.6  0.13 o3p o3p vdd 0
-    8  Xcross3pn n 0.15 0.13 o3p o3n vss 0
-    8  Xcross3pp p 0.3 0.13 o3p o3n vdd 0
-    9  Xcross3nn n 0.15 0.13 o3n o3p vss 1
-    9  Xcross3np p 0.3 0.13 o3n o3p vdd 1
-    10 Xdio3nn  n 0.3  0.13 o3n o3n vss 1
-    10 Xdio3np  p 0.6  0.13 o3n o3n vdd 1
-    11 Xmain3nn n 0.4  0.13 o3n o2p vss 1
-    11 Xmain3np p 0.8  0.13 o3n o2p vdd 1
+    0  Xmain2pn n 1.2 0.26 o2p o1n vss 0
+    0  Xmain2pp p 2.4 0.26 o2p o1n vdd 0
+    1  Xdio2pn  n 0.9 0.26 o2p o2p vss 0
+    1  Xdio2pp  p 1.8 0.26 o2p o2p vdd 0
+    2  Xcross2pn n 0.46 0.26 o2p o2n vss 0
+    2  Xcross2pp p 0.9 0.26 o2p o2n vdd 0
+    3  Xcross2nn n 0.46 0.26 o2n o2p vss 1
+    3  Xcross2np p 0.9 0.26 o2n o2p vdd 1
+    4  Xdio2nn  n 0.9 0.26 o2n o2n vss 1
+    4  Xdio2np  p 1.8 0.26 o2n o2n vdd 1
+    5  Xmain2nn n 1.2 0.26 o2n o1p vss 1
+    5  Xmain2np p 2.4 0.26 o2n o1p vdd 1
+    6  Xmain3pn n 0.8 0.26 o3p o2n vss 0
+    6  Xmain3pp p 1.6 0.26 o3p o2n vdd 0
+    7  Xdio3pn  n 0.6 0.26 o3p o3p vss 0
+    7  Xdio3pp  p 1.2 0.26 o3p o3p vdd 0
+    8  Xcross3pn n 0.3 0.26 o3p o3n vss 0
+    8  Xcross3pp p 0.6 0.26 o3p o3n vdd 0
+    9  Xcross3nn n 0.3 0.26 o3n o3p vss 1
+    9  Xcross3np p 0.6 0.26 o3n o3p vdd 1
+    10 Xdio3nn  n 0.6 0.26 o3n o3n vss 1
+    10 Xdio3np  p 1.2 0.26 o3n o3n vdd 1
+    11 Xmain3nn n 0.8 0.26 o3n o2p vss 1
+    11 Xmain3np p 1.6 0.26 o3n o2p vdd 1
     12 Xsen     n 0.6  0.13 m   m   vss 0
     12 Xsep     p 1.2  0.13 m   o3p vdd 0
     13 Xseon    n 0.6  0.13 c0  m   vss 0
