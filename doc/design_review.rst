@@ -32,7 +32,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - DC offsets shift the sine's crossing, by about 1.8 % of fc with small devices.
      - high
      - pol toggles every window, so the detector compares falling crossings in alternate windows and an offset narrows the dead zone instead of shifting it. Input pairs are 60 um2 a side. The comparator was redesigned (finding 15) and the tuning tone doubled, so that the offset's time shift stays well inside D.
-     - The project rows comp_offset (comparator offset sigma over 40 samples) and lag_offset (half the difference between the lags of rising and falling crossings through filter, comparators and detector, 8 samples at tt) in CI. make mismatch with both drawn cells extracted: every run at tt (10 samples and nominal) and at slow (5 and nominal) locked within 3.0 % of 10 MHz; at fast 3 of 6 did not lock (finding 7). The OTAs' own offset (about 3.7 mV at the filter output by reading) is carried by lag_offset and has not been reduced. After the bias rework of finding L4 the fixed seeds draw other values, and lag_offset reads 0.615 ns in sample 2 against 0.4 (signoff sim on 2026-12-24), listed in signoff/pending: the squaring comparator trips at 6.9 mV there, and the filter's output offset is 4.83 mV rms over 24 seeds, mostly from the OTA loads.
+     - The project rows comp_offset (comparator offset sigma over 40 samples) and lag_offset (half the difference between the lags of rising and falling crossings through filter, comparators and detector, 8 samples at tt) in CI. make mismatch with both drawn cells extracted: every run at tt (10 samples and nominal) and at slow (5 and nominal) locked within 3.0 % of 10 MHz; at fast 3 of 6 did not lock (finding 7). After the bias rework of finding L4 the fixed seeds drew other values, and lag_offset read 0.615 ns in sample 2 against 0.4 (signoff sim on 2026-12-24): the squaring comparator tripped at 6.9 mV there, and the filter's output offset was 4.83 mV rms over 24 seeds, mostly from the OTA loads. The loads then went to 3.5u/2u, a quarter of their W/L on about the same gate area (gm 0.29 of the input pair's at tt, against 0.49), with the feedback diodes, tail and level shift resized to match, and the comparator's stages 2 and 3 to L = 0.26 um: comp_offset's sigma is 1.70 mV (2.24 before) and lag_offset 0.02 to 0.20 ns over its 8 samples (CI run 9, commit c273339). make mismatch has not been rerun on these circuits.
    * - 4
      - A switch from signal to tuning between frames leaves the signal's state in the filter and can make a false count.
      - medium
@@ -142,14 +142,14 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The OTAs ran about 36 % above their stated currents: ibias reached each OTA as 11.6 uA, the pull-up reference xmnm carried 27.8 uA against 20 (Vds 0.55 V against its diode's 0.44 V), and the output stages carried 814, 611 and 1018 uA a side against 600, 450 and 750. The filter drew 5.45 mA against about 4.07 mA, and row 7 with the controller missed by about 0.2 mW.
      - medium
      - The bias distribution and the pull-up reference cascoded, each cascode gate one rsil drop above its mirror gate; every finger of the reference 2 um wide; comments state the operating point (10.2 uA into each OTA, 645, 484 and 806 uA a side at tt). Miller capacitors 15 um squares and lead resistors 1.28 times longer, nulled at tt; the filter's resistors 714 um rather than 720 um, which keeps each corner's final code clear of the dead zone's edge. Row 7 split into the project rows power_analog (tune.power_mw at most 7.5 mW) and power_controller (flow.power_mw at most 0.5 mW), the latter from the routed controller's activity over a tuning from reset simulated in Icarus.
-     - signoff sim on 2026-12-24: tune bench 6.57 mW at tt (5.10 at slow, 8.34 at fast), cut-off 10.12 / 9.96 / 10.31 MHz at tt / slow / fast, locked at every corner, final lag 0.07 / 0.63 / -0.11 ns; flow bench 0.29 mW; stability bench, worst margins 63.3 (differential) and 49.3 degrees (common mode), both at fast, -135 degree and -3 dB frequencies within 0.3 % at tt; linearity, noise, headroom and startup met at the three corners. lag_offset is open (finding 3).
+     - signoff sim on 2026-12-24: tune bench 6.57 mW at tt (5.10 at slow, 8.34 at fast), cut-off 10.12 / 9.96 / 10.31 MHz at tt / slow / fast, locked at every corner, final lag 0.07 / 0.63 / -0.11 ns; flow bench 0.29 mW; stability bench, worst margins 63.3 (differential) and 49.3 degrees (common mode), both at fast, -135 degree and -3 dB frequencies within 0.3 % at tt; linearity, noise, headroom and startup met at the three corners. lag_offset was then open (finding 3). After the OTA loads and the comparator's stages were resized for it (commit c273339, CI run 9): 7.00 mW at tt (5.48 at slow, 8.77 at fast) and 0.29 mW for the controller, 7.29 mW in all; cut-off 10.14 / 9.99 / 10.34 MHz, locked at every corner, final lag -0.01 / 0.32 / -0.15 ns; worst margins 63.1 and 49.9 degrees, both at fast; -135 degree and -3 dB frequencies within 0.23 % at tt (signoff sim of the stability bench); every row of the stability, linearity, noise, headroom, startup, lag and tune benches met at the three corners.
    * - L6
      - tail_margin was held out of reach at 37.5 mV at slow with a plain change untried.
      - medium
      - A matched DC level shift in the common-mode feedback: 6.0 uA sunk at the sense node and at the end of a copy of the sense network from vcm, which feeds the reference gate, lowers both feedback gates by 30 mV.
-     - Headroom bench: 60.9 mV at slow, 236 at tt and 423 at fast; stability bench: common-mode margin at least 49.3 degrees at fast, measured from the reference gate (signoff sim on 2026-12-24; Tail margin, fourth attempt).
+     - Headroom bench: 60.9 mV at slow, 236 at tt and 423 at fast; stability bench: common-mode margin at least 49.3 degrees at fast, measured from the reference gate (signoff sim on 2026-12-24; Tail margin, fourth attempt). With the feedback tail at 80 uA for the resized loads (finding 3), the level shift is 13.2 uA and 64 mV, and tail_margin is 63.0 mV at slow, 228 at tt and 403 at fast, with the common-mode margin at least 49.9 degrees (CI run 9).
    * - L7
      - CI took 233 user CPU-minutes, about 117 minutes on 2 cores against its 120-minute limit; the dead-zone rows' 80 runs took about 85 of them.
      - medium
      - The deadzone bench places each test by the peak of the leading flip-flop's output and stops at a 20 ps bracket, with about 6 short transients a side in place of 10 of 30 ns, and the same failure guards.
-     - The dead-zone rows over their 80 samples: 0.99 to 1.14 ns, within 20 ps of the bisection on the 11 samples run both ways, in 23 s of wall time a run against 140 s for the bisection, side by side on one loaded machine (signoff sim on 2026-12-24). CI run 8 (commit ec229b8) took 218 user CPU-minutes and 3429 s, but other simulations shared its machine for its first 45 minutes, so the aim of 170 CPU-minutes is not yet shown; open until a run with the machine to itself.
+     - The dead-zone rows over their 80 samples: 0.99 to 1.14 ns, within 20 ps of the bisection on the 11 samples run both ways, in 23 s of wall time a run against 140 s for the bisection, side by side on one loaded machine (signoff sim on 2026-12-24). CI run 8 (commit ec229b8) took 218 user CPU-minutes and 3429 s, but other simulations shared its machine for its first 45 minutes, so the aim of 170 CPU-minutes was not shown there. CI run 9 (commit c273339), with the machine to itself: 1885 s and 166 user CPU-minutes by its times line, green, with every sample, corner and row of CI run 8.

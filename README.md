@@ -22,73 +22,73 @@ A dead-zone phase detector compares the squared filter output with the divider's
 Results
 -------
 
-The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 8, the clean-clone run of .ci/run on 2026-12-24 at commit ec229b8, unless a cell names another run.
-Every bench simulates the comparator and the detector from their drawn layouts: the detector as signoff extracts it, with capacitance, and the comparator from that extraction with each coupling capacitor under 0.2 fF moved to ground on both its nodes (`make lumped`; 20 fF of 557 fF moved).
+The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 9, the clean-clone run of .ci/run on 2026-12-24 at commit c273339, unless a cell names another run.
+Every bench simulates the comparator and the detector from their drawn layouts: the detector as signoff extracts it, with capacitance, and the comparator from that extraction with each coupling capacitor under 0.2 fF moved to ground on both its nodes (`make lumped`; 20 fF of 559 fF moved).
 The filter, mux, bias and banks are not drawn and are simulated from their schematics.
 The last column gives CI run 1 (commit 7ac4a12), in which the comparator was still simulated from its schematic and the OTAs ran about 36 % above their stated currents, for comparison.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | tt | slow | fast | under mismatch (make mismatch, or the row's own samples) | comparator schematic, CI run 1 (tt / slow / fast) |
 |---|---|---|---|---|---|---|
-| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 10.12 | 9.96 | 10.31 | 10.10 to 10.29 / 9.95 to 10.19 / 10.12 to 10.32 (6, 5 and 6 runs made) | 9.97 / 10.06 / 10.34 |
-| final code | | 12 | 9 | 16 | 11 to 12 / 8 to 9 / 16 to 17 | 13 / 9 / 16 |
-| last code change after reset (settle) | at most 28 reference cycles | 10.3 | 16.3 | 0 (no count) | at most 14.3 / 22.3 / 4.3 | 8.3 / 16.3 / 0 |
+| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 10.14 | 9.99 | 10.34 | 10.10 to 10.29 / 9.95 to 10.19 / 10.12 to 10.32 (6, 5 and 6 runs made, CI run 8's circuits) | 9.97 / 10.06 / 10.34 |
+| final code | | 12 | 9 | 16 | 11 to 12 / 8 to 9 / 16 to 17 (CI run 8's circuits) | 13 / 9 / 16 |
+| last code change after reset (settle) | at most 28 reference cycles | 10.3 | 16.3 | 0 (no count) | at most 14.3 / 22.3 / 4.3 (CI run 8's circuits) | 8.3 / 16.3 / 0 |
 | changes in cycles 28 to 36 (quiet) | 0 | 0 | 0 | 0 | 0 in every run made | 0 / 0 / 0 |
-| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | **5 of 6** / 5 of 5 / **5 of 6** | 1 / 1 / 1 |
-| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.07 ns | 0.63 ns | -0.11 ns | -1.36 to 0.47 / -0.87 to 0.85 / -0.35 to 1.27 ns | 0.59 / 0.32 / -0.46 ns |
-| tone at the filter output, peak differential | | 387 mV | 333 mV | 439 mV | | 381 / 341 / 443 mV |
-| power during tuning, analog blocks (power; power_analog, the budget of 7.5 mW) | at most 8 mW at tt | 6.57 mW | 5.10 mW | 8.34 mW | | 7.86 / 5.82 / 10.09 mW |
+| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | **5 of 6** / 5 of 5 / **5 of 6** (CI run 8's circuits) | 1 / 1 / 1 |
+| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | -0.01 ns | 0.32 ns | -0.15 ns | -1.36 to 0.47 / -0.87 to 0.85 / -0.35 to 1.27 ns | 0.59 / 0.32 / -0.46 ns |
+| tone at the filter output, peak differential | | 389 mV | 336 mV | 442 mV | | 381 / 341 / 443 mV |
+| power during tuning, analog blocks (power; power_analog, the budget of 7.5 mW) | at most 8 mW at tt | 7.00 mW | 5.48 mW | 8.77 mW | | 7.86 / 5.82 / 10.09 mW |
 | controller power during a tuning from reset (power_controller, the budget of 0.5 mW) | | 0.29 mW | | | | |
-| row 7, the two figures added | at most 8 mW at tt | 6.86 mW | | | | |
+| row 7, the two figures added | at most 8 mW at tt | 7.29 mW | | | | |
 | D between the detector inputs (dead_zone_lead, dead_zone_lag) | 0.65 to 1.20 ns at slow | | | | 0.99 to 1.14 ns (40 samples each at -20 C and 85 C, slow) | 1.00 to 1.14 ns (79 of 80 samples ran) |
-| comparator offset, sigma of 40 samples (comp_offset) | at most 3 mV at tt | | | | 2.24 mV at tt | 2.62 mV at tt; 2.64 and 3.11 mV at slow and fast (signoff sim) |
-| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | **0.09 to 0.62 ns** (worst 0.615 ns, sample 2; open) | 0.26 ns |
-| differential phase margin, worst OTA and code (pm_dm_*) | at least 60 deg | 65.9 | 67.8 | 63.3 | not run | worst 61.4 (fast) |
-| common-mode phase margin, worst OTA and code (pm_cm_*) | at least 45 deg | 55.0 | 59.1 | 49.3 | not run | worst 47.6 (fast) |
-| HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -90.9 | -93.6 | -85.5 | not run | worst -82.1 |
-| output noise 1 kHz to 30 MHz, worst code (noise) | at most 300 uVrms | 237 | 208 | 276 | not run | worst 268 |
-| smallest switch overdrive (switch_overdrive) | at least 150 mV | 425 | 226 | 633 | not run | 426 / 228 / 633 |
-| smallest OTA tail margin, every tail (tail_margin) | at least 50 mV | 236 | 60.9 | 423 | not run | 201 / 37.5 / 381 |
+| comparator offset, sigma of 40 samples (comp_offset) | at most 3 mV at tt | | | | 1.70 mV at tt (2.24 in CI run 8) | 2.62 mV at tt; 2.64 and 3.11 mV at slow and fast (signoff sim) |
+| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | 0.02 to 0.20 ns (worst 0.201 ns, sample 5; 0.615 ns in CI run 8) | 0.26 ns |
+| differential phase margin, worst OTA and code (pm_dm_*) | at least 60 deg | 65.7 | 67.6 | 63.1 | not run | worst 61.4 (fast) |
+| common-mode phase margin, worst OTA and code (pm_cm_*) | at least 45 deg | 55.3 | 60.2 | 49.9 | not run | worst 47.6 (fast) |
+| HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -92.6 | -95.1 | -86.5 | not run | worst -82.1 |
+| output noise 1 kHz to 30 MHz, worst code (noise) | at most 300 uVrms | 228 | 199 | 266 | not run | worst 268 |
+| smallest switch overdrive (switch_overdrive) | at least 150 mV | 424 | 229 | 630 | not run | 426 / 228 / 633 |
+| smallest OTA tail margin, every tail (tail_margin) | at least 50 mV | 228 | 63.0 | 403 | not run | 201 / 37.5 / 381 |
 | recovery from every OTA output at vdd (startup) | 1 | 1 | 1 | 1 | not run | 1 / 1 / 1 |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | | | | 0 |
 | closed-loop logic bench failures (logic_bench) | 0 | 0 | | | | |
 | model against transistors, final code (model_code) | at most 1 code | 0 (12 and 12) | 0 (9 and 9) | 0 (16 and 16) | | |
-| model against transistors, cut-off (model_cutoff) | at most 1 % | 0.007 % | 0.022 % | 0.010 % | | |
-| transistor run's margin to the nearer dead-zone edge at its final code | | 0.57 ns | 0.44 ns | 0.37 ns | | |
-| model sweep, starts landing within 3 % of 10 MHz (model_yield, stretch) | at least 99 % | **97 %** | **71 %** | **59 %** | | |
-| model sweep, starts for which row 2 holds | | 7.91 to 12.45 MHz | 8.03 to 12.45 MHz | 8.21 to 12.39 MHz | | |
+| model against transistors, cut-off (model_cutoff) | at most 1 % | 0.005 % | 0.027 % | 0.014 % | | |
+| transistor run's margin to the nearer dead-zone edge at its final code | | 0.64 ns | 0.75 ns | 0.33 ns | | |
+| model sweep, starts landing within 3 % of 10 MHz (model_yield, stretch) | at least 99 % | **97 %** | **81 %** | **54 %** | | |
+| model sweep, starts for which row 2 holds | | 7.91 to 12.03 MHz | 7.85 to 12.39 MHz | 8.21 to 12.39 MHz | | |
 | controller flow, worst setup and hold slack at its slow and fast corners (flow_setup, flow_hold) | at least 0 ns | 4.77 ns (slow) and 0.115 ns (fast) | | | | |
 | controller flow, detailed-route violations (flow_route) | 0 | 0 | | | | |
 
 The dead-zone, offset and lag rows run only at the corner their row names, with mismatch. The noise figure is an estimate from .noise on the filter alone (see Verification).
 The model rows come from the model bench, which runs its own block decks and a shortened tune deck at each corner (see Verification). The logic and flow rows have no analog corner.
-Row 7 counts the whole IP during tuning. The tune bench's figure leaves the controller out, because the controller runs in d_cosim, so the row is held as two project rows in signoff/hustune.toml: the analog blocks at most 7.5 mW (tune.power_mw) and the controller at most 0.5 mW (flow.power_mw). The flow bench simulates the routed controller in Icarus through a tuning from reset against the real-number model, and report_power with the typical library (1.2 V, 25 C) reads that switching activity: 0.29 mW, against 0.34 mW with the flow's default activity. The two figures of the same run add to 6.86 mW.
-lag_offset misses at tt: 0.615 ns in mismatch sample 2. In scratch runs of that sample the squaring comparator trips at 6.9 mV, 3.1 times comp_offset's sigma, and with the comparators' mismatch set to zero the sample gives 0.22 ns; the rest is the filter's output offset, 4.8 mV rms over 24 seeds and set mostly by the OTA loads (signoff/pending and Design failures).
+Row 7 counts the whole IP during tuning. The tune bench's figure leaves the controller out, because the controller runs in d_cosim, so the row is held as two project rows in signoff/hustune.toml: the analog blocks at most 7.5 mW (tune.power_mw) and the controller at most 0.5 mW (flow.power_mw). The flow bench simulates the routed controller in Icarus through a tuning from reset against the real-number model, and report_power with the typical library (1.2 V, 25 C) reads that switching activity: 0.29 mW, against 0.34 mW with the flow's default activity. The two figures of the same run add to 7.29 mW.
+lag_offset is met with 0.20 ns at worst, where CI run 8 gave 0.615 ns. The OTA loads now run at a quarter of their former W/L on about the same gate area, so their gm is 0.29 of the input pair's at tt rather than 0.49, with the feedback diodes, tail and level shift resized to match, and the comparator's stages 2 and 3 run at L = 0.26 um, which brings comp_offset's sigma from 2.24 to 1.70 mV (Design failures, Whole loop under mismatch). The analog power rose by 0.43 mW at tt: the doubled feedback tails and level shifts draw about 0.20 mW by their currents, and the rest has not been split out by measurement; the comparators' longer stages are the remaining change.
 The model sweep's yield misses its stretch row because the loop's lock point does not sit on 10 MHz at every corner (design review finding 23), so starts that need counts up land near the upper edge of the dead zone.
 
-The retarget rows run the tune bench at tt with other clocks, where the loop must move the code (CI run 8):
+The retarget rows run the tune bench at tt with other clocks, where the loop must move the code (CI run 9):
 
 | clock | target | cut-off | error (limit 4 %) | final code |
 |---|---|---|---|---|
-| 72 MHz | 9 MHz | 9.21 MHz | 2.33 % | 17 |
-| 88 MHz | 11 MHz | 10.96 MHz | 0.34 % | 8 |
+| 72 MHz | 9 MHz | 9.08 MHz | 0.90 % | 18 |
+| 88 MHz | 11 MHz | 10.99 MHz | 0.07 % | 8 |
 
 With the comparator extracted, the typical corner tunes to code 12 rather than 13: the drawn comparator is slower on the sine than its schematic, which makes the filter look slow and moves the cut-off up by one code.
-At the fast corner the loop makes no count in the nominal run: code 16 already lies within the dead zone there, and its cut-off is 3.1 % high.
+At the fast corner the loop makes no count in the nominal run: code 16 already lies within the dead zone there, and its cut-off is 3.4 % high.
 
 ### Drawn cells
 
 | cell | configuration | size | DRC | LVS | own row (CI run 3) |
 |---|---|---|---|---|---|
 | detector | signoff/hustune_pd.toml | 76.3 x 9.0 um, 94 MOS | 0 errors | match | D at slow, extracted: 1.03 to 1.07 ns at -20 C and 85 C (0.65 to 1.20) |
-| comparator | signoff/hustune_comp.toml | 164.8 x 36.8 um, 74 MOS, 84 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 1.13 / 1.93 / 1.09 ns at tt / slow / fast against 0.5 ns (out of reach after three attempts) |
+| comparator | signoff/hustune_comp.toml | 166.1 x 36.9 um, 74 MOS, 84 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 1.15 / 1.52 / 1.13 ns at tt / slow / fast against 0.5 ns (out of reach after three attempts; signoff run of this configuration on 2026-12-24) |
 
 The detector's configuration ends SIGNOFF PASS with its two planted faults caught; the comparator's ends SIGNOFF OPEN on its skew row, whose three attempts are recorded in doc/attempts/.
 Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make pictures`).
 
 ### Whole-loop mismatch
 
-`make -j2 mismatch JOBS=3` on 2026-12-24, on the circuits of CI run 8: the tune bench with signoff's fixed seeds at tt, slow and fast, with both drawn cells extracted, and the nominal run at each corner.
+`make -j2 mismatch JOBS=3` on 2026-12-24, on the circuits of CI run 8, before the OTA loads and the comparator's stages 2 and 3 were resized for lag_offset; it has not been rerun on the circuits of CI run 9: the tune bench with signoff's fixed seeds at tt, slow and fast, with both drawn cells extracted, and the nominal run at each corner.
 The sweep was stopped before its end so that CI run 8 could finish within the session, with seeds 6 to 10 at tt, seed 5 at slow and seeds 1 to 5 at fast not run; the fast corner's seeds then ran on their own after CI run 8 (`signoff sim sweeps/sweeps.toml tune --corner fast --samples 5`, same day). Seeds 6 to 10 at tt and 5 at slow were not run.
 
 | corner | seed | code | cut-off | error | worst lag | settle (cycles) | re-tune counts | locked |
@@ -119,7 +119,7 @@ The second attempt, a detector whose dead zone came from an rsil line in each cl
 
 ### Crossings
 
-`make -j2 crossings JOBS=2` on 2026-12-24, on the circuits of CI run 8: each block bench once at each crossing with no mismatch, and the tune bench at the two crossings of transistors against passives. The slow corner is the slow-and-cold crossing.
+`make -j2 crossings JOBS=2` on 2026-12-24, on the circuits of CI run 8, before the resizing for lag_offset; not rerun since: each block bench once at each crossing with no mismatch, and the tune bench at the two crossings of transistors against passives. The slow corner is the slow-and-cold crossing.
 
 | figure | slow (ss, 1.08 V, -20 C, wcs passives) | ff, 1.08 V, 85 C, bcs passives | ss, 1.08 V, -20 C, bcs passives | ff, 1.32 V, 85 C, wcs passives |
 |---|---|---|---|---|
@@ -140,7 +140,7 @@ In both, done stays low, as it should when the loop cannot tune. Both crossings 
 
 ### Model sweeps
 
-`make model-sweep` on 2026-12-24, on the model figures of CI run 8's model bench (MODEL_RUNS pointed at that run's folders): 601 starts from 7 to 13 MHz at each corner, with D and the pair's delays drawn from seed 1 as in the bench's own 100-start sweep.
+`make model-sweep` on 2026-12-24, on the model figures of CI run 8's model bench (before the resizing for lag_offset; not rerun since) (MODEL_RUNS pointed at that run's folders): 601 starts from 7 to 13 MHz at each corner, with D and the pair's delays drawn from seed 1 as in the bench's own 100-start sweep.
 
 | corner | within 3 % of 10 MHz | row 2 holds for starts (MHz) | slowest settle (cycles) | bench's 100 starts: within 3 %, row 2 span |
 |---|---|---|---|---|
@@ -164,13 +164,15 @@ Most of the misses of the 3 % band are starts above the corner's own, which coun
 | CI run 6 | a64e8f6 | 2249 s | 219 min | the same circuits; the model bench at three corners, the closed-loop logic bench, the controller's flow and the fault fault_logic added; the machine to itself |
 | CI run 7 | 3fc7d31 | 2421 s | 226 min | the same circuits and benches as run 6, with documents, the plot script and signoff/pending's text changed; the machine to itself |
 | CI run 8 | ec229b8 | 3429 s | 218 min | the OTAs at their stated currents, the level shift, the flow's power run and the shorter dead-zone search; make mismatch and make crossings (up to nine more ngspice processes) shared the 8 cores for its first 45 minutes, which inflates both figures |
+| CI run 9 | c273339 | 1885 s | 166 min | the OTA loads, feedback diodes, feedback tail and level shift resized, and the comparator's stages 2 and 3 at L = 0.26 um, for lag_offset; the machine to itself |
 
 The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
 On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI runs 4 and 5 ended with the same verdicts as run 3; at 168 CPU-minutes, run 5 would take about 85 to 90 minutes on 2 cores by the same count.
 CI run 6 ended SIGNOFF OPEN for hustune (tail_margin alone failing, the stretch row model_yield printed as missed), OPEN for hustune_comp and PASS for hustune_pd, with both of hustune's planted faults caught. Its 219 CPU-minutes would take about 110 minutes on 2 cores by the same count, inside the 120-minute limit with little to spare. CI run 7 ended with the same verdicts, and its 226 CPU-minutes would take about 113 minutes on 2 cores, so the next bench added must come with a saving; the dead-zone rows' 80 runs were the largest share in CI run 3 (85 CPU-minutes). The model bench took about 7.5 minutes of wall time at each corner, its tune deck running beside its block decks.
 CI run 8 ended SIGNOFF OPEN for hustune (lag_offset alone failing, the stretch row model_yield printed as missed), OPEN for hustune_comp and PASS for hustune_pd, with both of hustune's planted faults caught. Its 218 user CPU-minutes were measured with other simulations of mine sharing the machine, where a run's user time grows as its processes wait on shared cores, so it does not show whether the benches now fit the aim of 170 CPU-minutes; its dead-zone runs took 1 minute each by their folders' times under that load, against 23 s with three other benches beside them and 64 s for the bisection in CI run 3. A run with the machine to itself is still to be made.
+CI run 9 ended SIGNOFF PASS for hustune (all 32 rows met, the stretch row model_yield printed as missed, both planted faults caught), OPEN for hustune_comp on comp_sine_skew and PASS for hustune_pd, with the machine to itself: 1885 s and 166 user CPU-minutes (0.7 minutes of system time), within the aim of 170, which would take about 85 minutes on 2 cores by the same count. A signoff run of hustune.toml alone on the same circuits took 165 CPU-minutes, of which the five tune runs took 61, the dead-zone rows 32, the model bench 26 and the lag bench 15 by the run folders' times; later work has about 4 CPU-minutes of room under 170.
 
-Open items are listed in signoff/pending, which CI prints: lag_offset misses its 0.4 ns at tt in one of its 8 samples since the bias rework drew new mismatch values, the comparator's sine-to-edge skew misses its 0.5 ns after three attempts, mismatch runs at the fast corner do not all lock (out of reach after three attempts), and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
+Open items are listed in signoff/pending, which CI prints: the comparator's sine-to-edge skew misses its 0.5 ns after three attempts, mismatch runs at the fast corner do not all lock (out of reach after three attempts), and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
 
 Blocks and ports
 ----------------
@@ -198,7 +200,7 @@ Using it
 --------
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides the kit, ngspice 45 with OSDI, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its ihp-sg13g2 platform (in $FLOW_HOME), Python 3 with numpy and scipy, and make. The datasheet's plots also need matplotlib.
-Only a run whose last line reads SIGNOFF PASS is signed off. Until the open items in signoff/pending are closed, `signoff run` ends with SIGNOFF OPEN.
+Only a run whose last line reads SIGNOFF PASS is signed off. In CI run 9 signoff/hustune.toml and signoff/hustune_pd.toml end with SIGNOFF PASS, and signoff/hustune_comp.toml ends with SIGNOFF OPEN until its skew row in signoff/pending is closed. The whole channel is not signed off while signoff/pending lists items: the fast corner's lock under mismatch and the two crossings of transistors against passives are judged by make mismatch and make crossings, which signoff run does not run.
 
 The whole channel tuning itself at the typical corner, printing the final code (code_final), the cut-off (fc_mhz) and the settle time (settle_cycles) among the tune bench's figures:
 
