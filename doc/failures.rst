@@ -183,7 +183,7 @@ Bench cost
   The bench now runs one short transient a test, with one edge on each detector input, and places the next test from the peak of the leading flip-flop's output, which rises smoothly through the threshold, until a test with a pulse and one without lie within 20 ps. Over the 80 samples a run took 4 to 9 transients for both sides, and 23 s against 140 s for the bisection side by side on one loaded machine; on the 11 samples run both ways D moved by 20 ps or less (signoff sim on 2026-12-24).
 - The first version of that search failed at ff, 1.32 V, 85 C with wcs passives (make crossings): its first test lay 0.7 ns beyond D, where the flip-flop's peak sits above the guide curve's top, and the search then stepped 20 ps a test until its limit of 12.
   A peak beyond either end of the curve now only bounds the threshold, and the search steps 250 ps away from the tested end, doubling each time, until a test falls on the curve or both ends are tested; that crossing then gave 0.47 ns on both sides in 13 tests.
-- A signoff run of hustune.toml alone on commit c273339, with the machine to itself, took 165 user CPU-minutes; by the run folders' times the five tune runs took 61 of them, the dead-zone rows 32, the model bench 26, the lag bench 15, and the linearity and stability benches 10 each. With the comparator's and detector's configurations and the builds and tests, CI run 9 then took 166, inside the aim of 170 with little room.
+- A signoff run of hustune.toml alone on commit c273339, with the machine to itself, took 165 user CPU-minutes; by the run folders' times the five tune runs took 61 of them, the dead-zone rows 32, the model bench 26, the lag bench 15, and the linearity and stability benches 10 each. With the comparator's and detector's configurations and the builds and tests, CI run 9 then took 166, inside the aim of 170, but CI run 10 took 191 for the same work with the same figures, so the aim is not held.
   Two cheap savings were tried on copies of that run's decks and not adopted. The KLU solver gave the same figures but saved only 6 to 9 % on the tune, linearity and stability decks and cost 5 to 7 % on the lag and dead-zone decks (runs side by side). A 400 ps step limit in the tune deck, against 200 ps, saved 25 % at tt with the power and tone amplitude within 0.01 %, but with 300 ps the same deck stopped after 14359 time points with no error message and a tone amplitude of 0, so the step limit stays at 200 ps until the cause is known.
 
 Recorded attempts on the tail margin
