@@ -20,8 +20,9 @@ Xr1n o1n c1 vss rsil w=0.5u l=1428u
 * half-strength cross-coupled pair raises the differential gain without hysteresis.
 * Stage 2 is 1.5 times the width of stage 3, because its mismatch is divided only by stage 1.
 * Both stages run at L = 0.26 um, four times the gate area of minimum devices at the same W/L:
-* their mismatch made up about half of comp_offset's variance, and the offset bench's sigma went
-* from 2.24 to 1.70 mV over its 40 samples.
+* their mismatch made up about two thirds of comp_offset's variance (scratch offset-bench runs
+* with each group scaled), and the offset bench's sigma went from 2.24 to 1.70 mV over its 40
+* samples (CI run 9).
 Xmain2pn o2p o1n vss vss sg13_lv_nmos w=1.2u l=0.26u as=0.36p ad=0.36p ps=3u pd=3u ; 4/3 of the diode load
 Xmain2pp o2p o1n vdd vdd sg13_lv_pmos w=2.4u l=0.26u as=0.72p ad=0.72p ps=5.4u pd=5.4u
 Xmain2nn o2n o1p vss vss sg13_lv_nmos w=1.2u l=0.26u as=0.36p ad=0.36p ps=3u pd=3u

@@ -21,7 +21,7 @@ xmt tail ibias vdd vdd sg13_lv_pmos w=168u l=0.5u ng=21 as={168u*0.3u} ad={168u*
 xm1 x1n inp tail tail sg13_lv_pmos w=120u l=0.5u ng=12 as={120u*0.3u} ad={120u*0.3u} ps={2*(120u+0.3u)} pd={2*(120u+0.3u)}
 xm2 x1p inn tail tail sg13_lv_pmos w=120u l=0.5u ng=12 as={120u*0.3u} ad={120u*0.3u} ps={2*(120u+0.3u)} pd={2*(120u+0.3u)}
 * The loads set most of the filter's offset. At L = 2 um and W/L = 1.75 their gm is 0.29 of the
-* pair's at tt (0.49 at 6u/1u) on the same 7 um2, so the feedback pole keeps its gate area.
+* pair's at tt (0.49 at 6u/1u) on 7 um2 against 6, so the feedback pole keeps about its gate area.
 xm3 x1n cmc vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}   ; 39 uA, Vds 0.51 V against Vdsat 0.31 V at tt, 0.45 against 0.37 at fast
 xm4 x1p cmc vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}
 * Start-up bleed. With the outputs stuck high the pair is cut off and the feedback turns the loads off,
