@@ -13,13 +13,13 @@ iref ibias 0 10u
 * CONTROLLER PINS
 * Tuning tone and reference 3 clk later, as the controller drives them, through its
 * 200 ohm drivers. The code is held at 13, where the loop settles at the typical corner.
-* pol is low for the first 500 ns and high after, so the detector compares rising
+* pol is low for the first 400 ns and high after, so the detector compares rising
 * crossings first and falling crossings second.
 .param tclk=12.5n
 vtone tone_a 0 pulse(0 {vdd} 0 100p 100p {4*tclk-100p} {8*tclk})
 vref ref_a 0 pulse(0 {vdd} {3*tclk} 100p 100p {4*tclk-100p} {8*tclk})
 vsel sel_a 0 {vdd}
-vpol pol_a 0 pwl(0 0 500n 0 500.1n {vdd})
+vpol pol_a 0 pwl(0 0 400n 0 400.1n {vdd})
 vhigh high 0 {vdd}
 rtone tone_a tone 200
 rref ref_a ref 200
@@ -50,21 +50,22 @@ cdn dn 0 5f
 .control
 set num_threads=1
 save xdut.a xdut.b
-tran 50p 900n 0 200p
+tran 50p 700n 0 200p
 let half = vddc / 2
 let failed = 0
 
 * LAG OF EACH CROSSING
 * The reference edge that the detector sees is the rising one with pol low and the
 * falling one with pol high. A lag is positive when the squared output is late.
-* Three cycles are averaged once the filter has settled from its operating point.
+* Two cycles are averaged once the filter has settled from its operating point. Three cycles'
+* lags agreed within 4 ps in a scratch run of this deck (sample 5), the first the latest.
 let lag = vector(2)
 let polarity = 0
 while polarity lt 2
   let total = 0
   let cycle = 0
-  while cycle lt 3
-    let from = 200e-9 + polarity * 400e-9 + cycle * 100e-9 + polarity * 50e-9 + 10e-9
+  while cycle lt 2
+    let from = 200e-9 + polarity * 300e-9 + cycle * 100e-9 + polarity * 50e-9 + 10e-9
     let ta = -1
     let tb = -1
     meas tran ta when v(xdut.a)=half rise=1 from=$&from > /dev/null
@@ -75,7 +76,7 @@ while polarity lt 2
     let total = total + ta - tb
     let cycle = cycle + 1
   end
-  let lag[polarity] = total / 3
+  let lag[polarity] = total / 2
   let polarity = polarity + 1
 end
 

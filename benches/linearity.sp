@@ -61,8 +61,9 @@ foreach code 0 16 31
   alter vb3 dc = $&bit3 * $&vb
   alter vb4 dc = $&bit4 * $&vb
 
-  * two periods to settle, four to analyse
-  tran 0.5n 6u 2u 0.5n
+  * one period to settle from the operating point, two to analyse: HD3 came out within 0.001 dB
+  * of two and four periods' at the three corners (scratch runs of this deck) in 58 % of the time
+  tran 0.5n 3u 1u 0.5n
   let vd = v(foutp) - v(foutn)
   linearize vd
   let n = length(vd) - 1

@@ -55,7 +55,10 @@ cwa a 0 5f
 cadcp outp 0 0.5p
 cadcn outn 0 0.5p
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 noopiter gminsteps=0
+* Each ac analysis solves the operating point again. Newton's direct attempt fails on this circuit
+* and gmin stepping then finished it; going straight to source stepping gives the same cut-offs
+* (within 10 Hz) in under half the time (scratch runs of this deck at tt).
 .nodeset v(outp)=0.45 v(outn)=0.45 v(xfilter.o1p)=0.45 v(xfilter.o1n)=0.45 v(xfilter.o2p)=0.45 v(xfilter.o2n)=0.45
 .csparam vddc={vdd}
 .csparam fclk={fclk}

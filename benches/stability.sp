@@ -108,9 +108,14 @@ icmpf ibcf 0 10u
 xcsqf foutp foutn pol fsqout ibcf vdd 0 hustune_comp
 cwsqf fsqout 0 5f
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 noopiter gminsteps=0
 * reltol stays at the default 1e-3. At 1e-4 Newton could not settle the kit's rsil model in its
 * zero-current resistors at the slow corner, and ngspice fell back to a transient operating point.
+* Each ac analysis solves the operating point again, 30 times in a run. Newton's direct attempt
+* failed every time on the comparator copies (without them it converged at once, at slow); gmin
+* stepping then finished it, except for 10 of the 30 at slow, where it failed too and source
+* stepping finished it. Going straight to source stepping gives the same figures (within 0.006
+* degrees and 10 Hz) in two fifths of the time at tt and a ninth at slow (scratch runs of this deck).
 * Nodesets at vcm, the filter's own DC level
 .nodeset v(o1p)=0.45 v(o1n)=0.45 v(o2p)=0.45 v(o2n)=0.45 v(o3p)=0.45 v(o3n)=0.45 v(a1p)=0.45 v(a1n)=0.45 v(a2p)=0.45 v(a2n)=0.45 v(a3p)=0.45 v(a3n)=0.45
 .nodeset v(xfilt.o1p)=0.45 v(xfilt.o1n)=0.45 v(xfilt.o2p)=0.45 v(xfilt.o2n)=0.45 v(foutp)=0.45 v(foutn)=0.45 v(xfilt.a1p)=0.45 v(xfilt.a1n)=0.45 v(xfilt.a2p)=0.45 v(xfilt.a2n)=0.45 v(xfilt.a3p)=0.45 v(xfilt.a3n)=0.45

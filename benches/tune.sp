@@ -18,7 +18,10 @@ Tune bench: whole channel from a supply ramp, controller in d_cosim, cut-off aft
 * 13.5 clk into a window, between clock edges, so that the tune and clk bridges never race.
 .param t_window0={t_rst + 2.5*tclk}
 .param t_retune={t_window0 + 2*tref*ceil((t_mt1 - t_window0)/(2*tref) + 0.5) + 13.5*tclk}
-.param t_end={t_retune + 10*tref}
+* retune=0 ends the run with the multitone window, for runs that read only the cut-off (the
+* retarget rows and the model bench); the post script then prints no re-tune or lock figure
+.param retune=1
+.param t_end={t_mt1 + retune*(t_retune + 10*tref - t_mt1)}
 .param fref={fclk/8}
 .csparam fclk={fclk}
 .csparam t_rst={t_rst}
@@ -27,6 +30,7 @@ Tune bench: whole channel from a supply ramp, controller in d_cosim, cut-off aft
 .csparam t_mt1={t_mt1}
 .csparam t_retune={t_retune}
 .csparam t_end={t_end}
+.csparam retune={retune}
 .csparam vddnom={vdd}
 
 * SUPPLY AND REFERENCES
@@ -133,6 +137,7 @@ echo "t_mt0 $&t_mt0" >> tune.par
 echo "t_mt1 $&t_mt1" >> tune.par
 echo "t_retune $&t_retune" >> tune.par
 echo "t_end $&t_end" >> tune.par
+echo "retune $&retune" >> tune.par
 echo "tone0 $&tone0" >> tune.par
 echo "tone1 $&tone1" >> tune.par
 echo "tone2 $&tone2" >> tune.par

@@ -304,7 +304,7 @@ def bench(folder, header, netlist, fclk_hz):
     tune = start_deck(tune_folder, "tune", deck_text(
         os.path.join(ROOT, "benches", "tune.sp"), header_text, netlist,
         [(".param tune_cycles=36", f".param tune_cycles={TUNE_CYCLES}"),
-         (".param t_end={t_retune + 10*tref}", ".param t_end={t_mt1}")]))
+         (".param retune=1", ".param retune=0")]))
     try:
         filter_run = parse_filter(run_deck(folder, "filter", deck_text(
             os.path.join(ROOT, "benches", "model_filter.sp"), header_text, netlist)))

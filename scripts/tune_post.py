@@ -33,10 +33,12 @@ def figures(waves, params):
     late_from = start + SETTLE_LIMIT_CYCLES * tref
     late = [change for change in tuning if late_from < change[0] <= late_from + QUIET_CYCLES * tref]
     held = not [change for change in tuning if change[0] > tune_end - QUIET_CYCLES * tref]
-    retune = [change for change in history if change[0] > params["t_retune"]]
     code_final = int(word(time, bits, [tune_end], half)[0])
     done_tuned = bool(sample(time, done, tune_end)[0] > half)
-    done_retuned = bool(sample(time, done, params["t_end"])[0] > half)
+    if params.get("retune") not in (0.0, 1.0):
+        raise MeasureError(f"the schedule's retune is {params.get('retune')}, not 0 or 1")
+    if params["retune"] and params["t_end"] <= params["t_retune"]:
+        raise MeasureError("the schedule ends before the re-tune frame")
 
     # LAG BETWEEN THE SQUARED OUTPUT AND THE REFERENCE
     edges_a = crossings(time, column(waves, "a"), half)
@@ -55,22 +57,28 @@ def figures(waves, params):
     fc, extrapolated = cutoff(tones[1:], gains_db[1:])
     target = fclk / 8.0
 
-    locked = done_tuned and held and abs(lag) <= LAG_LIMIT_NS * 1e-9 and not retune and done_retuned
-    return {
+    found = {
         "fc_mhz": fc / 1e6,
         "fc_err_pct": 100.0 * abs(fc - target) / target,
         "fc_extrapolated": int(extrapolated),
         "settle_cycles": settle,
         "late_counts": len(late),
-        "locked": int(locked),
         "code_final": code_final,
         "counts": len(tuning),
         "lag_ns": lag * 1e9,
-        "retune_counts": len(retune),
         "done_tuned": int(done_tuned),
-        "done_retuned": int(done_retuned),
         "dc_gain_db": 20.0 * math.log10(gain[0]),
     }
+    # A run without the re-tune frame ends with the multitone window, so it says nothing of the
+    # re-tune or of the lock, which needs both frames.
+    if params["retune"]:
+        retune = [change for change in history if change[0] > params["t_retune"]]
+        done_retuned = bool(sample(time, done, params["t_end"])[0] > half)
+        found["locked"] = int(done_tuned and held and abs(lag) <= LAG_LIMIT_NS * 1e-9 and not retune
+                              and done_retuned)
+        found["retune_counts"] = len(retune)
+        found["done_retuned"] = int(done_retuned)
+    return found
 
 
 def main(folder):

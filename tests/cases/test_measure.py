@@ -130,7 +130,7 @@ def made_up_run(fc=10.2e6, lag=0.4e-9, last_change_cycle=12.0, late_change=False
     fclk, vdd = 80e6, 1.2
     tref = 8 / fclk
     params = {"fclk": fclk, "vdd": vdd, "t_rst": 0.5e-6, "t_tune_end": 0.5e-6 + 48 * tref,
-              "t_mt0": 6.0e-6, "t_mt1": 7.0e-6, "t_retune": 8.6e-6, "t_end": 9.6e-6}
+              "t_mt0": 6.0e-6, "t_mt1": 7.0e-6, "t_retune": 8.6e-6, "t_end": 9.6e-6, "retune": 1.0}
     tones = np.array([0.1, 0.9, 1.0, 1.1]) * fclk / 8
     params.update({f"tone{index}": value for index, value in enumerate(tones)})
     time = np.arange(0, 9.6e-6 + 1e-12, 0.25e-9)
@@ -181,6 +181,31 @@ def test_tune_figures_catch_each_failure():
     retuned = tune_post.figures(*made_up_run(retune_change=True))
     assert retuned["retune_counts"] == 1 and retuned["locked"] == 0
     assert tune_post.figures(*made_up_run(fc=9.4e6))["fc_mhz"] == pytest.approx(9.4, rel=0.01)
+
+
+def test_tune_figures_without_the_retune_frame():
+    waves, params = made_up_run(retune_change=True)
+    params.update(retune=0.0, t_end=params["t_mt1"])
+    found = tune_post.figures(waves, params)
+    assert found["fc_mhz"] == pytest.approx(10.2, rel=3e-3)
+    assert found["code_final"] == 19 and found["done_tuned"] == 1
+    # the code change at 9 us lies past the end, and no lock is claimed without the re-tune frame
+    assert "locked" not in found and "retune_counts" not in found and "done_retuned" not in found
+
+
+def test_tune_figures_need_a_clear_schedule():
+    for retune in (None, 2.0, 0.5):
+        waves, params = made_up_run()
+        if retune is None:
+            del params["retune"]
+        else:
+            params["retune"] = retune
+        with pytest.raises(measure.MeasureError):
+            tune_post.figures(waves, params)
+    waves, params = made_up_run()
+    params["t_end"] = params["t_retune"]
+    with pytest.raises(measure.MeasureError):
+        tune_post.figures(waves, params)
 
 
 def test_tune_figures_need_every_vector():

@@ -229,7 +229,7 @@ Verification
 
 | bench | deck | what it shows |
 |---|---|---|
-| tune | benches/tune.sp with scripts/tune_post.py | the whole channel from a supply ramp, the controller in d_cosim, 36 reference cycles of tuning, the cut-off from a multi-tone input after tuning, and a re-tune between frames with 1 MHz and 9 MHz tones of 400 mV peak-to-peak present |
+| tune | benches/tune.sp with scripts/tune_post.py | the whole channel from a supply ramp, the controller in d_cosim, 36 reference cycles of tuning, the cut-off from a multi-tone input after tuning, and a re-tune between frames with 1 MHz and 9 MHz tones of 400 mV peak-to-peak present; the two retarget runs, whose rows read only the cut-off, end with the multitone window (retune = 0) |
 | deadzone | benches/deadzone.sp | the reference through the mux's own drivers and divider and the filter's sine at the corner's amplitude, into the two comparators and the detector; the lead on each side at which a pulse first appears, taken between the detector inputs (D) and also referred to the comparator inputs; each test is one short transient with one edge on each input, placed from the peak of the leading flip-flop's output in the tests before (by plain halving after six), until a test with a pulse and one without lie within 20 ps |
 | offset | benches/offset.sp | the squaring comparator's input-referred trip point from a DC sweep |
 | lag | benches/lag.sp | the analog top at code 13 with the controller's tone and reference from sources, the lag of rising and of falling crossings between the squared output and the reference, and half their difference |
