@@ -152,4 +152,4 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - CI took 233 user CPU-minutes, about 117 minutes on 2 cores against its 120-minute limit; the dead-zone rows' 80 runs took about 85 of them.
      - medium
      - The deadzone bench places each test by the peak of the leading flip-flop's output and stops at a 20 ps bracket, with about 6 short transients a side in place of 10 of 30 ns, and the same failure guards.
-     - The dead-zone rows over their 80 samples: 0.99 to 1.14 ns, within 20 ps of the bisection on the 11 samples run both ways, in 23 s of wall time a run against 140 s for the bisection, side by side on one loaded machine (signoff sim on 2026-12-24). CI run 8 (commit ec229b8) took 218 user CPU-minutes and 3429 s, but other simulations shared its machine for its first 45 minutes, so the aim of 170 CPU-minutes was not shown there. CI run 9 (commit c273339), with the machine to itself: 1885 s and 166 user CPU-minutes by its times line, green, with every sample, corner and row of CI run 8. CI run 10 (commit 403cd3b, documents only changed) gave the same figures in 2070 s and 191 user CPU-minutes, also with the machine to itself, so the same work varies by about 15 % on this machine and the aim is not held with margin. The stability and model filter decks then went straight to source stepping for their operating points, the linearity bench analyses two periods after one, the lag bench two cycles a polarity, and the retarget tune runs end with the multitone window (Bench cost in the design failures): CI run 11 (commit b5eb00c), with the machine to itself, took 1525 s and 157 user CPU-minutes with every row's figure as in run 9.
+     - The dead-zone rows over their 80 samples: 0.99 to 1.14 ns, within 20 ps of the bisection on the 11 samples run both ways, in 23 s of wall time a run against 140 s for the bisection, side by side on one loaded machine (signoff sim on 2026-12-24). CI run 8 (commit ec229b8) took 218 user CPU-minutes and 3429 s, but other simulations shared its machine for its first 45 minutes, so the aim of 170 CPU-minutes was not shown there. CI run 9 (commit c273339), with the machine to itself: 1885 s and 166 user CPU-minutes by its times line, green, with every sample, corner and row of CI run 8. CI run 10 (commit 403cd3b, documents only changed) gave the same figures in 2070 s and 191 user CPU-minutes, also with the machine to itself, so the same work varies by about 15 % on this machine and the aim is not held with margin. The stability and model filter decks then went straight to source stepping for their operating points, the linearity bench analyses two periods after one, the lag bench two cycles a polarity, and the retarget tune runs end with the multitone window (Bench cost in the design failures): CI run 11 (commit b5eb00c), with the machine to itself, took 1525 s and 157 user CPU-minutes with every row's figure as in run 9, and CI run 12 (commit c86e7de, documents only changed) the same figures in 1271 s and 130 user CPU-minutes; both within 170, with the same spread of about 20 % between two runs of the same work.
