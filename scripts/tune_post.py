@@ -16,6 +16,10 @@ LAG_LIMIT_NS = 1.2
 
 
 def figures(waves, params):
+    if params.get("retune") not in (0.0, 1.0):
+        raise MeasureError(f"the schedule's retune is {params.get('retune')}, not 0 or 1")
+    if params["retune"] and params["t_end"] <= params["t_retune"]:
+        raise MeasureError("the schedule ends before the re-tune frame")
     time = column(waves, "time")
     fclk = params["fclk"]
     tref = 8.0 / fclk
@@ -35,10 +39,6 @@ def figures(waves, params):
     held = not [change for change in tuning if change[0] > tune_end - QUIET_CYCLES * tref]
     code_final = int(word(time, bits, [tune_end], half)[0])
     done_tuned = bool(sample(time, done, tune_end)[0] > half)
-    if params.get("retune") not in (0.0, 1.0):
-        raise MeasureError(f"the schedule's retune is {params.get('retune')}, not 0 or 1")
-    if params["retune"] and params["t_end"] <= params["t_retune"]:
-        raise MeasureError("the schedule ends before the re-tune frame")
 
     # LAG BETWEEN THE SQUARED OUTPUT AND THE REFERENCE
     edges_a = crossings(time, column(waves, "a"), half)
