@@ -168,6 +168,7 @@ Most of the misses of the 3 % band are starts above the corner's own, which coun
 | CI run 10 | 403cd3b | 2070 s | 191 min | the same circuits and benches as run 9, with only documents and three PNGs changed, and the same figures in every row; the machine to itself |
 | CI run 11 | b5eb00c | 1525 s | 157 min | the same circuits; source stepping for the stability and model filter decks' operating points, linearity over two periods after one, lag over two cycles a polarity, the retarget tune runs ending with the multitone window; every row's figure as in run 9 within 1 ps and 0.01 %; the machine to itself |
 | CI run 12 | c86e7de | 1271 s | 130 min | the same circuits and benches as run 11, with only documents changed, and the same figures in every row; the machine to itself |
+| CI run 13 | d2eaea6 | 1236 s | 126 min | the same circuits and benches as run 12; the tune post script checks its schedule before measuring, with the same checks; the same figures in every row; the machine to itself |
 
 The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
 On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI runs 4 and 5 ended with the same verdicts as run 3; at 168 CPU-minutes, run 5 would take about 85 to 90 minutes on 2 cores by the same count.
@@ -177,6 +178,7 @@ CI run 9 ended SIGNOFF PASS for hustune (all 32 rows met, the stretch row model_
 CI run 10 repeated run 9's work with the same figures in every row, with no other simulation on the machine, and took 2070 s and 191 user CPU-minutes (0.9 of system time). The same work thus varied by 15 % between two runs a quarter of an hour apart on this virtual machine, so run 9's 166 does not show that CI stays within 170; 191 CPU-minutes would take about 96 minutes on 2 cores by the same count, inside the 120-minute limit. A saving of some 25 CPU-minutes is still wanted to hold 170 with that spread.
 CI run 11 carried the bench-cost changes under Bench cost in doc/failures.rst and ended with the same verdicts and figures (hustune SIGNOFF PASS with 32 of 32 rows, both faults caught; hustune_comp OPEN on comp_sine_skew; hustune_pd PASS) in 1525 s and 157 user CPU-minutes (0.8 of system time), about 79 minutes on 2 cores by the same count. By the run folders' times the stability bench fell from 9.1 to 2.2 minutes and the fault miller_half's copy of it from 8.4 to 2.1, the linearity bench from 9.0 to 5.6 and the lag bench from 16.4 to 13.3; the tune runs at the three corners took 8 to 12 % longer than in run 9 by the same count, with no change to them, which is the spread seen between runs 9 and 10.
 CI run 12 repeated run 11's work with only documents changed and gave the same verdicts and the same figure in every row in 1271 s and 130 user CPU-minutes (0.7 of system time), about 65 minutes on 2 cores by the same count. Runs 11 and 12 thus lie 13 and 40 CPU-minutes under 170, the first with about the spread of runs 9 and 10 above the second; later work has about 13 CPU-minutes of room under 170 by the higher of the two.
+CI run 13, with only the order of the tune post script's schedule checks changed, gave the same verdicts and figures in 1236 s and 126 user CPU-minutes (0.6 of system time).
 
 Open items are listed in signoff/pending, which CI prints: the comparator's sine-to-edge skew misses its 0.5 ns after three attempts, mismatch runs at the fast corner do not all lock (out of reach after three attempts), and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
 
