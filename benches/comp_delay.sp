@@ -8,9 +8,10 @@ vpol pol_source vss 0
 rpol pol_source pol 1k
 
 * INPUT
-* The sine is the filter's 10 MHz output at the lowest code, scaled with the supply. The edge
-* source is held at zero during the sine run and the sine at zero amplitude during the edge run.
-.param amplitude = {0.197 * vdd / 1.2}
+* The sine is the filter's 10 MHz tone output, 380 mV peak differential at 1.2 V and scaled with
+* the supply as in the dead-zone bench. The edge source is held at zero during the sine run and
+* the sine at zero amplitude during the edge run.
+.param amplitude = {0.38 * vdd / 1.2}
 vsinep sine_p vss sin(0.45 {amplitude / 2} 10meg 0 0 0)
 vsinen sine_n vss sin(0.45 {-amplitude / 2} 10meg 0 0 0)
 vedgep inp_source sine_p pulse(0 0 100n 100p 100p 50n 200n)
@@ -31,10 +32,11 @@ cout out vss 5f
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(out)
+save v(inp) v(inn) v(out) i(vsupply)
 let half = vddc / 2
 let failed = 0
 let delay = vector(4)
+let supply = vector(3)
 
 * Run 0 is the sine, whose third period is measured after two periods of settling.
 * Run 1 is the edge, rising at 100 ns and falling at 150.1 ns.
@@ -72,6 +74,31 @@ while run lt 2
   let run = run + 1
 end
 
+* SUPPLY CURRENT
+* Inputs equal at 0.45 V, then 100 mV apart each way, each held for 20 ns from the operating point.
+alter @vedgep[pulse] = [ 0 0 100n 100p 100p 50n 200n ]
+alter @vedgen[pulse] = [ 0 0 100n 100p 100p 50n 200n ]
+let state = 0
+while state lt 3
+  if state = 1
+    alter @vsinep[sin] = [ 0.5 0 10meg 0 0 0 ]
+    alter @vsinen[sin] = [ 0.4 0 10meg 0 0 0 ]
+  end
+  if state = 2
+    alter @vsinep[sin] = [ 0.4 0 10meg 0 0 0 ]
+    alter @vsinen[sin] = [ 0.5 0 10meg 0 0 0 ]
+  end
+  tran 10p 20n
+  let current = 1
+  meas tran current avg i(vsupply) from=10n to=20n > /dev/null
+  if current ge 0
+    let failed = 1
+  end
+  let supply[state] = -current * 1e6
+  destroy all
+  let state = state + 1
+end
+
 if failed = 0
   let sine_rise_ns = delay[0]
   let sine_fall_ns = delay[1]
@@ -87,8 +114,16 @@ if failed = 0
   echo "skew_rise_ns = $&skew_rise_ns"
   echo "skew_fall_ns = $&skew_fall_ns"
   echo "skew_abs_ns = $&skew_abs_ns"
+  let supply_equal_ua = supply[0]
+  let supply_apart_pos_ua = supply[1]
+  let supply_apart_neg_ua = supply[2]
+  let supply_apart_ua = max(supply_apart_pos_ua, supply_apart_neg_ua)
+  echo "supply_equal_ua = $&supply_equal_ua"
+  echo "supply_apart_pos_ua = $&supply_apart_pos_ua"
+  echo "supply_apart_neg_ua = $&supply_apart_neg_ua"
+  echo "supply_apart_ua = $&supply_apart_ua"
 else
-  echo "comparator delay measure failed: an input or output crossing was not found"
+  echo "comparator delay measure failed: an input or output crossing or the supply current was not found"
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-hustune filter headroom: switch overdrive and the margin of every OTA tail, sel high and low
+hustune filter headroom: switch overdrive and the margin of every OTA and comparator tail, sel high and low
 
 * LEVELS ABOVE THE LISTED CELLS
 .include $ROOT/cells/hustune_filter.spice
@@ -31,6 +31,15 @@ rpol pol 0 10k
 xcsq foutp foutn pol sqout ibc vdd 0 hustune_comp
 cwsq sqout 0 5f
 
+* COMPARATOR TAIL REPLICAS
+* The comparator is simulated extracted, where its devices are renumbered, so each tail's
+* saturation voltage is read from a copy at the tail's own gate and drain voltages.
+vrs1 rs1 0 0
+xrt1 rs1 ibc vdd vdd sg13_lv_pmos w=384u l=0.5u ng=48 as=115.2p ad=115.2p ps=768.6u pd=768.6u
+vrnb rnb 0 0
+vrs2 rs2 0 0
+xrt2 rs2 rnb 0 0 sg13_lv_nmos w=32u l=0.5u ng=8 as=9.6p ad=9.6p ps=64.6u pd=64.6u
+
 .options method=gear reltol=1e-3
 * reltol stays at the default 1e-3. At 1e-4 Newton could not settle the kit's rsil model in its
 * zero-current resistors at the slow corner, and ngspice fell back to a transient operating point.
@@ -42,9 +51,11 @@ cwsq sqout 0 5f
 set num_threads=1
 * Switch overdrive is Vgs - Vth of the NMOS half of every closed transmission gate, with Vth from
 * the device at its own source and body voltages. Code 31 closes every bank switch.
-* Tail margin is |Vds| - Vdsat of every OTA tail (input pair xmt and common-mode feedback xmct).
+* Tail margin is |Vds| - Vdsat of every OTA tail (input pair xmt and common-mode feedback xmct)
+* and of the squaring comparator's two tails.
 let od = 1e3
 let tm = 1e3
+let cm = 1e3
 let vb = vddc
 foreach state 0 1
   alter vsel dc = $state * $&vb
@@ -76,10 +87,31 @@ foreach state 0 1
       end
     end
   end
+
+  let tail1 = v(xcsq.s1)
+  let tail2 = v(xcsq.s2)
+  let gate2 = v(xcsq.nb)
+  alter vrs1 dc = $&tail1
+  alter vrs2 dc = $&tail2
+  alter vrnb dc = $&gate2
+  op
+  let x = abs(@n.xrt1.nsg13_lv_pmos[vds]) - @n.xrt1.nsg13_lv_pmos[vdss]
+  if x < cm
+    let cm = x
+  end
+  let x = abs(@n.xrt2.nsg13_lv_nmos[vds]) - @n.xrt2.nsg13_lv_nmos[vdss]
+  if x < cm
+    let cm = x
+  end
+end
+if cm < tm
+  let tm = cm
 end
 let odmv = od*1e3
 let tmmv = tm*1e3
+let cmmv = cm*1e3
 echo "sw_overdrive_mv = $&odmv"
 echo "tail_margin_mv = $&tmmv"
+echo "comp_tail_margin_mv = $&cmmv"
 .endc
 .end

@@ -95,6 +95,25 @@ Comparator and detector
 - The doubled tone raised the channel's power during tuning to 7.98 mW at tt (tune bench), against 8 mW, because the comparators' inverter stages draw more current when driven further from their trip point.
   Stage 2 went from twice to 1.5 times the width of stage 3, and the power is 7.84 mW.
 
+The notes below come from the redesign that takes every gain stage's current from ibias (design review finding L3), run in a scratch copy of the comparator with its own bench at the three corners, on the schematic, before each fix.
+
+- The first cut had diode-connected and cross-coupled PMOS loads in stage 1's place of the resistors, and stage 2's tail went into triode at the slow corner, since the diode loads set the stage's output near vdd - |Vthp| and left the tail too little of the 1.08 V.
+  The resistive first stage was kept, and the PMOS loads went to stage 2, whose NMOS pair sits below them.
+- A single-ended stage 2 (an NMOS pair into a PMOS mirror) put its Miller capacitance on one side of o1 only, which slowed that side's crossing and split the rising and falling delays.
+  Stage 2 is now differential, with diode and half-strength cross-coupled PMOS loads, and a separate folded stage 3 makes the single node.
+- With PMOS diode loads of L = 0.5 um, their Vsg left stage 2's outputs at 0.2 V above its sources at the slow corner.
+  The loads are now 2u/0.26u, with 0.62 V of Vsg at slow.
+- With stage 3's mirror and stage 1's sinks at their smallest sizes the offset was 2.5 mV sigma over 40 samples at tt.
+  The sinks gained source resistors of 4.8 kOhm, which lower their gm to a sixth of the pair's, and stage 2's cross-coupled loads raise its gain so that stage 3's mismatch is divided by it: 1.4 to 1.6 mV.
+- Stage 1's tail had 49 mV beyond saturation at the slow corner.
+  The bias diode and the tail are now wider (Vsg 0.45 V at slow) and the pair runs in weak inversion, which gives 72 mV.
+- At the fast corner the pair was 9 mV from saturation with long sinks, whose Vgs set a high output common mode.
+  Short degenerated sinks (6u/0.26u with the source resistors) now set the output common mode near the NMOS threshold, 0.55 V at fast, with the pair 42 mV beyond saturation there.
+- A single 8 um finger for the NMOS reference diode carried 29 uA against two 4 um fingers in stage 2's tail at the same gate voltage, so the tail's current was not a ratio of widths.
+  The diode is now two 4 um fingers like the tail's.
+- The input pair at 96u/0.5u gave 310 fF of gate a side, which slowed the reference comparator's input from the divider by 0.95 ns against the squaring comparator's, and the slow corner tuned to 9.593 MHz (tune bench, comparator schematic, detector extracted).
+  The pair is now 128u/0.25u, 110 fF a side, and the slow corner tunes to 9.80 MHz.
+
 Layout
 ------
 
@@ -238,3 +257,7 @@ No variant meets 0.5 ns at the slow corner, and each one that comes closer break
 Halving the stage's time constant at the same gain needs twice the pair's current at the same drain area; two comparators at 180 uA of stage-1 current add about 0.22 mW, which puts the typical power of 7.86 mW over its 8 mW limit.
 A capacitor that feeds the input forward to cancel the pole would need about the stage gain times the output capacitance, some 0.6 pF a side, on the filter's output.
 In the loop the reference comparator sees the divider's edges of about 2.7 ns rather than a sharp edge, and the squaring comparator is 0.4 to 0.6 ns slower than it on the schematic (deadzone bench); row 1's cut-off figures carry that difference.
+
+A fourth attempt, the plan's own fix of design review finding L3, biased every gain stage from ibias and was redrawn, and comp_delay now drives it with the tune bench's amplitude (Comparator sine-to-edge skew, fourth attempt).
+The skew is 0.76, 0.77 and 0.69 ns at tt, slow and fast, extracted (0.61, 0.59 and 0.60 ns on the schematic), so it no longer moves with the corner but still misses 0.5 ns; stage 1's pole of about 0.69 ns at a gain of 4.5 sets what remains.
+A stage 1 with twice the current and pair width was not run.

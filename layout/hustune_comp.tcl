@@ -8,99 +8,113 @@ box 0 0 0 0
 
 # GRID
 set yn 0.0           ;# NMOS gate contacts
-set yp 4.9           ;# PMOS gate contacts
+set yp 5.4           ;# PMOS gate contacts, 0.6 um above the highest track
 set track0 0.8       ;# lowest channel track
 set track_pitch 0.5
 set riser_gap 0.75   ;# between the risers of neighbouring columns
 set well_gap 2.2     ;# between the vdd well and the input pair's own well
 
-# Channel tracks on metal3. Nets of opposite phase (o1p against o1n, inn, o2n and o3n) are
-# kept a track or more apart, because their coupling is doubled by the differential swing.
-# Quiet nets (c1, ibias) lie beside o1p and o1n, and s1 touches neither.
+# Channel tracks on metal3. Nets of opposite phase (o1p against o1n, inp against inn, o2p
+# against o2n) are kept a track or more apart, because their coupling is doubled by the
+# differential swing. A device's gate and drain risers run side by side from its row to the
+# nearer of their two tracks, and the stage gain multiplies that coupling. o1p, o1n and o3
+# therefore lie high in the channel, next to the PMOS row, and c0b low. c1 or s2 runs between
+# o1p and o1n, and the tracks below o1p are left empty to keep the two equally loaded.
 set tracks {
-    o3p 0  xb 0
-    inp 1  o2p 1  c0b 1  x 1
-    o1p 2  c 2  out 2
-    c1 3  m 3  pol 3  xa 3
-    s1 4  c0 4  polt 4  xo 4
-    ibias 5  o3n 5  xc 5
-    o1n 6  cb 6
-    inn 7  o2n 7  polb 7
+    inp 0  d1p 0  o2n 0  c0b 0  xb 0
+    s1 1  m3 1  x 1
+    inn 2  d1n 2  o2p 2  c 2  out 2
+    nb 3  pol 3  xa 3
+    polt 4  xo 4
+    xc 5
+    o1p 6  cb 6
+    c1 7  s2 7  ibias 7  polb 7
+    o1n 8  o3 8
 }
 
 # Devices column by column: column, name, type, w, l, drain, gate, source, mirrored.
-set bias_columns {
-    0  Xbias    p 2   1    ibias ibias vdd 0
-    1  Xtail1a  p 6   1    s1    ibias vdd 0
-    2  Xtail1b  p 6   1    s1    ibias vdd 0
-    3  Xtail1c  p 6   1    s1    ibias vdd 0
+# The bias fingers are all alike, tail first and the NMOS reference's feed last, next to
+# the resistors.
+set bias_columns {}
+foreach {base count drain} {Xtail1 48 s1 Xbias 6 ibias Xnref 6 nb} {
+    for {set finger 0} {$finger < $count} {incr finger} {
+        lappend bias_columns [expr {[llength $bias_columns] / 9}] \
+            ${base}_$finger p 8 0.5 $drain ibias vdd 0
+    }
+}
+
+# stage 2's tail and its reference diode, under the pair's right end
+set tail_columns {
+    0 Xtail2_0 n 4 0.5 s2 nb vss 0
+    1 Xtail2_1 n 4 0.5 s2 nb vss 0
+    2 Xtail2_2 n 4 0.5 s2 nb vss 0
+    3 Xtail2_3 n 4 0.5 s2 nb vss 0
+    4 Xnd_0    n 4 0.5 nb nb vss 0
+    5 Xnd_1    n 4 0.5 nb nb vss 1
+    6 Xtail2_4 n 4 0.5 s2 nb vss 1
+    7 Xtail2_5 n 4 0.5 s2 nb vss 1
+    8 Xtail2_6 n 4 0.5 s2 nb vss 1
+    9 Xtail2_7 n 4 0.5 s2 nb vss 1
 }
 
 set stage_columns {
-    0  Xmain2pn n 1.2 0.26 o2p o1n vss 0
-    0  Xmain2pp p 2.4 0.26 o2p o1n vdd 0
-    1  Xdio2pn  n 0.9 0.26 o2p o2p vss 0
-    1  Xdio2pp  p 1.8 0.26 o2p o2p vdd 0
-    2  Xcross2pn n 0.46 0.26 o2p o2n vss 0
-    2  Xcross2pp p 0.9 0.26 o2p o2n vdd 0
-    3  Xcross2nn n 0.46 0.26 o2n o2p vss 1
-    3  Xcross2np p 0.9 0.26 o2n o2p vdd 1
-    4  Xdio2nn  n 0.9 0.26 o2n o2n vss 1
-    4  Xdio2np  p 1.8 0.26 o2n o2n vdd 1
-    5  Xmain2nn n 1.2 0.26 o2n o1p vss 1
-    5  Xmain2np p 2.4 0.26 o2n o1p vdd 1
-    6  Xmain3pn n 0.8 0.26 o3p o2n vss 0
-    6  Xmain3pp p 1.6 0.26 o3p o2n vdd 0
-    7  Xdio3pn  n 0.6 0.26 o3p o3p vss 0
-    7  Xdio3pp  p 1.2 0.26 o3p o3p vdd 0
-    8  Xcross3pn n 0.3 0.26 o3p o3n vss 0
-    8  Xcross3pp p 0.6 0.26 o3p o3n vdd 0
-    9  Xcross3nn n 0.3 0.26 o3n o3p vss 1
-    9  Xcross3np p 0.6 0.26 o3n o3p vdd 1
-    10 Xdio3nn  n 0.6 0.26 o3n o3n vss 1
-    10 Xdio3np  p 1.2 0.26 o3n o3n vdd 1
-    11 Xmain3nn n 0.8 0.26 o3n o2p vss 1
-    11 Xmain3np p 1.6 0.26 o3n o2p vdd 1
-    12 Xsen     n 0.6  0.13 m   m   vss 0
-    12 Xsep     p 1.2  0.13 m   o3p vdd 0
-    13 Xseon    n 0.6  0.13 c0  m   vss 0
-    13 Xseop    p 1.2  0.13 c0  o3n vdd 0
-    14 Xinv0n   n 0.5  0.13 c0b c0  vss 0
-    14 Xinv0p   p 1    0.13 c0b c0  vdd 0
-    15 Xinv1n   n 0.5  0.13 c   c0b vss 0
-    15 Xinv1p   p 1    0.13 c   c0b vdd 0
-    16 Xinv2n   n 0.5  0.13 cb  c   vss 0
-    16 Xinv2p   p 1    0.13 cb  c   vdd 0
-    17 Xpinv1n  n 0.3  0.13 polb pol vss 0
-    17 Xpinv1p  p 0.6  0.13 polb pol vdd 0
-    18 Xpinv2n  n 0.3  0.13 polt polb vss 0
-    18 Xpinv2p  p 0.6  0.13 polt polb vdd 0
-    19 Xaoin1   n 0.8  0.13 x   c    xa  0
-    19 Xaoip1   p 1.6  0.13 xc  c    vdd 0
-    20 Xaoin2   n 0.8  0.13 xa  polt vss 0
-    20 Xaoip2   p 1.6  0.13 xc  polt vdd 0
-    21 Xaoin3   n 0.8  0.13 x   cb   xb  0
-    21 Xaoip3   p 1.6  0.13 x   cb   xc  0
-    22 Xaoin4   n 0.8  0.13 xb  polb vss 0
-    22 Xaoip4   p 1.6  0.13 x   polb xc  0
-    23 Xobuf1n  n 0.5  0.13 xo  x    vss 0
-    23 Xobuf1p  p 1    0.13 xo  x    vdd 0
-    24 Xobuf2n  n 1    0.13 out xo   vss 0
-    24 Xobuf2p  p 2    0.13 out xo   vdd 0
+    0  Xd2p     p 2    0.26 o2p o2p vdd 0
+    1  Xin2n    n 4    0.5  o2p o1n s2  0
+    1  Xx2p     p 1    0.26 o2p o2n vdd 0
+    2  Xin2p    n 4    0.5  o2n o1p s2  1
+    2  Xx2n     p 1    0.26 o2n o2p vdd 1
+    3  Xd2n     p 2    0.26 o2n o2n vdd 1
+    4  Xm3d     n 1    0.5  m3  m3  vss 0
+    4  Xm3p     p 2    0.26 m3  o2p vdd 0
+    5  Xm3o     n 1    0.5  o3  m3  vss 1
+    5  Xm3n     p 2    0.26 o3  o2n vdd 1
+    6  Xinv0n   n 0.5  0.13 c0b o3  vss 0
+    6  Xinv0p   p 1    0.13 c0b o3  vdd 0
+    7  Xinv1n   n 0.5  0.13 c   c0b vss 0
+    7  Xinv1p   p 1    0.13 c   c0b vdd 0
+    8  Xinv2n   n 0.5  0.13 cb  c   vss 0
+    8  Xinv2p   p 1    0.13 cb  c   vdd 0
+    9  Xpinv1n  n 0.3  0.13 polb pol vss 0
+    9  Xpinv1p  p 0.6  0.13 polb pol vdd 0
+    10 Xpinv2n  n 0.3  0.13 polt polb vss 0
+    10 Xpinv2p  p 0.6  0.13 polt polb vdd 0
+    11 Xaoin1   n 0.8  0.13 x   c    xa  0
+    11 Xaoip1   p 1.6  0.13 xc  c    vdd 0
+    12 Xaoin2   n 0.8  0.13 xa  polt vss 0
+    12 Xaoip2   p 1.6  0.13 xc  polt vdd 0
+    13 Xaoin3   n 0.8  0.13 x   cb   xb  0
+    13 Xaoip3   p 1.6  0.13 x   cb   xc  0
+    14 Xaoin4   n 0.8  0.13 xb  polb vss 0
+    14 Xaoip4   p 1.6  0.13 x   polb xc  0
+    15 Xobuf1n  n 0.5  0.13 xo  x    vss 0
+    15 Xobuf1p  p 1    0.13 xo  x    vdd 0
+    16 Xobuf2n  n 1    0.13 out xo   vss 0
+    16 Xobuf2p  p 2    0.13 out xo   vdd 0
 }
 
 # Common centroid pair, one dummy at each end, right half mirrored.
-set pair_pattern {dummy a b b a a b b a a b b a a b b a dummy}
+set pair_pattern {dummy a b b a a b b a a b b a a b b a a b b a a b b a a b b a a b b a dummy}
 set pair_device(a) {Xin1p o1n inp}
 set pair_device(b) {Xin1n o1p inn}
 
-# Load resistors as series segments in two arrays side by side, Xr1n left and Xr1p right.
-# Interleaved strips would sit beside strips of the other side that swing in antiphase, and
-# their lateral coupling (about 0.08 fF/um at minimum spacing) would load o1p and o1n with
-# some hundred fF. Resistor mismatch changes only the gain, so matching by placement is enough.
-set segments 42      ;# a resistor
+# Resistors as series segments, one array each, left to right Xrs1p, Xrs1n, Xr1n and Xr1p.
+# The loads stand side by side, because interleaved strips would sit beside strips of the
+# other side that swing in antiphase, and their lateral coupling (about 0.08 fF/um at minimum
+# spacing) would load o1p and o1n with some hundred fF. Resistor mismatch changes only the
+# gain, so matching by placement is enough.
+# The model adds about 18 Ohm at the heads of every segment, so the segments are made about
+# as tall as the rows and no shorter.
+set arrays {
+    Xrs1p source vss d1p
+    Xrs1n source d1n vss
+    Xr1n  load   c1  o1n
+    Xr1p  load   o1p c1
+}
+set segments(load) 20        ;# 430 um
+set segment_length(load) 21.5
+set segments(source) 16      ;# 340 um
+set segment_length(source) 21.25
 set array_gap 2.0
-set segment_length 34
 set segment_pitch 0.68
 
 # HELPERS
@@ -206,33 +220,40 @@ proc names_of {table} {
     return $names
 }
 
-# LOAD RESISTORS
-set resistor [magic::gencell_makecell sg13g2::rsil w 0.5 l $segment_length nx $segments \
-                  guard 0 bar 0 vias 0]
-load $resistor
-findlabel R1_0
-lassign [box values] head_x0 head_top
-findlabel R2_0
-set head_bottom [lindex [box values] 1]
-select top cell
-set resistor_box [box values]
-load hustune_comp
+# RESISTOR CELLS
+# one generator cell a kind, with its first heads and extent
+foreach kind {source load} {
+    set cell [magic::gencell_makecell sg13g2::rsil w 0.5 l $segment_length($kind) \
+                  nx $segments($kind) guard 0 bar 0 vias 0]
+    load $cell
+    findlabel R1_0
+    lassign [box values] head_x0($kind) head_top($kind)
+    findlabel R2_0
+    set head_bottom($kind) [lindex [box values] 1]
+    select top cell
+    set resistor_box($kind) [box values]
+    set resistor($kind) $cell
+    load hustune_comp
+}
 
 # BIAS AND TAIL
 # These sit left of the resistors, so that o1p and o1n run straight from the resistors
 # through the pair to stage 2.
-set x [expr {1.0 + [stub_of p 2 1]}]
+set x [expr {1.0 + [stub_of p 8 0.5]}]
 place_columns $bias_columns $x
 lassign [extent [names_of $bias_columns]] bias_left bias_right
 
 # The arrays stand on the vss rail, which is placed after the rows.
-set array_width [expr {[lindex $resistor_box 2] - [lindex $resistor_box 0]}]
-set array_x(n) [expr {$bias_right + 3.0 - [lindex $resistor_box 0]}]
-set array_x(p) [expr {$array_x(n) + $array_width + $array_gap}]
+set x [expr {$bias_right + 3.0}]
+foreach {name kind low high} $arrays {
+    set array_x($name) [expr {$x - [lindex $resistor_box($kind) 0]}]
+    set x [expr {$array_x($name) + [lindex $resistor_box($kind) 2] + $array_gap}]
+}
+set arrays_right [expr {$x - $array_gap}]
 
-# INPUT PAIR AND SINKS
-set pair_x [expr {$array_x(p) + [lindex $resistor_box 2] + 3.0 + [stub_of p 4 0.4]}]
-set pair_step [expr {2 * [stub_of p 4 0.4] + $riser_gap}]
+# INPUT PAIR, SINKS AND STAGE 2 TAIL
+set pair_x [expr {$arrays_right + 3.0 + [stub_of p 8 0.25]}]
+set pair_step [expr {2 * [stub_of p 8 0.25] + $riser_gap}]
 set count [llength $pair_pattern]
 set pair_names {}
 set index 0
@@ -246,16 +267,23 @@ foreach kind $pair_pattern {
         set name ${base}_$index
         set nets [list $drain $gate s1]
     }
-    place $name p 4 0.4 [expr {$pair_x + $index * $pair_step}] $mirrored $nets
+    place $name p 8 0.25 [expr {$pair_x + $index * $pair_step}] $mirrored $nets
     lappend pair_names $name
     incr index
 }
 lassign [extent $pair_names] pair_left pair_right
 
+# The sinks sit at the pair's left end, so that c1, d1p and d1n stop short of the pair, and
+# stage 2's tail sits at its right end, so that s2 stays short.
 set pair_middle [expr {($pair_left + $pair_right) / 2}]
-set sink_offset [expr {[stub_of n 4 2] + $riser_gap / 2}]
-place Xsink1p n 4 2 [expr {$pair_middle - $sink_offset}] 0 {o1p c1 vss}
-place Xsink1n n 4 2 [expr {$pair_middle + $sink_offset}] 1 {o1n c1 vss}
+set sink_offset [expr {[stub_of n 6 0.26] + $riser_gap / 2}]
+place Xsink1p n 6 0.26 [expr {$pair_left - $sink_offset}] 0 {o1p c1 d1p}
+place Xsink1n n 6 0.26 [expr {$pair_left + $sink_offset}] 1 {o1n c1 d1n}
+
+set tail_count [expr {[llength $tail_columns] / 9}]
+set tail_pitch [expr {2 * [stub_of n 4 0.5] + $riser_gap}]
+set x [expr {$pair_right - [stub_of n 4 0.5] - ($tail_count - 1) * $tail_pitch}]
+place_columns $tail_columns $x
 
 # GAIN STAGES AND LOGIC
 set x [expr {$pair_right + $well_gap + 2.0}]
@@ -283,15 +311,15 @@ set vss_rail [list [expr {$vss_top - 0.6}] $vss_top]
 set vdd_bottom [expr {max($pmos_top, $tap_top) + 0.5}]
 set vdd_rail [list $vdd_bottom [expr {$vdd_bottom + 0.6}]]
 
-# place the arrays so that their heads clear the vss rail
-set array_y [expr {$vss_top + 1.6 - $head_bottom}]
-foreach side {n p} {
-    box $array_x($side)um ${array_y}um $array_x($side)um ${array_y}um
-    getcell $resistor child 0 0
-    identify Xr1$side
+# place the arrays so that their lower heads clear the vss rail
+set bottom_y [expr {$vss_top + 1.6}]
+foreach {name kind low high} $arrays {
+    set array_y [expr {$bottom_y - $head_bottom($kind)}]
+    box $array_x($name)um ${array_y}um $array_x($name)um ${array_y}um
+    getcell $resistor($kind) child 0 0
+    identify $name
+    set top_y($kind) [expr {$array_y + $head_top($kind)}]
 }
-set bottom_y [expr {$array_y + $head_bottom}]
-set top_y [expr {$array_y + $head_top}]
 
 # DEVICE WIRING
 foreach device $placed {
@@ -350,27 +378,31 @@ foreach device $placed {
 
 # RESISTOR CHAINS
 # Column j joins column j+1 at the top for even j and at the bottom for odd j, so both
-# ends of a chain are at the bottom. o1p and o1n leave from the columns beside the gap.
-proc head_x {side column} {
+# ends of a chain are at the bottom. o1p and o1n, and d1p and d1n, leave from the columns
+# beside the gap between their two arrays, and the vss ends drop straight to the rail.
+proc head_x {name kind column} {
     global array_x head_x0 segment_pitch
-    return [expr {$array_x($side) + $head_x0 + $column * $segment_pitch}]
+    return [expr {$array_x($name) + $head_x0($kind) + $column * $segment_pitch}]
 }
-foreach side {n p} {
-    for {set j 0} {$j < $segments - 1} {incr j} {
-        set head [expr {$j % 2 == 0 ? $top_y : $bottom_y}]
-        rect metal1 [expr {[head_x $side $j] - 0.1}] [expr {$head - 0.1}] \
-            [expr {[head_x $side [expr {$j + 1}]] + 0.1}] [expr {$head + 0.1}]
+foreach {name kind low high} $arrays {
+    set last [expr {$segments($kind) - 1}]
+    for {set j 0} {$j < $last} {incr j} {
+        set head [expr {$j % 2 == 0 ? $top_y($kind) : $bottom_y}]
+        rect metal1 [expr {[head_x $name $kind $j] - 0.1}] [expr {$head - 0.1}] \
+            [expr {[head_x $name $kind [expr {$j + 1}]] + 0.1}] [expr {$head + 0.1}]
     }
-}
-
-set last [expr {$segments - 1}]
-foreach {net side column} [list c1 n 0 o1n n $last o1p p 0 c1 p $last] {
-    set hx [head_x $side $column]
-    rect metal1 [expr {$hx - 0.1}] [expr {$bottom_y - 0.3}] [expr {$hx + 0.1}] [expr {$bottom_y + 0.2}]
-    via via1 metal1 metal2 $hx $bottom_y
-    riser metal2 $hx $bottom_y [track_y $net]
-    via via2 metal3 metal2 $hx [track_y $net]
-    lappend span($net) $hx
+    foreach net [list $low $high] column [list 0 $last] {
+        set hx [head_x $name $kind $column]
+        if {$net eq "vss"} {
+            rect metal1 [expr {$hx - 0.1}] [lindex $vss_rail 1] [expr {$hx + 0.1}] [expr {$bottom_y + 0.1}]
+            continue
+        }
+        rect metal1 [expr {$hx - 0.1}] [expr {$bottom_y - 0.3}] [expr {$hx + 0.1}] [expr {$bottom_y + 0.2}]
+        via via1 metal1 metal2 $hx $bottom_y
+        riser metal2 $hx $bottom_y [track_y $net]
+        via via2 metal3 metal2 $hx [track_y $net]
+        lappend span($net) $hx
+    }
 }
 
 # CHANNEL TRACKS

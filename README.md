@@ -242,13 +242,13 @@ Verification
 | stability | benches/stability.sp | each OTA's differential and common-mode loop inside the filter at codes 0, 16 and 31, and the -135 degree and -3 dB frequencies |
 | linearity | benches/linearity.sp | HD3 of a 1 MHz, 400 mV peak-to-peak tone through the input switches at codes 0, 16 and 31 |
 | noise | benches/noise.sp | .noise from 1 kHz to 30 MHz at codes 0, 16 and 31 |
-| headroom | benches/headroom.sp | the smallest switch overdrive and the smallest margin of every OTA tail |
+| headroom | benches/headroom.sp | the smallest switch overdrive and the smallest margin of every OTA tail and of the squaring comparator's two tails (read from copies of the tails at their own gate and drain voltages, since the comparator is simulated extracted) |
 | startup | benches/startup.sp | the filter recovering from every OTA output at vdd with vcm and ibias arriving late |
 | model | scripts/model_bench.py with benches/model_filter.sp, benches/model_comp.sp, benches/deadzone.sp and benches/tune.sp | at each corner: the filter's lag at code 16 from a transient and its AC response at all 32 codes, the two comparators' delays on the filter's sine and the reference for both polarities, D, and a tune deck shortened to 28 cycles with no re-tune; the real-number model (model/) with the real controller in Icarus on those figures, compared with the tune deck's code and cut-off; and a sweep of 100 starts from 7 to 13 MHz |
 | logic | make logic | the controller's outputs after reset in Icarus, and the closed-loop bench tests/cases/loop_tb.sv: the controller with the model from reset both ways, a re-tune the other way, up and dn each stuck and each silent, saturation at codes 0 and 31 |
 | flow | make flow (flow/run.sh) | the controller through the stock OpenROAD flow for ihp-sg13g2, 80 MHz on clk, up and dn as clocks of their own, 5 % derate, each of the slow and fast corners timed on its own after routing; then the routed netlist simulated in Icarus through a tuning from reset (flow/power_tb.sv), its switching activity read into report_power with the typical library (flow.power_mw) |
 | pd_deadzone | benches/pd_deadzone.sp | the detector alone (signoff/hustune_pd.toml), driven by transistor inverters, D on each side |
-| comp_delay | benches/comp_delay.sp | the comparator alone (signoff/hustune_comp.toml), its delay on the filter's sine and on a sharp edge |
+| comp_delay | benches/comp_delay.sp | the comparator alone (signoff/hustune_comp.toml), its delay on the filter's sine at the tune bench's amplitude (380 mV peak at 1.2 V, scaled with the supply) and on a sharp edge, and its supply current with the inputs equal at 0.45 V and 100 mV apart each way |
 
 The comparator's simulated netlist is signoff's Magic extraction (`signoff extract`) passed through scripts/lump_caps.py, which moves each coupling capacitor under 0.2 fF to ground on both its nodes and keeps every node's total capacitance.
 Signoff checks that this netlist matches the schematic and holds at least half of the capacitance that Magic finds.
