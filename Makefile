@@ -142,7 +142,8 @@ layout:
 
 # THE COMPARATOR'S SIMULATED NETLIST
 # signoff's extraction of the drawn comparator, with coupling capacitors under 0.2 fF moved
-# to ground on both their nodes (scripts/lump_caps.py says why). The channel's benches
+# to ground on both their nodes and parallel fingers merged into one instance each
+# (scripts/lump_caps.py says why). The channel's benches
 # simulate this netlist through the comparator's extracted key in signoff/hustune.toml.
 lumped: layout
 	signoff extract signoff/hustune_comp.toml hustune_comp

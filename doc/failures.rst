@@ -207,6 +207,9 @@ Bench cost
 - The stability bench took 362 s at the slow corner against 111 s at tt and 72 s at fast in CI run 9, and the fault miller_half repeats it. Each of its 30 ac analyses solves the operating point again, and in every one Newton's direct attempt failed on the two comparator copies (without them it converged at once, at slow); gmin stepping then finished it, except for 10 of the 30 at slow, where it failed too and source stepping finished it. Going straight to source stepping (noopiter gminsteps=0) gave the same figures, within 0.006 degrees and 10 Hz, in 45, 41 and 29 s at tt, slow and fast (scratch runs of that run's decks). The model bench's filter deck, 32 ac analyses after gmin stepping, took 49 s against 117 s at tt the same way. The dead-zone deck was 17 % slower with source stepping (one sample, 28 s against 24 s) and keeps gmin stepping.
   The linearity bench analyses two periods after one, in place of four after two: HD3 came out within 0.001 dB at the three corners in 97 to 106 s of user time (scratch runs), against 176 to 184 s by CI run 9's run folders. The lag bench averages two cycles a polarity in place of three, whose lags agreed within 4 ps (sample 5), with the same 160 ns after the polarity change: 110 s against 132 s of user time for that sample, both scratch runs. The two retarget tune runs, whose rows read only the cut-off, end with the multitone window (47860 time points against 59319 at 72 MHz, the same 9.081 MHz and code 18).
   CI run 11 with these changes took 157 user CPU-minutes against 166 and 191 for runs 9 and 10, with the same figures. By its run folders the stability bench took 2.2 minutes (9.1 in run 9), the fault miller_half's copy 2.1 (8.4), linearity 5.6 (9.0) and lag 13.3 (16.4), while the tune runs at the three corners, unchanged, took 8 to 12 % longer than in run 9.
+- With the comparator biased from ibias and redrawn, a clean-clone run of .ci/run (commit a0085a1) was green but took 2333 s and 240 user CPU-minutes against 126 for CI run 13: by the run folders' times the 80 dead-zone runs took 72 minutes against 32 in CI run 9, and the tune runs 79 against 61.
+  The drawn comparator has 136 transistors against 74, since the tails, bias diodes and input pair are drawn as 8 um fingers (104 of them), and each finger was a separate model instance in the simulated netlist; four dead-zone runs at slow took 157 s against 99 s for the earlier comparator (signoff sim of two samples at both temperatures, side by side).
+  scripts/lump_caps.py now merges identical fingers in exact parallel into one instance with m set to their count, which gives the same nominal figures (comp_delay deck: the same delays to 0.1 ps, in 51 against 109 CPU-seconds). A first try summed the widths with ng set to the count and moved the delays by about 0.05 ns and the tune bench's worst lag by 0.11 ns at tt, because the model takes such an instance as one multi-finger device; it was replaced before it landed.
 
 Recorded attempts on the tail margin
 ------------------------------------

@@ -250,7 +250,7 @@ Verification
 | pd_deadzone | benches/pd_deadzone.sp | the detector alone (signoff/hustune_pd.toml), driven by transistor inverters, D on each side |
 | comp_delay | benches/comp_delay.sp | the comparator alone (signoff/hustune_comp.toml), its delay on the filter's sine at the tune bench's amplitude (380 mV peak at 1.2 V, scaled with the supply) and on a sharp edge, and its supply current with the inputs equal at 0.45 V and 100 mV apart each way |
 
-The comparator's simulated netlist is signoff's Magic extraction (`signoff extract`) passed through scripts/lump_caps.py, which moves each coupling capacitor under 0.2 fF to ground on both its nodes and keeps every node's total capacitance.
+The comparator's simulated netlist is signoff's Magic extraction (`signoff extract`) passed through scripts/lump_caps.py, which moves each coupling capacitor under 0.2 fF to ground on both its nodes and keeps every node's total capacitance, and merges fingers that are identical and lie exactly in parallel (same model, nodes, sizes, areas and perimeters) into one instance with m set to their count: 102 fingers of the tails, bias diodes and input pair become 7 instances. The nominal figures stay as they were: the comp_delay deck run on the lumped netlist with and without the merge gave the same delays to 0.1 ps and the same supply currents, in 51 against 109 CPU-seconds (ngspice alone, 2026-12-24). Under mismatch the merged instance draws one threshold shift for its whole area, with the spread of its fingers' mean, and one width offset rather than one for each finger, so a seed's draws differ from the unmerged netlist's. Summing the widths with ng set to the count instead moved the delays by about 0.05 ns, since the model then takes the fingers as one multi-finger device.
 Signoff checks that this netlist matches the schematic and holds at least half of the capacitance that Magic finds.
 Its many small couplings made the full extraction three times slower: one lag-bench run at tt took 331 CPU-seconds with it and 108 s with the lumped netlist, and the lag and offset shift moved by 9 ps and 0 ps.
 
