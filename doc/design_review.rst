@@ -142,7 +142,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - The comparator's gain stages were biased by the supply rather than by ibias. With its inputs equal at 0.45 V it drew 79, 232 and 592 uA at slow, tt and fast; stage 3's NMOS carried 0.78 uA at slow and 45 uA at fast; stage 1's tail sat in triode at slow (0.12 V across it). The self-biased inverters followed vdd - Vthn - |Vthp|, so the sine-against-edge delay read 1.93 ns at slow against 1.13 at tt and 1.09 at fast, and comp_delay drove the comparator with 197 mV peak where the loop gives about 390 mV at tt.
      - high
      - Every gain stage takes its current from ibias: stage 1 a 128u/0.25u PMOS pair on an 80 uA tail into 6 kOhm rsil loads whose midpoint gates degenerated NMOS sinks; stage 2 an NMOS pair on a mirrored 38 uA tail into PMOS diode and half-strength cross-coupled loads; stage 3 copies of stage 2's loads folded into an NMOS mirror; an inverter only at the logic level. The bias diode and tail are wide enough for 72 mV beyond saturation at slow. comp_delay drives the tune bench's amplitude at each corner and prints the supply current with the inputs equal and 100 mV apart; the headroom bench's tail_margin takes both comparator tails. Redrawn with layout/hustune_comp.tcl: a common-centroid pair of 16 fingers a side with a dummy at each end.
-     - signoff sim of comp_delay at each corner, extracted, on 2026-12-24: supply current 168 / 151 / 183 uA at tt / slow / fast with the inputs equal and 182 / 164 / 193 uA at most with them 100 mV apart (1.21 and 1.18 times between slow and fast); sine minus edge delay 0.76 / 0.77 / 0.69 ns, within 0.08 ns over the corners but above 0.5 ns, so comp_sine_skew stays open (Comparator sine-to-edge skew, fourth attempt). signoff run of the comparator's configuration --only drc,lvs: 0 DRC errors, LVS match. offset bench: 1.55 mV sigma over 40 samples at tt; lag bench: lag_offset 0.13 ns at worst over 8 samples; headroom at slow: comparator tails 69.8 mV, tail_margin 63.0 mV (OTA-limited); tune bench with the comparator extracted: code 13 and 9.94 MHz at tt, code 10 and 9.80 MHz at slow, code 17 and 10.14 MHz at fast, each locked, 5.99 mW at tt against 7.00 before; stability bench at fast: worst margins 62.6 (differential) and 49.9 degrees (common mode); model bench at slow: model and transistors both at code 10, D 1.06 and 1.05 ns.
+     - CI run 15 (commit 259b73c), comparator configuration, comp_delay at each corner, extracted: supply current 168 / 151 / 183 uA at tt / slow / fast with the inputs equal and 182 / 164 / 193 uA at most with them 100 mV apart (1.21 and 1.18 times between slow and fast); sine minus edge delay 0.76 / 0.77 / 0.69 ns, within 0.08 ns over the corners but above 0.5 ns, so comp_sine_skew stays open (Comparator sine-to-edge skew, fourth attempt); DRC 0 errors, LVS match. The channel's configuration in the same run, with the comparator extracted: SIGNOFF PASS, 32 of 32 rows; comp_offset 1.55 mV sigma over 40 samples; lag_offset 0.13 ns at worst over 8 samples; headroom: the comparator tails 93.1 / 69.8 / 80.4 mV beyond saturation, tail_margin 93.1 / 63.0 / 80.4 mV; tune bench: codes 13 / 10 / 17, cut-off 9.94 / 9.80 / 10.14 MHz, each locked, 6.00 mW at tt against 7.00 in CI run 9; D 0.99 to 1.16 ns over the dead-zone rows' 80 samples; model against transistors 0 codes and at most 0.023 % at every corner. CI run 15 took 144 user CPU-minutes once identical parallel fingers were merged in the simulated netlist (240 in CI run 14 without).
    * - L4
      - The OTAs ran about 36 % above their stated currents: ibias reached each OTA as 11.6 uA, the pull-up reference xmnm carried 27.8 uA against 20 (Vds 0.55 V against its diode's 0.44 V), and the output stages carried 814, 611 and 1018 uA a side against 600, 450 and 750. The filter drew 5.45 mA against about 4.07 mA, and row 7 with the controller missed by about 0.2 mW.
      - medium

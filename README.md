@@ -22,73 +22,91 @@ A dead-zone phase detector compares the squared filter output with the divider's
 Results
 -------
 
-The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 9, the clean-clone run of .ci/run on 2026-12-24 at commit c273339, unless a cell names another run.
-Every bench simulates the comparator and the detector from their drawn layouts: the detector as signoff extracts it, with capacitance, and the comparator from that extraction with each coupling capacitor under 0.2 fF moved to ground on both its nodes (`make lumped`; 20 fF of 559 fF moved).
+The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 15, the clean-clone run of .ci/run on 2026-12-24 at commit 259b73c, unless a cell names another run.
+Every bench simulates the comparator and the detector from their drawn layouts: the detector as signoff extracts it, with capacitance, and the comparator from that extraction with each coupling capacitor under 0.2 fF moved to ground on both its nodes and identical parallel fingers merged (`make lumped`; 22 fF of 607 fF moved, 102 fingers in 7 instances).
 The filter, mux, bias and banks are not drawn and are simulated from their schematics.
 The last column gives CI run 1 (commit 7ac4a12), in which the comparator was still simulated from its schematic and the OTAs ran about 36 % above their stated currents, for comparison.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | tt | slow | fast | under mismatch (make mismatch, or the row's own samples) | comparator schematic, CI run 1 (tt / slow / fast) |
 |---|---|---|---|---|---|---|
-| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 10.14 | 9.99 | 10.34 | 10.10 to 10.29 / 9.95 to 10.19 / 10.12 to 10.32 (6, 5 and 6 runs made, CI run 8's circuits) | 9.97 / 10.06 / 10.34 |
-| final code | | 12 | 9 | 16 | 11 to 12 / 8 to 9 / 16 to 17 (CI run 8's circuits) | 13 / 9 / 16 |
-| last code change after reset (settle) | at most 28 reference cycles | 10.3 | 16.3 | 0 (no count) | at most 14.3 / 22.3 / 4.3 (CI run 8's circuits) | 8.3 / 16.3 / 0 |
+| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 9.94 | 9.80 | 10.14 | 10.10 to 10.29 / 9.95 to 10.19 / 10.12 to 10.32 (6, 5 and 6 runs made, CI run 8's circuits) | 9.97 / 10.06 / 10.34 |
+| final code | | 12 | 13 | 10 | 17 | 13 / 9 / 16 |
+| last code change after reset (settle) | at most 28 reference cycles | 8.3 | 14.3 | 4.3 | at most 14.3 / 22.3 / 4.3 (CI run 8's circuits) | 8.3 / 16.3 / 0 |
 | changes in cycles 28 to 36 (quiet) | 0 | 0 | 0 | 0 | 0 in every run made | 0 / 0 / 0 |
 | locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | **5 of 6** / 5 of 5 / **5 of 6** (CI run 8's circuits) | 1 / 1 / 1 |
-| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | -0.01 ns | 0.32 ns | -0.15 ns | -1.36 to 0.47 / -0.87 to 0.85 / -0.35 to 1.27 ns | 0.59 / 0.32 / -0.46 ns |
-| tone at the filter output, peak differential | | 389 mV | 336 mV | 442 mV | | 381 / 341 / 443 mV |
-| power during tuning, analog blocks (power; power_analog, the budget of 7.5 mW) | at most 8 mW at tt | 7.00 mW | 5.48 mW | 8.77 mW | | 7.86 / 5.82 / 10.09 mW |
+| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.18 ns | 0.37 ns | -0.10 ns | -1.36 to 0.47 / -0.87 to 0.85 / -0.35 to 1.27 ns | 0.59 / 0.32 / -0.46 ns |
+| tone at the filter output, peak differential | | 389 mV | 377 mV | 325 mV | 429 mV
+| power during tuning, analog blocks (power; power_analog, the budget of 7.5 mW) | at most 8 mW at tt | 6.00 mW | 4.97 mW | 7.14 mW | | 7.86 / 5.82 / 10.09 mW |
 | controller power during a tuning from reset (power_controller, the budget of 0.5 mW) | | 0.29 mW | | | | |
-| row 7, the two figures added | at most 8 mW at tt | 7.29 mW | | | | |
-| D between the detector inputs (dead_zone_lead, dead_zone_lag) | 0.65 to 1.20 ns at slow | | | | 0.99 to 1.14 ns (40 samples each at -20 C and 85 C, slow) | 1.00 to 1.14 ns (79 of 80 samples ran) |
-| comparator offset, sigma of 40 samples (comp_offset) | at most 3 mV at tt | | | | 1.70 mV at tt (2.24 in CI run 8) | 2.62 mV at tt; 2.64 and 3.11 mV at slow and fast (signoff sim) |
-| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | 0.02 to 0.20 ns (worst 0.201 ns, sample 5; 0.615 ns in CI run 8) | 0.26 ns |
-| differential phase margin, worst OTA and code (pm_dm_*) | at least 60 deg | 65.7 | 67.6 | 63.1 | not run | worst 61.4 (fast) |
+| row 7, the two figures added | at most 8 mW at tt | 6.29 mW | | | | |
+| D between the detector inputs (dead_zone_lead, dead_zone_lag) | 0.65 to 1.20 ns at slow | | | | 0.99 to 1.16 ns (40 samples each at -20 C and 85 C, slow) | 1.00 to 1.14 ns (79 of 80 samples ran) |
+| comparator offset, sigma of 40 samples (comp_offset) | at most 3 mV at tt | | | | 1.55 mV at tt (1.70 in CI run 9, 2.24 in CI run 8) | 2.62 mV at tt; 2.64 and 3.11 mV at slow and fast (signoff sim) |
+| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | 0.00 to 0.13 ns (worst 0.130 ns, sample 1; 0.20 ns in CI run 9, 0.615 ns in CI run 8) | 0.26 ns |
+| differential phase margin, worst OTA and code (pm_dm_*) | at least 60 deg | 65.3 | 67.3 | 62.6 | not run | worst 61.4 (fast) |
 | common-mode phase margin, worst OTA and code (pm_cm_*) | at least 45 deg | 55.3 | 60.2 | 49.9 | not run | worst 47.6 (fast) |
-| HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -92.6 | -95.1 | -86.5 | not run | worst -82.1 |
+| HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -92.4 | -94.8 | -86.4 | not run | worst -82.1 |
 | output noise 1 kHz to 30 MHz, worst code (noise) | at most 300 uVrms | 228 | 199 | 266 | not run | worst 268 |
 | smallest switch overdrive (switch_overdrive) | at least 150 mV | 424 | 229 | 630 | not run | 426 / 228 / 633 |
-| smallest OTA tail margin, every tail (tail_margin) | at least 50 mV | 228 | 63.0 | 403 | not run | 201 / 37.5 / 381 |
+| smallest tail margin, every OTA tail and the squaring comparator's two (tail_margin) | at least 50 mV | 93.1 | 63.0 | 80.4 | not run | 201 / 37.5 / 381 |
 | recovery from every OTA output at vdd (startup) | 1 | 1 | 1 | 1 | not run | 1 / 1 / 1 |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | | | | 0 |
 | closed-loop logic bench failures (logic_bench) | 0 | 0 | | | | |
-| model against transistors, final code (model_code) | at most 1 code | 0 (12 and 12) | 0 (9 and 9) | 0 (16 and 16) | | |
-| model against transistors, cut-off (model_cutoff) | at most 1 % | 0.005 % | 0.027 % | 0.014 % | | |
-| transistor run's margin to the nearer dead-zone edge at its final code | | 0.64 ns | 0.75 ns | 0.33 ns | | |
-| model sweep, starts landing within 3 % of 10 MHz (model_yield, stretch) | at least 99 % | **97 %** | **81 %** | **54 %** | | |
-| model sweep, starts for which row 2 holds | | 7.91 to 12.03 MHz | 7.85 to 12.39 MHz | 8.21 to 12.39 MHz | | |
+| model against transistors, final code (model_code) | at most 1 code | 0 (13 and 13) | 0 (10 and 10) | 0 (17 and 17) | | |
+| model against transistors, cut-off (model_cutoff) | at most 1 % | 0.014 % | 0.023 % | 0.001 % | | |
+| transistor run's margin to the nearer dead-zone edge at its final code | | 0.64 ns | 0.46 ns | 0.67 ns | 0.41 ns
+| model sweep, starts landing within 3 % of 10 MHz (model_yield, stretch) | at least 99 % | 100 % | **97 %** | **98 %** | | |
+| model sweep, starts for which row 2 holds | | 7.91 to 12.03 MHz | 7.79 to 12.03 MHz | 7.85 to 12.09 MHz | 7.85 to 12.21 MHz
 | controller flow, worst setup and hold slack at its slow and fast corners (flow_setup, flow_hold) | at least 0 ns | 4.77 ns (slow) and 0.115 ns (fast) | | | | |
 | controller flow, detailed-route violations (flow_route) | 0 | 0 | | | | |
 
 The dead-zone, offset and lag rows run only at the corner their row names, with mismatch. The noise figure is an estimate from .noise on the filter alone (see Verification).
 The model rows come from the model bench, which runs its own block decks and a shortened tune deck at each corner (see Verification). The logic and flow rows have no analog corner.
-Row 7 counts the whole IP during tuning. The tune bench's figure leaves the controller out, because the controller runs in d_cosim, so the row is held as two project rows in signoff/hustune.toml: the analog blocks at most 7.5 mW (tune.power_mw) and the controller at most 0.5 mW (flow.power_mw). The flow bench simulates the routed controller in Icarus through a tuning from reset against the real-number model, and report_power with the typical library (1.2 V, 25 C) reads that switching activity: 0.29 mW, against 0.34 mW with the flow's default activity. The two figures of the same run add to 7.29 mW.
-lag_offset is met with 0.20 ns at worst, where CI run 8 gave 0.615 ns. The OTA loads now run at a quarter of their former W/L on about the same gate area, so their gm is 0.29 of the input pair's at tt rather than 0.49, with the feedback diodes, tail and level shift resized to match, and the comparator's stages 2 and 3 run at L = 0.26 um, which brings comp_offset's sigma from 2.24 to 1.70 mV (Design failures, Whole loop under mismatch). The analog power rose by 0.43 mW at tt: the doubled feedback tails and level shifts draw about 0.20 mW by their currents, and the rest has not been split out by measurement; the comparators' longer stages are the remaining change.
+Row 7 counts the whole IP during tuning. The tune bench's figure leaves the controller out, because the controller runs in d_cosim, so the row is held as two project rows in signoff/hustune.toml: the analog blocks at most 7.5 mW (tune.power_mw) and the controller at most 0.5 mW (flow.power_mw). The flow bench simulates the routed controller in Icarus through a tuning from reset against the real-number model, and report_power with the typical library (1.2 V, 25 C) reads that switching activity: 0.29 mW, against 0.34 mW with the flow's default activity. The two figures of the same run add to 6.29 mW.
+lag_offset is met with 0.13 ns at worst (0.20 ns in CI run 9), where CI run 8 gave 0.615 ns. The OTA loads now run at a quarter of their former W/L on about the same gate area, so their gm is 0.29 of the input pair's at tt rather than 0.49, with the feedback diodes, tail and level shift resized to match, and the comparator's stages 2 and 3 run at L = 0.26 um, which brings comp_offset's sigma from 2.24 to 1.70 mV (Design failures, Whole loop under mismatch). The analog power rose by 0.43 mW at tt: the doubled feedback tails and level shifts draw about 0.20 mW by their currents, and the rest has not been split out by measurement; the comparators' longer stages are the remaining change. With the comparators' stages biased from ibias (Comparator, below) the analog power during tuning is 6.00 mW at tt, 4.97 at slow and 7.14 at fast, against 7.00, 5.48 and 8.77 in CI run 9.
 The model sweep's yield misses its stretch row because the loop's lock point does not sit on 10 MHz at every corner (design review finding 23), so starts that need counts up land near the upper edge of the dead zone.
 
-The retarget rows run the tune bench at tt with other clocks, where the loop must move the code (CI run 9):
+The retarget rows run the tune bench at tt with other clocks, where the loop must move the code (CI run 15):
 
 | clock | target | cut-off | error (limit 4 %) | final code |
 |---|---|---|---|---|
-| 72 MHz | 9 MHz | 9.08 MHz | 0.90 % | 18 |
-| 88 MHz | 11 MHz | 10.99 MHz | 0.07 % | 8 |
+| 72 MHz | 9 MHz | 9.08 MHz | 0.91 % | 18 |
+| 88 MHz | 11 MHz | 10.99 MHz | 0.05 % | 8 |
 
-With the comparator extracted, the typical corner tunes to code 12 rather than 13: the drawn comparator is slower on the sine than its schematic, which makes the filter look slow and moves the cut-off up by one code.
-At the fast corner the loop makes no count in the nominal run: code 16 already lies within the dead zone there, and its cut-off is 3.4 % high.
+With the comparator biased from ibias the corners tune to codes 13, 10 and 17 at tt, slow and fast (12, 9 and 16 in CI run 9), the same codes as with the comparator as schematic (tune bench on a scratch copy with the detector extracted), and the fast corner now makes a count from code 16. The slow corner's cut-off is 9.80 MHz, 2.0 % low (9.99 MHz in CI run 9): the larger gate capacitance of the new input pair slows the reference edge from the divider, which reaches the comparator's inputs 1.60 ns after the reference pin against 1.21 ns with the earlier comparator (scratch deck on the schematic; Design failures, Comparator and detector).
 
 ### Drawn cells
 
-| cell | configuration | size | DRC | LVS | own row (CI run 3) |
+| cell | configuration | size | DRC | LVS | own rows |
 |---|---|---|---|---|---|
-| detector | signoff/hustune_pd.toml | 76.3 x 9.0 um, 94 MOS | 0 errors | match | D at slow, extracted: 1.03 to 1.07 ns at -20 C and 85 C (0.65 to 1.20) |
-| comparator | signoff/hustune_comp.toml | 166.1 x 36.9 um, 74 MOS, 84 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 1.15 / 1.52 / 1.13 ns at tt / slow / fast against 0.5 ns (out of reach after three attempts; signoff run of this configuration on 2026-12-24) |
+| detector | signoff/hustune_pd.toml | 76.3 x 9.0 um, 94 MOS | 0 errors | match | D at slow, extracted: 1.03 to 1.07 ns at -20 C and 85 C (0.65 to 1.20; CI run 3) |
+| comparator | signoff/hustune_comp.toml | 298.8 x 24.4 um, 136 MOS (two of them dummies), 72 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 0.76 / 0.77 / 0.69 ns at tt / slow / fast against 0.5 ns (out of reach after four attempts); supply current at tt 168 uA with the inputs equal and 182 uA 100 mV apart, against 0.3 mA (CI run 15) |
 
-The detector's configuration ends SIGNOFF PASS with its two planted faults caught; the comparator's ends SIGNOFF OPEN on its skew row, whose three attempts are recorded in doc/attempts/.
+The detector's configuration ends SIGNOFF PASS with its two planted faults caught; the comparator's ends SIGNOFF OPEN on its skew row, whose four attempts are recorded in doc/attempts/.
+
+### Comparator
+
+Every gain stage of the comparator takes its current from ibias (design review finding L3): stage 1 is a PMOS pair of 128u/0.25u on an 80 uA tail into 6 kOhm rsil loads, whose midpoint gates degenerated NMOS sinks; stage 2 an NMOS pair on a mirrored 38 uA tail into PMOS diode and half-strength cross-coupled loads; stage 3 copies of stage 2's loads folded into an NMOS mirror, then the logic inverters, the polarity gate and the output buffer.
+The figures come from the comparator's configuration in CI run 15, the comparator alone and extracted, driven with the tune bench's amplitude (380 mV peak differential at 1.2 V, scaled with the supply), except where a cell names another run.
+
+| figure | tt | slow | fast | before (supply-biased stages, 197 mV drive) |
+|---|---|---|---|---|
+| supply current, inputs equal at 0.45 V | 168 uA | 151 uA | 183 uA | 232 / 79 / 592 uA |
+| supply current, inputs 100 mV apart (inp high / inn high) | 142 / 182 uA | 131 / 164 uA | 149 / 193 uA | 406 / 236 / 591 uA |
+| delay on the sine, rising / falling crossing | 2.31 / 2.29 ns | 2.62 / 2.63 ns | 2.12 / 2.05 ns | |
+| delay on a 100 ps edge, rising / falling | 1.55 / 1.56 ns | 1.86 / 1.86 ns | 1.43 / 1.43 ns | |
+| sine minus edge, the worse crossing (comp_sine_skew, at most 0.5 ns) | **0.76 ns** | **0.77 ns** | **0.69 ns** | 1.15 / 1.52 / 1.13 ns |
+| sine minus edge on the schematic (signoff sim --schematic) | 0.61 ns | 0.59 ns | 0.60 ns | 0.91 / 1.36 / 0.92 ns |
+| stage 1's tail beyond saturation (headroom bench, squaring comparator in the channel) | | 69.8 mV | | in triode at slow |
+
+Between slow and fast the current changes by 1.21 times with the inputs equal and 1.18 times with them apart, within the aim of 1.5, and the skew stays within 0.08 ns over the corners, within the aim of 0.3 ns; its size still misses comp_sine_skew's 0.5 ns (Comparator sine-to-edge skew, fourth attempt).
+Operating-point figures are given beside the devices in cells/hustune_comp.spice (schematic, inputs equal).
+
 Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make pictures`).
 
 ### Whole-loop mismatch
 
-`make -j2 mismatch JOBS=3` on 2026-12-24, on the circuits of CI run 8, before the OTA loads and the comparator's stages 2 and 3 were resized for lag_offset; it has not been rerun on the circuits of CI run 9: the tune bench with signoff's fixed seeds at tt, slow and fast, with both drawn cells extracted, and the nominal run at each corner.
+`make -j2 mismatch JOBS=3` on 2026-12-24, on the circuits of CI run 8, before the OTA loads and the comparator's stages 2 and 3 were resized for lag_offset; it has not been rerun on the circuits of CI run 9 or since the comparator was redesigned (CI run 15): the tune bench with signoff's fixed seeds at tt, slow and fast, with both drawn cells extracted, and the nominal run at each corner.
 The sweep was stopped before its end so that CI run 8 could finish within the session, with seeds 6 to 10 at tt, seed 5 at slow and seeds 1 to 5 at fast not run; the fast corner's seeds then ran on their own after CI run 8 (`signoff sim sweeps/sweeps.toml tune --corner fast --samples 5`, same day). Seeds 6 to 10 at tt and 5 at slow were not run.
 
 | corner | seed | code | cut-off | error | worst lag | settle (cycles) | re-tune counts | locked |
@@ -169,6 +187,8 @@ Most of the misses of the 3 % band are starts above the corner's own, which coun
 | CI run 11 | b5eb00c | 1525 s | 157 min | the same circuits; source stepping for the stability and model filter decks' operating points, linearity over two periods after one, lag over two cycles a polarity, the retarget tune runs ending with the multitone window; every row's figure as in run 9 within 1 ps and 0.01 %; the machine to itself |
 | CI run 12 | c86e7de | 1271 s | 130 min | the same circuits and benches as run 11, with only documents changed, and the same figures in every row; the machine to itself |
 | CI run 13 | d2eaea6 | 1236 s | 126 min | the same circuits and benches as run 12; the tune post script checks its schedule before measuring, with the same checks; the same figures in every row; the machine to itself |
+| CI run 14 | a0085a1 | 2333 s | 240 min | the comparator biased from ibias and redrawn, comp_delay with supply currents, the comparator's tails in the headroom bench; green, but the drawn comparator's 104 fingers each a model instance made the dead-zone rows take 72 CPU-minutes and the tune runs 79; the machine to itself |
+| CI run 15 | 259b73c | 1454 s | 144 min | as run 14, with identical parallel fingers merged in the simulated comparator netlist; the machine to itself |
 
 The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
 On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI runs 4 and 5 ended with the same verdicts as run 3; at 168 CPU-minutes, run 5 would take about 85 to 90 minutes on 2 cores by the same count.
@@ -179,8 +199,10 @@ CI run 10 repeated run 9's work with the same figures in every row, with no othe
 CI run 11 carried the bench-cost changes under Bench cost in doc/failures.rst and ended with the same verdicts and figures (hustune SIGNOFF PASS with 32 of 32 rows, both faults caught; hustune_comp OPEN on comp_sine_skew; hustune_pd PASS) in 1525 s and 157 user CPU-minutes (0.8 of system time), about 79 minutes on 2 cores by the same count. By the run folders' times the stability bench fell from 9.1 to 2.2 minutes and the fault miller_half's copy of it from 8.4 to 2.1, the linearity bench from 9.0 to 5.6 and the lag bench from 16.4 to 13.3; the tune runs at the three corners took 8 to 12 % longer than in run 9 by the same count, with no change to them, which is the spread seen between runs 9 and 10.
 CI run 12 repeated run 11's work with only documents changed and gave the same verdicts and the same figure in every row in 1271 s and 130 user CPU-minutes (0.7 of system time), about 65 minutes on 2 cores by the same count. Runs 11 and 12 thus lie 13 and 40 CPU-minutes under 170, the first with about the spread of runs 9 and 10 above the second; later work has about 13 CPU-minutes of room under 170 by the higher of the two.
 CI run 13, with only the order of the tune post script's schedule checks changed, gave the same verdicts and figures in 1236 s and 126 user CPU-minutes (0.6 of system time).
+CI run 14 carried the comparator biased from ibias (Comparator, above) and ended with the same verdicts (hustune SIGNOFF PASS with 32 of 32 rows, both faults caught; hustune_comp OPEN on comp_sine_skew alone; hustune_pd PASS), but took 2333 s and 240 user CPU-minutes, over the aim of 170: by the run folders' times the dead-zone rows took 72 minutes and the tune runs 79, since each of the drawn comparator's 8 um fingers was a model instance of its own (Design failures, Bench cost).
+CI run 15, with identical parallel fingers merged into one instance with m in the simulated netlist, ended with the same verdicts and the figures of the tables above in 1454 s and 144 user CPU-minutes (0.7 of system time), about 72 minutes on 2 cores by the same count; its tune figures at the three corners equal those of signoff sim runs of the tune bench on the unmerged netlist to the printed digit.
 
-Open items are listed in signoff/pending, which CI prints: the comparator's sine-to-edge skew misses its 0.5 ns after three attempts, mismatch runs at the fast corner do not all lock (out of reach after three attempts), and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
+Open items are listed in signoff/pending, which CI prints: the comparator's sine-to-edge skew misses its 0.5 ns after four attempts, mismatch runs at the fast corner do not all lock (out of reach after three attempts), and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
 
 Blocks and ports
 ----------------

@@ -5,7 +5,7 @@ It is the anti-alias filter of a time-of-flight sensor's receive channel and sit
 The filter tunes its own capacitors. At power-up and between frames it is taken off-line and fed a 10 MHz square wave, and a controller steps a 5-bit capacitor code until the filter's output crosses 135 degrees behind the tone, within the dead zone D of a phase detector.
 The filter is an active-RC real pole followed by a Tow-Thomas biquad, built from three two-stage Miller OTAs with rsil resistors and binary cap_cmim banks that span 0.7 to 1.3 of the nominal capacitance.
 
-The figures below come from CI run 9 (`signoff run` on every configuration, clean clone of commit c273339, 2026-12-24) unless a row names another run. The mismatch runs, crossings and long model sweep were made on the circuits of CI run 8, before the OTA loads and the comparator's stages 2 and 3 were resized, and have not been rerun.
+The figures below come from CI run 15 (`signoff run` on every configuration, clean clone of commit 259b73c, 2026-12-24) unless a row names another run, and the long model sweep from that run's model figures (`make model-sweep`, same day). The mismatch runs and crossings were made on the circuits of CI run 8, before the OTA loads and the comparator's stages were resized and before the comparator was biased from ibias, and have not been rerun.
 The comparator and the detector are simulated from their drawn layouts, extracted with capacitance. The filter, mux, bias and banks are simulated from their schematics with estimated wire loads.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
@@ -33,7 +33,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 | vcm | | 0.45 | | V |
 | ibias | | 10 | | uA |
 | clk | | 80 | | MHz |
-| cut-off at code 16 before tuning, for row 2's settle time (model sweep of 601 starts, every corner, CI run 8's circuits) | 8.25 | | 12.01 | MHz |
+| cut-off at code 16 before tuning, for row 2's settle time (model sweep of 601 starts, every corner, CI run 15's figures) | 8.05 | | 12.01 | MHz |
 
 The bank reaches 10 MHz when the untuned cut-off at code 16 lies between about 7.1 and 12.7 MHz, since the cut-off at code 0 is 1.40 times and at code 31 0.787 times the one at code 16 at every corner.
 At the three corners the bank spans 7.41 to 13.19 MHz (tt), 6.89 to 12.26 MHz (slow) and 8.13 to 14.51 MHz (fast) from code 31 to code 0 (model bench, filter deck).
@@ -58,28 +58,31 @@ Min, typ and max are over the three corners. Columns for mismatch and crossings 
 
 | parameter | min | typ (tt) | max | under mismatch and at crossings | unit | source |
 |---|---|---|---|---|---|---|
-| cut-off after tuning (limit 9.6 to 10.4) | 9.99 | 10.14 | 10.34 | 9.95 to 10.32 over the 17 runs of make mismatch made (2026-12-24, CI run 8's circuits; seeds 6 to 10 at tt and 5 at slow not run) | MHz | whole channel, comparator and detector extracted, tune bench |
-| final code | 9 | 12 | 16 | 8 to 17 | | tune bench |
-| last code change after reset (limit 28) | 0 | 10.3 | 16.3 | at most 22.3 | tone cycles | tune bench |
-| D, filter leading and lagging (limit 0.65 to 1.20 at slow) | 0.46 (fast) | 0.65 | 1.05 (slow) | 0.99 to 1.14 at slow over 80 samples at -20 C and 85 C | ns | detector and comparators extracted, deadzone and model benches |
-| comparator offset, sigma | | 1.70 | | 40 samples | mV | comparator extracted, offset bench |
-| differential phase margin, worst OTA and code (limit 60) | 63.1 | 65.7 | 67.6 | 63.4 at ss, 1.08 V, -20 C, bcs passives (make crossings, CI run 8's circuits) | deg | schematic, stability bench |
+| cut-off after tuning (limit 9.6 to 10.4) | 9.80 | 9.94 | 10.14 | 9.95 to 10.32 over the 17 runs of make mismatch made (2026-12-24, CI run 8's circuits; seeds 6 to 10 at tt and 5 at slow not run) | MHz | whole channel, comparator and detector extracted, tune bench |
+| final code | 10 | 13 | 17 | 8 to 17 (CI run 8's circuits) | | tune bench |
+| last code change after reset (limit 28) | 4.3 | 8.3 | 14.3 | at most 22.3 (CI run 8's circuits) | tone cycles | tune bench |
+| D, filter leading and lagging (limit 0.65 to 1.20 at slow) | 0.47 (fast) | 0.65 | 1.06 (slow) | 0.99 to 1.16 at slow over 80 samples at -20 C and 85 C | ns | detector and comparators extracted, deadzone and model benches |
+| comparator offset, sigma | | 1.55 | | 40 samples | mV | comparator extracted, offset bench |
+| comparator supply current, inputs equal at 0.45 V | 151 (slow) | 168 | 183 (fast) | | uA | comparator alone, extracted, comp_delay bench |
+| comparator supply current, inputs 100 mV apart, the larger sign | 164 (slow) | 182 | 193 (fast) | | uA | comparator alone, extracted, comp_delay bench |
+| comparator delay on the filter's sine minus on a 100 ps edge (limit 0.5, not met) | 0.69 (fast) | 0.76 | 0.77 (slow) | | ns | comparator alone, extracted, comp_delay bench at the tune bench's amplitude |
+| differential phase margin, worst OTA and code (limit 60) | 62.6 | 65.3 | 67.3 | 63.4 at ss, 1.08 V, -20 C, bcs passives (make crossings, CI run 8's circuits) | deg | schematic, stability bench |
 | common-mode phase margin, worst OTA and code (limit 45) | 49.9 | 55.3 | 60.2 | 45.9 at ss, 1.08 V, -20 C, bcs passives (make crossings, CI run 8's circuits) | deg | schematic, stability bench |
-| HD3, 1 MHz, 400 mV peak-to-peak differential (limit -50) | -95.1 | -92.6 | -86.5 | | dBc | schematic, linearity bench |
+| HD3, 1 MHz, 400 mV peak-to-peak differential (limit -50) | -94.8 | -92.4 | -86.4 | | dBc | schematic, linearity bench |
 | output noise, 1 kHz to 30 MHz (limit 300) | 199 | 228 | 266 | | uVrms | schematic, .noise estimate |
-| analog power during tuning (budget 7.5 at tt) | 5.48 | 7.00 | 8.77 | | mW | tune bench |
+| analog power during tuning (budget 7.5 at tt) | 4.97 | 6.00 | 7.14 | | mW | tune bench |
 | controller power at 80 MHz during a tuning (budget 0.5 at tt) | | 0.29 | | | mW | routed controller simulated in Icarus through a tuning from reset, report_power with the typical library |
 | model against transistors, final code | 0 | 0 | 0 | | codes | model bench |
-| model against transistors, cut-off | 0.005 | 0.005 | 0.027 | | % | model bench |
-| model sweep, starts landing within 3 % (stretch row, at least 99) | 54 | 97 | 97 | 69, 97 and 56 at slow, tt and fast over 601 starts (make model-sweep, CI run 8's circuits) | % | model bench, 100 starts from 7 to 13 MHz |
+| model against transistors, cut-off | 0.001 | 0.014 | 0.023 | | % | model bench |
+| model sweep, starts landing within 3 % (stretch row, at least 99) | 97 | 100 | 98 | 96.2, 99.8 and 99.3 at slow, tt and fast over 601 starts (make model-sweep on CI run 15's model figures) | % | model bench, 100 starts from 7 to 13 MHz |
 
-Row 7 limits the power during tuning at tt to 8 mW, for the whole IP. It is held as two budgets: the analog blocks draw 7.00 mW (at most 7.5) and the controller 0.29 mW (at most 0.5), 7.29 mW in all.
+Row 7 limits the power during tuning at tt to 8 mW, for the whole IP. It is held as two budgets: the analog blocks draw 6.00 mW (at most 7.5) and the controller 0.29 mW (at most 0.5), 6.29 mW in all.
 
-The loop stops at the first code whose lag lies inside the dead zone, so where the final code lies in the dead zone follows the code grid. In the nominal tune runs the final lag is -0.01 ns at tt, 0.32 ns at slow and -0.15 ns at fast, against a D of 0.65, 1.05 and 0.46 ns. The offset path splits the lags of rising and falling crossings by up to 0.4 ns under mismatch (lag_offset's worst sample, 0.20 ns a side, at tt); in make mismatch on CI run 8's circuits, whose split reached 0.6 ns, some runs at the fast corner did not lock, and it has not been rerun since.
+The loop stops at the first code whose lag lies inside the dead zone, so where the final code lies in the dead zone follows the code grid. In the nominal tune runs the final lag is 0.18 ns at tt, 0.37 ns at slow and -0.10 ns at fast, against a D of 0.65, 1.06 and 0.47 ns. The offset path splits the lags of rising and falling crossings under mismatch (lag_offset's worst sample, 0.13 ns a side, at tt); in make mismatch on CI run 8's circuits, whose split reached 0.6 ns, some runs at the fast corner did not lock, and it has not been rerun since.
 
 ## Plots
 
-All plots are made by scripts/datasheet_plots.py from the run folders of CI run 9 and the long model sweep (`make model-sweep`, on CI run 8's model figures).
+All plots are made by scripts/datasheet_plots.py from the run folders of CI run 15 and the long model sweep (`make model-sweep`, on CI run 15's model figures).
 
 - doc/response.png: magnitude response after tuning at the three corners, relative to 1.25 MHz, at the code where the transistor run ended.
 - doc/cutoff_code.png: cut-off against code at the three corners (model bench, filter deck).
