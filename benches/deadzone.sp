@@ -16,24 +16,24 @@ Dead zone of the phase detector driven by the two comparators
 
 .control
 set num_threads=1
-save v(sinep) v(sinen) v(refp) v(refn) v(a) v(b) v(up) v(dn) v(xdetector.qa) v(xdetector.qb)
+save v(sinep) v(sinen) v(refp) v(refn) v(a) v(b) v(capture_up) v(capture_dn) v(xdetector.qa) v(xdetector.qb)
 let half = @vsupply[dc] / 2
 let failed = 0
 
 * D is the detector's own dead zone, so it is taken between the comparator outputs a and b
-* at the threshold. The thresholds referred to the comparator inputs add the pair's delay
+* at the threshold, where the controller's capture flop first takes the pulse. The thresholds referred to the comparator inputs add the pair's delay
 * difference and offset, which the cut-off budget carries as lines of their own; they are
 * printed too.
 * Each test is one transient from the operating point, with one rising edge on a and one on b.
 * A second test in the next sine cycle costs more than a test of its own, because the 100 ps
 * step limit holds through the 100 ns between crossings. A test is placed by x, the lead that
 * it should give: b after a on side 0 (expect up), a after b on side 1 (expect dn). A side is
-* done when a test without a pulse and a test with one lie at most 20 ps apart in x.
+* done when a test without a capture and a test with one lie at most 20 ps apart in x.
 
 * SPAN
-* D lay from 0.99 to 1.15 ns on both sides over the 80 mismatch samples at slow, and is
-* 0.47 ns at fast. A pulse at the short end or none at the long end fails the search, and so
-* does a side that needs more than 12 tests.
+* D lies near 0.85 ns at every corner, and within about 0.2 ns of that over the 80 mismatch
+* samples at slow. A capture at the short end or none at the long end fails the search, and
+* so does a side that needs more than 12 tests.
 let span_lo = 0
 let span_hi = 2.5e-9
 let bracket = 20e-12
@@ -41,16 +41,18 @@ let run_limit = 12
 
 * GUIDE CURVE
 * Peak of the leading side's flip-flop output (qa or qb) as a fraction of vdd, against x less
-* the threshold, averaged over six mismatch samples at slow, both sides, in scratch runs of this
-* deck made to draw it. It rises smoothly through the threshold, so one test tells roughly how
-* far away the threshold lies. The curve only places the next test, and the bracket rests on the
-* tests alone.
-compose guide_x values (-650p) (-550p) (-450p) (-300p) (-200p) (-150p) (-120p) (-100p) (-60p) (-20p) 0 40p 60p 100p 150p 200p
-compose guide_q values 0.016 0.035 0.057 0.097 0.127 0.188 0.283 0.361 0.547 0.706 0.765 0.846 0.874 0.931 0.982 1.021
+* the threshold at the capture, averaged over both sides at tt and at slow at both temperature
+* ends, from scratch runs of the detector alone (schematic, nominal) made to draw it. It rises
+* smoothly through the threshold, so one test tells roughly how far away the threshold lies.
+* Beyond 40 ps the output has reached vdd, and its overshoot differs by corner, so the curve
+* stops there.
+* The curve only places the next test, and the bracket rests on the tests alone.
+compose guide_x values (-300p) (-250p) (-200p) (-150p) (-120p) (-100p) (-80p) (-60p) (-40p) (-20p) 0 20p 40p
+compose guide_q values 0.014 0.025 0.044 0.103 0.185 0.270 0.382 0.504 0.619 0.719 0.812 0.904 0.975
 
 * SEARCH STATE
 * Vectors made after a transient die with its plot, so every one is made here.
-let start = 15.2e-9
+let start = 14.45e-9
 let stop = 25e-9
 let t_a_first = 0
 let ref_to_b = 0
@@ -101,16 +103,16 @@ while side lt 2
   let done = 0
 
   * The lag side starts 50 ps below the lead side's D, on the steep part of the curve. It
-  * takes the level at which the lead side's pulse appeared as its threshold level, in place
-  * of the curve's 0.765, since the two sides of a sample lie closer together than samples do.
+  * takes the level at which the lead side's capture appeared as its threshold level, in place
+  * of the curve's 0.812, since the two sides of a sample lie closer together than samples do.
   if side = 1
     let x = d_result[0] - 50e-12
-    let level_shift = (level_lo + level_hi) / 2 - 0.765
+    let level_shift = (level_lo + level_hi) / 2 - 0.812
   end
   while done = 0
 
     * PLACE THE REFERENCE EDGE
-    * The first test is placed by a fixed start, within 0.7 ns of D at slow. It gives the time
+    * The first test is placed by a fixed start, about 0.05 ns short of D at tt. It gives the time
     * of a and the delay from the ref pin to b, which place every later test. A transient
     * ends 2.5 ns after the later edge, when the pulse and the reset are over.
     if side = 1 or runs gt 0
@@ -142,10 +144,10 @@ while side lt 2
     meas tran t_a when v(a)=half rise=1 from=5n > /dev/null
     meas tran t_b when v(b)=half rise=1 from=5n > /dev/null
     if side = 0
-      meas tran peak max v(up) from=10n > /dev/null
+      meas tran peak max v(capture_up) from=10n > /dev/null
       meas tran peak_q max v(xdetector.qa) from=10n > /dev/null
     else
-      meas tran peak max v(dn) from=10n > /dev/null
+      meas tran peak max v(capture_dn) from=10n > /dev/null
       meas tran peak_q max v(xdetector.qb) from=10n > /dev/null
     end
     destroy all
@@ -265,6 +267,7 @@ while side lt 2
   end
   let d_result[side] = (lead_lo + lead_hi) / 2
   let d_input[side] = (input_lo + input_hi) / 2
+  echo "deadzone side $&side took $&runs tests"
   let side = side + 1
 end
 

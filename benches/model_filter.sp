@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 vcmsource vcmsrc 0 0.45
 rcm vcmsrc vcm 50
 iref ibias 0 10u
-xbias ibias nfilter ncompsq ncompref vdd 0 hustune_bias
+xbias ibias nfilter ncompsq ncompref npd vdd 0 hustune_bias
 
 * CONTROLLER PINS
 * The tone rises at 10 ns and every 100 ns after, through the controller's 200 ohm driver. The

@@ -3,6 +3,7 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 ibiassine ibias_sine vss 10u
 ibiasref ibias_ref vss 10u
+ibiaspd ibias_pd vss 10u
 vpol pol_source vss 0
 rpol pol_source pol 1k
 
@@ -31,14 +32,11 @@ vtonen tonen vss 0.45
 * COMPARATORS AND DETECTOR
 xcompsine sinep sinen pol a ibias_sine vdd vss hustune_comp
 xcompref refp refn pol b ibias_ref vdd vss hustune_comp
-xdetector a b up dn vdd vss hustune_pd
+xdetector a b up dn ibias_pd vdd vss hustune_pd
 ca a vss 3f ; wire estimate
 cb b vss 3f ; wire estimate
 
-* CONTROLLER INPUT LOAD
-xloadupn upb up vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xloadupp upb up vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xloaddnn dnb dn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xloaddnp dnb dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-cup up vss 5f ; wire estimate
-cdn dn vss 5f ; wire estimate
+* CAPTURE
+.include $ROOT/benches/capture_load.spice
+varm arm_source vss pwl(0 0 1n 0 1.1n {vdd})
+rarm arm_source arm 200 ; controller output driver

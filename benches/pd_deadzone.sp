@@ -4,9 +4,10 @@ Dead zone of the phase detector alone, driven through comparator output inverter
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* EDGES: ramps into copies of the comparators' output inverters; the measured edge is the second
-vrampa ramp_a vss pulse({vdd} 0 0.5n 0.2n 0.2n 2.8n 6n)
-vrampb ramp_b vss pulse({vdd} 0 0.5n 0.2n 0.2n 2.8n 6n)
+* EDGES
+* ramps into copies of the comparators' output inverters
+vrampa ramp_a vss pulse({vdd} 0 2n 0.2n 0.2n 5n 20n)
+vrampb ramp_b vss pulse({vdd} 0 2n 0.2n 0.2n 5n 20n)
 xdriveran a ramp_a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdriverap a ramp_a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdriverbn b ramp_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -15,28 +16,28 @@ ca a vss 3f ; wire estimate
 cb b vss 3f ; wire estimate
 
 * DETECTOR
-xdetector a b up dn vdd vss hustune_pd
+ibias ibias vss 10u
+xdetector a b up dn ibias vdd vss hustune_pd
 
-* CONTROLLER INPUT LOAD
-xloadupn upb up vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xloadupp upb up vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xloaddnn dnb dn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xloaddnp dnb dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-cup up vss 5f ; wire estimate
-cdn dn vss 5f ; wire estimate
+* CAPTURE
+.include $ROOT/benches/capture_load.spice
+varm arm_source vss pwl(0 0 1n 0 1.1n {vdd})
+rarm arm_source arm 200 ; controller output driver
 
+* Both flip-flops start cleared, as the reset of the previous cycle leaves them. One edge pair
+* a run keeps the starving bias line at rest, as the 100 ns between the loop's edges do.
+.ic v(xdetector.qa)=0 v(xdetector.qb)=0 v(xdetector.saa)={vdd} v(xdetector.sab)={vdd}
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(a) v(b) v(up) v(dn)
+save v(a) v(b) v(up) v(dn) v(capture_up) v(capture_dn)
 let supply = @vsupply[dc]
 let half = supply / 2
 let failed = 0
 let d_result = vector(2)
 
-* The first edge pair leaves both flip-flops cleared, whatever the lead, because the
-* reset holds them while a and b are both high. The second pair is measured.
+* A lead lies outside the dead zone only when the controller's capture flop takes its pulse.
 * Side 0 has a leading (expect up), side 1 has b leading (expect dn).
 let side = 0
 while side lt 2
@@ -57,25 +58,25 @@ while side lt 2
         let shift = (lo + hi) / 2
       end
     end
-    let late = 0.5e-9 + shift
+    let late = 2e-9 + shift
     if side = 0
-      alter @vrampb[pulse] = [ $&supply 0 $&late 0.2n 0.2n 2.8n 6n ]
-      alter @vrampa[pulse] = [ $&supply 0 0.5n 0.2n 0.2n 2.8n 6n ]
+      alter @vrampb[pulse] = [ $&supply 0 $&late 0.2n 0.2n 5n 20n ]
+      alter @vrampa[pulse] = [ $&supply 0 2n 0.2n 0.2n 5n 20n ]
     else
-      alter @vrampa[pulse] = [ $&supply 0 $&late 0.2n 0.2n 2.8n 6n ]
-      alter @vrampb[pulse] = [ $&supply 0 0.5n 0.2n 0.2n 2.8n 6n ]
+      alter @vrampa[pulse] = [ $&supply 0 $&late 0.2n 0.2n 5n 20n ]
+      alter @vrampb[pulse] = [ $&supply 0 2n 0.2n 0.2n 5n 20n ]
     end
-    tran 10p 10n
+    tran 20p 7.5n
 
     let t_a = -1
     let t_b = -1
     let peak = -1
-    meas tran t_a when v(a)=half rise=1 from=6n > /dev/null
-    meas tran t_b when v(b)=half rise=1 from=6n > /dev/null
+    meas tran t_a when v(a)=half rise=1 from=1.5n > /dev/null
+    meas tran t_b when v(b)=half rise=1 from=1.5n > /dev/null
     if side = 0
-      meas tran peak max v(up) from=6.2n to=10n > /dev/null
+      meas tran peak max v(capture_up) from=1.5n > /dev/null
     else
-      meas tran peak max v(dn) from=6.2n to=10n > /dev/null
+      meas tran peak max v(capture_dn) from=1.5n > /dev/null
     end
     if t_a lt 0 or t_b lt 0 or peak lt 0
       let failed = 1

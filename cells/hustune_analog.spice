@@ -1,7 +1,7 @@
 .subckt hustune_analog inp inn outp outn vcm ibias tone ref sel pol b0 b1 b2 b3 b4 up dn vdd vss
 
 * BIAS
-Xbias ibias nfilter ncompsq ncompref vdd vss hustune_bias
+Xbias ibias nfilter ncompsq ncompref npd vdd vss hustune_bias
 
 * FILTER AND TONE INJECTION
 Xmux tone ref sel tonep tonen refp refn vcm vdd vss hustune_mux
@@ -13,7 +13,7 @@ Xcompsq outp outn pol a ncompsq vdd vss hustune_comp
 Xcompref refp refn pol b ncompref vdd vss hustune_comp
 
 * DETECTOR
-Xpd a b up dn vdd vss hustune_pd
+Xpd a b up dn npd vdd vss hustune_pd
 
 * WIRE LOADS
 * estimated routing between blocks

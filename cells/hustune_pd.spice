@@ -1,4 +1,4 @@
-.subckt hustune_pd a b up dn vdd vss
+.subckt hustune_pd a b up dn ibias vdd vss
 
 * INPUT INVERTERS
 Xinan ab a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; drives the chain and the reset NOR
@@ -7,27 +7,45 @@ Xinbn bb b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xinbp bb b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; drives the chain and the reset NOR
 
 * RESET PATH
-* rst is a and b, made as a NOR of the inverted inputs. rstb clears the masters.
-Xrstgna rst ab vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; NOR pull-downs
-Xrstgnb rst bb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; NOR pull-downs
+* rst is a and b, made as a NOR of the inverted inputs and delayed by a loaded inverter. The
+* delay stands in for the gate stages that the clock path has beyond its starved stage (the
+* flip-flop's clock buffers and slave, and the capture's minimum pulse). Its drive is of
+* minimum length like theirs, so that their corner dependence cancels in D; a long-channel
+* stage tried first tracked mobility instead and left D 0.2 ns high at slow and -20 C.
+* rstb clears the masters.
+Xrstgna rst0 ab vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; NOR pull-downs
+Xrstgnb rst0 bb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; NOR pull-downs
 Xrstgpa rstg_x ab vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; wide for the two-high PMOS stack
-Xrstgpb rst bb rstg_x vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; wide for the two-high PMOS stack
-Xrstinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; drives both master NANDs
-Xrstinvp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; drives both master NANDs
+Xrstgpb rst0 bb rstg_x vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; wide for the two-high PMOS stack
+Xrstd1n rstd rst0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; delay stage, bb to rst 0.42 ns at tt
+Xrstd1p rstd rst0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; delay stage, bb to rst 0.42 ns at tt
+Xrstdca vss rstd vss vss sg13_lv_nmos w=1u l=1.8u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; gate load of the delay stage, one a side in the layout
+Xrstdcb vss rstd vss vss sg13_lv_nmos w=1u l=1.8u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; gate load of the delay stage, one a side in the layout
+Xrstd2n rst rstd vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; drives rst across the cell
+Xrstd2p rst rstd vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; drives rst across the cell
+Xrstinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2 as=0.15p ad=0.15p ps=2.2u pd=2.2u ; drives both master NANDs
+Xrstinvp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2 as=0.3p ad=0.3p ps=3.2u pd=3.2u ; drives both master NANDs
+
+* STARVING BIAS
+* The bias block sinks a copy of the reference current at ibias, so both starved stages
+* carry 10 uA from this diode.
+Xbiasd ibias ibias vdd vdd sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; L of 2 um for the copies' match
 
 * CLOCK PATH A
-* Three long-channel inverters set the clock-path delay. The dead zone is the
-* clock path less the reset path, so only this chain length tunes it.
-Xcha1n ca1 ab vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xcha1p ca1 ab vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
-Xcha2n ca2 ca1 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xcha2p ca2 ca1 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
-Xcha3n ca3 ca2 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xcha3p ca3 ca2 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
+* The source charges da at 10 uA once a rises, and the sense inverter flips about half-way
+* up, so D follows C vdd / I rather than gate delay. While a is low the clear device sinks the source's current, which keeps the
+* source's gate free of switching steps.
+Xsrca da ibias vdd vdd sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 10 uA, the diode's size
+Xclra da ab vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; holds da at 15 mV against the source
+Xcapa vdd da vdd vdd sg13_lv_pmos w=0.8u l=0.6u as=0.24p ad=0.24p ps=2.2u pd=2.2u ; 6.0 fF inverted over the ramp, about half of da's
+Xsnsan sa da vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; sense inverter
+Xsnsap sa da vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; sense inverter
+Xrsan ca sa vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; restores the clock's sense
+Xrsap ca sa vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; restores the clock's sense
 
 * FLIP-FLOP A, D TIED HIGH, RESET DOMINANT
-Xckban ckba ca3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; local clock inverters
-Xckbap ckba ca3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; local clock inverters
+Xckban ckba ca vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; local clock inverters
+Xckbap ckba ca vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; local clock inverters
 Xckan cka ckba vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; local clock inverters
 Xckap cka ckba vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; local clock inverters
 Xtgdan vdd ckba maa vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; master input switch, D at vdd
@@ -51,17 +69,18 @@ Xsfbap sfa qa vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1
 Xtgfan sfa ckba saa vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; slave feedback switch
 Xtgfap sfa cka saa vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; slave feedback switch
 
-* CLOCK PATH B, THE SAME CHAIN
-Xchb1n cb1 bb vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xchb1p cb1 bb vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
-Xchb2n cb2 cb1 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xchb2p cb2 cb1 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
-Xchb3n cb3 cb2 vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; L twice minimum for delay per stage
-Xchb3p cb3 cb2 vdd vdd sg13_lv_pmos w=0.6u l=0.26u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; L twice minimum for delay per stage
+* CLOCK PATH B, THE SAME STAGES
+Xsrcb db ibias vdd vdd sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 10 uA, the diode's size
+Xclrb db bb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; holds db at 15 mV against the source
+Xcapb vdd db vdd vdd sg13_lv_pmos w=0.8u l=0.6u as=0.24p ad=0.24p ps=2.2u pd=2.2u ; 6.0 fF inverted over the ramp, about half of db's
+Xsnsbn sb db vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; sense inverter
+Xsnsbp sb db vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; sense inverter
+Xrsbn cb sb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; restores the clock's sense
+Xrsbp cb sb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; restores the clock's sense
 
 * FLIP-FLOP B
-Xckbbn ckbb cb3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; local clock inverters
-Xckbbp ckbb cb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; local clock inverters
+Xckbbn ckbb cb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; local clock inverters
+Xckbbp ckbb cb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; local clock inverters
 Xckbn ckb ckbb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; local clock inverters
 Xckbp ckb ckbb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; local clock inverters
 Xtgdbn vdd ckbb mab vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; master input switch, D at vdd

@@ -114,6 +114,20 @@ The notes below come from the redesign that takes every gain stage's current fro
 - The input pair at 96u/0.5u gave 310 fF of gate a side, which slowed the reference comparator's input from the divider by 0.95 ns against the squaring comparator's, and the slow corner tuned to 9.593 MHz (tune bench, comparator schematic, detector extracted).
   The pair is now 128u/0.25u, 110 fF a side, and the slow corner tunes to 9.80 MHz.
 
+The notes below come from the detector's current-starved clock paths (design review findings L2 and L5), run as scratch decks of the detector alone with the controller's capture flop as its load, at tt, at slow at both temperature ends and at fast, before each fix.
+
+- The first starved stage put the copy of ibias at vdd with a PMOS switch below it, gated by the inverted input.
+  The switch's node was left at vdd between edges and dumped its charge into da, and the switch's own Vsg fell as da rose, so at slow and -20 C the switch, not the copy, set the current. The ramp to vdd/2 took 0.51 to 0.65 ns over the corners, but the gate stages behind it still spread D from 1.00 to 1.30 ns.
+- With the switch moved above the copy, the copy's source stepped from 0.67 to 1.19 V on every edge and pulled the shared bias line up by 0.12 V through its gate capacitance, which cut the current for about 3 ns, and da never reached the sense threshold in the bench's window.
+  The copy now stays on, with its source at vdd like the diode's, and a clear device sinks its 10 uA while the input is low, so nothing steps on the bias line but the slow ramp.
+- A reset delay of two long-channel inverters (L = 0.5 um) tracked mobility rather than the clock path's short gates: D came out 0.10 ns higher at slow and -20 C than at slow and 85 C, and 0.09 ns above tt, on the schematic.
+  Drawn and extracted it was worse: the weak inverters drove rst across the whole cell, rst crossed vdd/2 0.64 ns later at tt while the clock path grew by 0.31 ns, and D fell to 0.63 ns at tt and 0.56 ns at fast.
+  rst now has a 1u/2u driver, and the delay is a minimum-length 0.3u/0.6u inverter loaded by two 1u/1.8u NMOS gates, one in each half, which brings D to 0.85 to 0.92 ns at tt, slow and fast and 0.81 to 0.83 ns at slow and 85 C (detector's own bench, extracted, with the 0.8 um capacitor).
+- The detector's own bench still fired a first edge pair to clear the flip-flops, and its measured pair came 6 ns later, when the clear step of the first pair had left the bias line 15 mV low, so D read 0.07 ns short.
+  The bench now sets the flip-flops cleared with .ic and fires one edge pair a run, as the 100 ns between the loop's edges allow.
+- The deadzone bench's first test landed 0.7 ns above D with the redesigned comparator, where the leading flip-flop's output has reached vdd and its overshoot differs by corner, so the guide curve gave no distance and the search crawled in 20 ps steps until it gave up at 12 tests (tt, nominal).
+  The first test now lands about 0.05 ns short of D, the guide curve was redrawn for the new detector and ends at 40 ps above the threshold, and each side takes 2 to 5 tests.
+
 Layout
 ------
 

@@ -21,8 +21,9 @@ SETTLE_LIMIT_CYCLES = 28
 YIELD_BAND = 0.03
 
 # SWEEP SPREADS
-# sigma of D on each side, from the dead-zone rows (40 samples at slow, 0.99 to 1.15 ns)
-SIGMA_D_NS = 0.04
+# sigma of D on each side, from the dead-zone rows (40 samples at slow, 0.05 to 0.06 ns at
+# each temperature end)
+SIGMA_D_NS = 0.06
 # sigma of the split between rising and falling crossings, from the lag_offset row (8 samples, worst 0.39 ns)
 SIGMA_SHIFT_NS = 0.2
 # sigma of the pair's common delay difference, chosen, since no bench isolates it

@@ -216,14 +216,14 @@ One hand-written SPICE subcircuit a file in cells/, and the controller in rtl/.
 | filter | hustune_filter | inp inn tonep tonen sel outp outn b0..b4 vcm ibias vdd vss |
 | tone and reference mux | hustune_mux | tone ref sel tonep tonen refp refn vcm vdd vss |
 | comparator | hustune_comp | inp inn pol out ibias vdd vss |
-| phase detector | hustune_pd | a b up dn vdd vss |
-| bias | hustune_bias | ibias n1 n2 n3 vdd vss |
+| phase detector | hustune_pd | a b up dn ibias vdd vss |
+| bias | hustune_bias | ibias n1 n2 n3 n4 vdd vss |
 | analog top | hustune_analog | inp inn outp outn vcm ibias tone ref sel pol b0..b4 up dn vdd vss |
 | controller | hustune_ctrl | clk rst_n tune up dn code[4:0] tone reference sel pol done |
 
 The IP's pins are vdd, vss, inp, inn, outp, outn, vcm (0.45 V from the chip reference), ibias (10 uA sunk by the chip reference), clk (80 MHz), rst_n, tune, done and code[4:0].
 Every block's ibias port is a diode-connected PMOS that the bias block sinks 10 uA from.
-The bias block has three outputs (filter and the two comparators), since the filter shares its current among its three OTAs and the detector and mux need none.
+The bias block has four outputs (the filter, the two comparators and the detector), since the filter shares its current among its three OTAs and the mux needs none. The detector's current charges the delay node of each clock path, so D follows C V / I.
 The controller's ref output is named reference in SystemVerilog, where ref is a keyword.
 
 Using it
@@ -258,7 +258,7 @@ Verification
 | bench | deck | what it shows |
 |---|---|---|
 | tune | benches/tune.sp with scripts/tune_post.py | the whole channel from a supply ramp, the controller in d_cosim, 36 reference cycles of tuning, the cut-off from a multi-tone input after tuning, and a re-tune between frames with 1 MHz and 9 MHz tones of 400 mV peak-to-peak present; the two retarget runs, whose rows read only the cut-off, end with the multitone window (retune = 0) |
-| deadzone | benches/deadzone.sp | the reference through the mux's own drivers and divider and the filter's sine at the corner's amplitude, into the two comparators and the detector; the lead on each side at which a pulse first appears, taken between the detector inputs (D) and also referred to the comparator inputs; each test is one short transient with one edge on each input, placed from the peak of the leading flip-flop's output in the tests before (by plain halving after six), until a test with a pulse and one without lie within 20 ps |
+| deadzone | benches/deadzone.sp | the reference through the mux's own drivers and divider and the filter's sine at the corner's amplitude, into the two comparators and the detector, whose up and dn drive the controller's capture flop (sg13g2_dfrbpq_1) through its three clock-tree buffers (benches/capture_load.spice); the lead on each side at which the flop first captures, taken between the detector inputs (D) and also referred to the comparator inputs; each test is one short transient with one edge on each input, placed from the peak of the leading flip-flop's output in the tests before (by plain halving after six), until a test with a capture and one without lie within 20 ps |
 | offset | benches/offset.sp | the squaring comparator's input-referred trip point from a DC sweep |
 | lag | benches/lag.sp | the analog top at code 13 with the controller's tone and reference from sources, the lag of rising and of falling crossings between the squared output and the reference, and half their difference |
 | stability | benches/stability.sp | each OTA's differential and common-mode loop inside the filter at codes 0, 16 and 31, and the -135 degree and -3 dB frequencies |
@@ -269,7 +269,7 @@ Verification
 | model | scripts/model_bench.py with benches/model_filter.sp, benches/model_comp.sp, benches/deadzone.sp and benches/tune.sp | at each corner: the filter's lag at code 16 from a transient and its AC response at all 32 codes, the two comparators' delays on the filter's sine and the reference for both polarities, D, and a tune deck shortened to 28 cycles with no re-tune; the real-number model (model/) with the real controller in Icarus on those figures, compared with the tune deck's code and cut-off; and a sweep of 100 starts from 7 to 13 MHz |
 | logic | make logic | the controller's outputs after reset in Icarus, and the closed-loop bench tests/cases/loop_tb.sv: the controller with the model from reset both ways, a re-tune the other way, up and dn each stuck and each silent, saturation at codes 0 and 31 |
 | flow | make flow (flow/run.sh) | the controller through the stock OpenROAD flow for ihp-sg13g2, 80 MHz on clk, up and dn as clocks of their own, 5 % derate, each of the slow and fast corners timed on its own after routing; then the routed netlist simulated in Icarus through a tuning from reset (flow/power_tb.sv), its switching activity read into report_power with the typical library (flow.power_mw) |
-| pd_deadzone | benches/pd_deadzone.sp | the detector alone (signoff/hustune_pd.toml), driven by transistor inverters, D on each side |
+| pd_deadzone | benches/pd_deadzone.sp | the detector alone (signoff/hustune_pd.toml) with 10 uA into ibias, driven by transistor inverters and loaded by the capture flop as in the deadzone bench, D on each side judged at the capture, at tt, slow and fast and at slow and 85 C |
 | comp_delay | benches/comp_delay.sp | the comparator alone (signoff/hustune_comp.toml), its delay on the filter's sine at the tune bench's amplitude (380 mV peak at 1.2 V, scaled with the supply) and on a sharp edge, and its supply current with the inputs equal at 0.45 V and 100 mV apart each way |
 
 The comparator's simulated netlist is signoff's Magic extraction (`signoff extract`) passed through scripts/lump_caps.py, which moves each coupling capacitor under 0.2 fF to ground on both its nodes and keeps every node's total capacitance, and merges fingers that are identical and lie exactly in parallel (same model, nodes, sizes, areas and perimeters) into one instance with m set to their count: 102 fingers of the tails, bias diodes and input pair become 7 instances. The nominal figures stay as they were: the comp_delay deck run on the lumped netlist with and without the merge gave the same delays to 0.1 ps and the same supply currents, in 51 against 109 CPU-seconds (ngspice alone, 2026-12-24). Under mismatch the merged instance draws one threshold shift for its whole area, with the spread of its fingers' mean, and one width offset rather than one for each finger, so a seed's draws differ from the unmerged netlist's. Summing the widths with ng set to the count instead moved the delays by about 0.05 ns, since the model then takes the fingers as one multi-finger device.
@@ -285,7 +285,7 @@ Power is the average vdd current during tuning times the supply. It does not inc
 
 The model represents the filter by its cut-off at each code and the lag beyond the third-order Butterworth phase at the tone, the comparator pair by its delays for rising and falling crossings, and the detector by D on each side, with reset and clock paths as in the circuit.
 The filter's lag at code 16 comes from a transient from the tone pin, tone path included, and the AC phase at the tone carries it to the other codes. Its cut-off is the AC -3 dB point against the gain at 1.25 MHz, as the tune bench measures it.
-The filter's own difference between rising and falling crossings is given to the squaring comparator's delays. The sweep scales every code's cut-off to the start and draws D (0.04 ns sigma), the split between the polarities (0.2 ns) and the pair's common difference (0.1 ns) from seed 1. The first two sigmas come from the dead-zone and lag_offset rows, the third is chosen.
+The filter's own difference between rising and falling crossings is given to the squaring comparator's delays. The sweep scales every code's cut-off to the start and draws D (0.06 ns sigma), the split between the polarities (0.2 ns) and the pair's common difference (0.1 ns) from seed 1. The first two sigmas come from the dead-zone and lag_offset rows, the third is chosen.
 The model samples the code on clk's falling edge and the tune bench on its rising edge, so the model's settle figures read 1/16 of a cycle lower.
 
 After each rise of tune the controller probes the detector in the first window: the reference rises two clk early before the rising crossing and falls two clk late after the falling crossing, and only a dn and then an up, each alone, pass. Until the detector has passed, nothing counts, done stays low and the code holds, and every second window probes again.
@@ -298,7 +298,7 @@ Planted faults, each a patch that signoff applies to a copy:
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | miller_half | signoff/hustune.toml | both Miller capacitors of the OTA at half area | the phase-margin rows |
-| fault_circuit_model | signoff/hustune_pd.toml | one clock chain of the detector left at seven stages, in schematic and layout | the detector's D row |
+| fault_circuit_model | signoff/hustune_pd.toml | path a's delay capacitor drawn three times as wide as path b's, in schematic and layout | the detector's D row |
 | fault_layout | signoff/hustune_pd.toml | the slave input switch of both flip-flops drawn at twice its width, in the layout alone | LVS |
 | fault_logic | signoff/hustune.toml | the controller's count up loses its limit at code 31, so the code wraps to 0 | the logic bench's saturation checks |
 
