@@ -82,7 +82,7 @@ SWEEPS   := sweeps/sweeps.toml
 CROSSING := slow,fast_hot_low,slow_fast_passives,fast_slow_passives
 FIGURES  := ^(code_final|fc_mhz|lag_ns|locked|settle_cycles|retune_counts|d_lead_ns|d_lag_ns|offset_mv|offset_shift_ns|[a-z_]+_deg|tail_margin_mv|sw_overdrive_mv|recovered) =
 
-.PHONY: mismatch mismatch-tt mismatch-ends crossings crossing-blocks crossing-tune
+.PHONY: mismatch mismatch-tt mismatch-ends mismatch-draw crossings crossing-blocks crossing-tune
 
 mismatch: mismatch-tt mismatch-ends
 	grep -E "$(FIGURES)" $(BUILD)/sweeps/mismatch_*/spec/tune/*/run.log
@@ -92,6 +92,12 @@ mismatch-tt: cosim
 
 mismatch-ends: cosim
 	signoff sim $(SWEEPS) tune --corner slow,fast --samples 5 -j $(JOBS) --out $(BUILD)/sweeps/mismatch_ends
+
+# a second draw of samples at fast, with a seed of its own
+SEED ?= 7
+
+mismatch-draw: cosim
+	signoff sim $(SWEEPS) tune --corner fast --samples 6 --seed $(SEED) -j $(JOBS) --out $(BUILD)/sweeps/mismatch_fast_seed$(SEED)
 
 crossings: crossing-blocks crossing-tune
 	grep -E "$(FIGURES)" $(BUILD)/sweeps/crossing_*/spec/*/*/run.log

@@ -37,6 +37,7 @@ let failed = 0
 let span_lo = 0
 let span_hi = 2.5e-9
 let bracket = 20e-12
+let guess_x = 0.8e-9
 let run_limit = 12
 
 * GUIDE CURVE
@@ -204,11 +205,14 @@ while side lt 2
 
     * NEXT TEST
     * The guide curve turns the peak into an offset from the threshold. The test nearest the
-    * threshold gives the estimate, and the next test lands half a bracket below it, or a
-    * bracket beyond a tested end that lies close to it. A peak beyond either end of the curve
-    * says only that the threshold lies farther than the curve reaches, so until a test falls on
-    * the curve the search steps away from the tested end by 250 ps, doubling each time, or
-    * halves once both ends are tested. After six tests, plain halving.
+    * threshold gives the estimate, and the next test lands half a bracket past it, on the far
+    * side from the test just made, and at least a bracket from that test, so that the tests
+    * close in from both sides. When the lead side's first test lies beyond either end of the
+    * curve, the next is placed at guess_x, near D at every corner; later, a peak beyond the
+    * curve says only that the
+    * threshold lies farther than the curve reaches, so the search steps away from the tested
+    * end by 250 ps, doubling each time. Once both ends are tested and lie within four brackets
+    * of each other, or after six tests, plain halving.
     let level = q - level_shift
     if level gt guide_q[0] and level lt guide_q[length(guide_q) - 1]
       let k = 1
@@ -225,24 +229,30 @@ while side lt 2
       end
     end
     let estimate = best_x - best_offset
-    if lo_tested and hi_tested and (runs ge 6 or best_offset = 1)
+    if lo_tested and hi_tested and (runs ge 6 or best_offset = 1 or hi - lo le 4 * bracket)
       let x = (lo + hi) / 2
     else
       if best_offset = 1
-        if pulse
-          let x = hi - jump
+        if side = 0 and runs = 1
+          let x = guess_x
         else
-          let x = lo + jump
-        end
-        let jump = 2 * jump
-      else
-        if lo_tested and estimate - lo le 0.9 * bracket
-          let x = lo + bracket
-        else
-          if hi_tested and hi - estimate le 0.9 * bracket
-            let x = hi - bracket
+          if pulse
+            let x = hi - jump
           else
-            let x = estimate - bracket / 2
+            let x = lo + jump
+          end
+          let jump = 2 * jump
+        end
+      else
+        if pulse
+          let x = estimate - bracket / 2
+          if x gt hi - bracket
+            let x = hi - bracket
+          end
+        else
+          let x = estimate + bracket / 2
+          if x lt lo + bracket
+            let x = lo + bracket
           end
         end
       end

@@ -183,6 +183,8 @@ The tune bench's locked figure must hold in every run of make mismatch, and the 
 
 The records of the three attempts (Fast-corner lock under mismatch, first, second and third attempt) hold their figures and the analysis: a dead zone within the band at both ends and above about 0.65 ns at fast needs a line of about 0.75 ns at slow and -20 C and a reset path whose gates track the clock path's own gates at every corner, which was not drawn.
 
+- Fourth attempt, the plan's own fix of design review finding L2, drawn and extracted: each clock path charges its delay node from a 10 uA copy of ibias (a fourth output of the bias block) into a 6 fF PMOS capacitor, and the reset path's delay is a minimum-length inverter loaded by two NMOS gates, so that the gates that remain track the clock path's own. D is judged at the controller's capture flop (finding L5). The detector's own bench gives 0.85 to 0.92 ns at tt, slow and fast and 0.81 to 0.83 ns at slow and 85 C, and make mismatch with a second draw at fast locks every run at slow and fast (Whole-loop mismatch in the README). One run at tt, seed 2, counts once on its re-tune, with its final lag about 0.01 ns inside its dead zone; that miss stays listed as mismatch_lock.
+
 Model, logic bench and flow
 ---------------------------
 

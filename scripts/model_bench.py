@@ -53,7 +53,9 @@ def start_deck(folder, name, text):
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
     log = open(os.path.join(folder, f"{name}.log"), "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    # ngspice reads $ROOT in the benches' own includes from the environment
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                            env={**os.environ, "ROOT": ROOT})
 
 
 def finish_deck(process, folder, name):

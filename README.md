@@ -106,34 +106,44 @@ Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make 
 
 ### Whole-loop mismatch
 
-`make -j2 mismatch JOBS=3` on 2026-12-24, on the circuits of CI run 8, before the OTA loads and the comparator's stages 2 and 3 were resized for lag_offset; it has not been rerun on the circuits of CI run 9 or since the comparator was redesigned (CI run 15): the tune bench with signoff's fixed seeds at tt, slow and fast, with both drawn cells extracted, and the nominal run at each corner.
-The sweep was stopped before its end so that CI run 8 could finish within the session, with seeds 6 to 10 at tt, seed 5 at slow and seeds 1 to 5 at fast not run; the fast corner's seeds then ran on their own after CI run 8 (`signoff sim sweeps/sweeps.toml tune --corner fast --samples 5`, same day). Seeds 6 to 10 at tt and 5 at slow were not run.
+`make mismatch-tt JOBS=3` and `make mismatch-ends JOBS=3` side by side, and beside them the second draw of 6 samples at fast with `--seed 7` (the command that `make mismatch-draw` runs), on 2026-12-24 on the design of commit 9bbeb39, that of CI run 16: the tune bench with both drawn cells extracted, signoff's fixed seeds 1 to 10 at tt and 1 to 5 at slow and fast, the second draw's samples (numbered 70001 to 70006 by signoff), and the nominal run at each corner.
 
-| corner | seed | code | cut-off | error | worst lag | settle (cycles) | re-tune counts | locked |
-|---|---|---|---|---|---|---|---|---|
-| tt | nominal | 12 | 10.115 | 1.15 % | 0.07 ns | 10.3 | 0 | 1 |
-| tt | 1 | 12 | 10.100 | 1.00 % | -0.18 ns | 10.3 | 0 | 1 |
-| tt | 2 | 11 | 10.293 | 2.94 % | -1.36 ns | 14.3 | 1 | 0 |
-| tt | 3 | 12 | 10.122 | 1.22 % | 0.33 ns | 12.3 | 0 | 1 |
-| tt | 4 | 12 | 10.123 | 1.23 % | 0.29 ns | 10.3 | 0 | 1 |
-| tt | 5 | 12 | 10.119 | 1.19 % | 0.47 ns | 10.3 | 0 | 1 |
-| slow | nominal | 9 | 9.964 | 0.36 % | 0.63 ns | 16.3 | 0 | 1 |
-| slow | 1 | 9 | 9.950 | 0.50 % | 0.66 ns | 16.3 | 0 | 1 |
-| slow | 2 | 8 | 10.190 | 1.90 % | -0.87 ns | 22.3 | 0 | 1 |
-| slow | 3 | 9 | 9.970 | 0.30 % | 0.84 ns | 16.3 | 0 | 1 |
-| slow | 4 | 9 | 9.972 | 0.28 % | 0.85 ns | 16.3 | 0 | 1 |
-| fast | nominal | 16 | 10.314 | 3.14 % | -0.11 ns | 0.0 | 0 | 1 |
-| fast | 1 | 16 | 10.299 | 2.99 % | -0.28 ns | 0.0 | 0 | 1 |
-| fast | 2 | 17 | 10.117 | 1.17 % | 1.27 ns | 4.3 | 1 | 0 |
-| fast | 3 | 16 | 10.321 | 3.21 % | -0.35 ns | 0.0 | 0 | 1 |
-| fast | 4 | 16 | 10.321 | 3.21 % | 0.09 ns | 0.0 | 0 | 1 |
-| fast | 5 | 16 | 10.317 | 3.17 % | -0.35 ns | 0.0 | 0 | 1 |
+| corner | draw | seed | code | cut-off (MHz) | error | worst lag | settle (cycles) | re-tune counts | locked |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | make mismatch | nominal | 13 | 9.938 | -0.62 % | 0.18 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 1 | 13 | 9.914 | -0.86 % | -0.35 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 2 | 14 | 9.745 | -2.55 % | 0.84 ns | 6.3 | 1 | 0 |
+| tt | make mismatch | 3 | 13 | 9.953 | -0.47 % | 0.54 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 4 | 13 | 9.933 | -0.67 % | 0.33 ns | 10.3 | 0 | 1 |
+| tt | make mismatch | 5 | 13 | 9.937 | -0.63 % | 0.30 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 6 | 13 | 9.934 | -0.66 % | 0.39 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 7 | 13 | 9.940 | -0.60 % | 0.31 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 8 | 13 | 9.940 | -0.60 % | 0.36 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 9 | 13 | 9.933 | -0.67 % | 0.29 ns | 10.3 | 0 | 1 |
+| tt | make mismatch | 10 | 13 | 9.948 | -0.52 % | 0.23 ns | 10.3 | 0 | 1 |
+| slow | make mismatch | nominal | 10 | 9.798 | -2.02 % | 0.37 ns | 14.3 | 0 | 1 |
+| slow | make mismatch | 1 | 10 | 9.771 | -2.29 % | 0.49 ns | 16.3 | 0 | 1 |
+| slow | make mismatch | 2 | 10 | 9.780 | -2.20 % | 0.24 ns | 14.3 | 0 | 1 |
+| slow | make mismatch | 3 | 9 | 10.005 | +0.05 % | -0.51 ns | 18.3 | 0 | 1 |
+| slow | make mismatch | 4 | 10 | 9.793 | -2.07 % | 0.54 ns | 14.3 | 0 | 1 |
+| slow | make mismatch | 5 | 10 | 9.796 | -2.04 % | 0.51 ns | 14.3 | 0 | 1 |
+| fast | make mismatch | nominal | 16 | 10.338 | +3.38 % | -0.83 ns | 0.0 | 0 | 1 |
+| fast | make mismatch | 1 | 17 | 10.114 | +1.14 % | -0.52 ns | 6.3 | 0 | 1 |
+| fast | make mismatch | 2 | 17 | 10.123 | +1.23 % | -0.20 ns | 6.3 | 0 | 1 |
+| fast | make mismatch | 3 | 16 | 10.352 | +3.52 % | -0.81 ns | 0.0 | 0 | 1 |
+| fast | make mismatch | 4 | 17 | 10.136 | +1.36 % | -0.26 ns | 4.3 | 0 | 1 |
+| fast | make mismatch | 5 | 16 | 10.338 | +3.38 % | -0.70 ns | 0.0 | 0 | 1 |
+| fast | seed 7 draw | 70001 | 17 | 10.137 | +1.37 % | -0.19 ns | 6.3 | 0 | 1 |
+| fast | seed 7 draw | 70002 | 17 | 10.148 | +1.48 % | -0.25 ns | 4.3 | 0 | 1 |
+| fast | seed 7 draw | 70003 | 16 | 10.339 | +3.39 % | -0.81 ns | 0.0 | 0 | 1 |
+| fast | seed 7 draw | 70004 | 17 | 10.148 | +1.48 % | -0.21 ns | 6.3 | 0 | 1 |
+| fast | seed 7 draw | 70005 | 17 | 10.138 | +1.38 % | -0.26 ns | 6.3 | 0 | 1 |
+| fast | seed 7 draw | 70006 | 16 | 10.339 | +3.39 % | -0.73 ns | 0.0 | 0 | 1 |
 
-Every run made lies within 3.3 % of 10 MHz, inside row 1's 4 %.
-Seed 2 at fast did not lock either: it stepped to code 17 and back on the re-tune, as in finding 7. Seed 2 at tt did not lock: it is the lag_offset row's sample 2, whose rising and falling crossings lie about 1.2 ns apart, nearly the whole width of the dead zone at tt (2 x 0.65 ns), so no code is quiet for both polarities; it stepped on to code 11 and its re-tune counted once.
-With the filter's resistors at 720 um, before the code grid was moved back (Design failures, OTA and filter), the full sweep locked 6 of 11 runs at tt, 6 of 6 at slow and 3 of 6 at fast, three fast runs ending at code 15 with the cut-off 4.1 to 4.2 % high.
-At fast a code moves the lag by about 0.75 ns and the offset splits the two polarities by up to 0.6 ns, more than twice D of 0.47 ns, so runs at fast can find no code quiet for both polarities (design review finding 7); it is listed in signoff/pending as mismatch_fast_lock, out of reach after three recorded attempts (Design failures, Recorded attempts on the fast corner's lock).
-The second attempt, a detector whose dead zone came from an rsil line in each clock path, locked all 23 runs of a repeat of the sweep on the design of commit 4d7d202 (2026-12-23), but its D at the slow corner reached 1.33 ns over the dead-zone rows' 40 samples at 85 C, against 1.20 ns (signoff sim of the deadzone bench, both cells extracted), and it was reverted.
+Every run lies within 3.6 % of 10 MHz, inside row 1's 4 %, and every run at slow and fast locks, in both draws at fast (design review findings 7 and L2).
+Seed 2 at tt does not lock. Its first tuning stepped from 16 to 14 and went quiet with both polarities' lag at 0.81 to 0.84 ns, just inside its own dead zone, and the re-tune's first counting window read 0.85 ns and counted down to 13, where the lag is near 0 (lags read from the run's waveforms of a and b). The loop stops at the first code inside the dead zone, so a run whose final lag lies within about 0.02 ns of D can count again on a re-tune. What moved the lag by 0.01 ns between the tuning and the re-tune was not isolated, and no hysteresis in the controller was tried; the miss is listed in signoff/pending as mismatch_lock.
+The runs that stay at code 16 at fast end 3.4 to 3.5 % high, because the lock point does not sit on 10 MHz (design review finding 23), which the lock-point work addresses.
+Before the detector's clock paths were current-starved, make mismatch left 3 of 6 runs at fast unlocked on the same seeds, at code 17 with one polarity's lag outside D of 0.47 ns (Design failures, Recorded attempts on the fast corner's lock).
 
 ### Crossings
 
@@ -246,6 +256,7 @@ The wall and CPU times of the CI runs are in the CI cost table under Results. In
 Runs kept outside CI:
 
     make -j2 mismatch JOBS=4     # the tune bench with seeds 1 to 10 at tt and 1 to 5 at slow and fast
+    make mismatch-draw           # a second draw of 6 samples at fast, seed 7 (SEED=N for another)
     make -j2 crossings JOBS=4    # block benches at the crossings, and the tune bench at the two passive crossings
     make pictures                # the layout pictures in doc/
     make model-runs              # the model bench at tt, slow and fast, into build/sweeps/model
