@@ -13,11 +13,19 @@ Dead zone of the phase detector driven by the two comparators
 * straight to gmin stepping, which reaches the same point in two thirds of the iterations.
 .options method=gear reltol=1e-4 noopiter
 .csparam vddc={vdd}
+.csparam ampc={amp}
 
 .control
 set num_threads=1
 save v(sinep) v(sinen) v(refp) v(refn) v(a) v(b) v(capture_up) v(capture_dn) v(xdetector.qa) v(xdetector.qb)
 let half = @vsupply[dc] / 2
+
+* The sine's rising crossing is moved from 15 ns to 8 ns, which takes about a third off each
+* test; D at tt, slow and fast moved by 5 ps or less against the crossing at 15 ns.
+let sine_amp = ampc / 2
+let sine_amp_n = -ampc / 2
+alter @vsinep[sin] = [ 0.45 $&sine_amp 10meg 0 0 331.2 ]
+alter @vsinen[sin] = [ 0.45 $&sine_amp_n 10meg 0 0 331.2 ]
 let failed = 0
 
 * D is the detector's own dead zone, so it is taken between the comparator outputs a and b
@@ -53,7 +61,7 @@ compose guide_q values 0.014 0.025 0.044 0.103 0.185 0.270 0.382 0.504 0.619 0.7
 
 * SEARCH STATE
 * Vectors made after a transient die with its plot, so every one is made here.
-let start = 14.45e-9
+let start = 7.45e-9
 let stop = 25e-9
 let t_a_first = 0
 let ref_to_b = 0
@@ -145,11 +153,11 @@ while side lt 2
     meas tran t_a when v(a)=half rise=1 from=5n > /dev/null
     meas tran t_b when v(b)=half rise=1 from=5n > /dev/null
     if side = 0
-      meas tran peak max v(capture_up) from=10n > /dev/null
-      meas tran peak_q max v(xdetector.qa) from=10n > /dev/null
+      meas tran peak max v(capture_up) from=3n > /dev/null
+      meas tran peak_q max v(xdetector.qa) from=3n > /dev/null
     else
-      meas tran peak max v(capture_dn) from=10n > /dev/null
-      meas tran peak_q max v(xdetector.qb) from=10n > /dev/null
+      meas tran peak max v(capture_dn) from=3n > /dev/null
+      meas tran peak_q max v(xdetector.qb) from=3n > /dev/null
     end
     destroy all
     if t_sine lt 0 or t_ref lt 0 or t_a lt 0 or t_b lt 0 or peak lt 0 or peak_q lt 0
