@@ -21,7 +21,7 @@ save v(sinep) v(sinen) v(refp) v(refn) v(a) v(b) v(capture_up) v(capture_dn) v(x
 let half = @vsupply[dc] / 2
 
 * The sine's rising crossing is moved from 15 ns to 8 ns, which takes about a third off each
-* test; D at tt, slow and fast moved by 5 ps or less against the crossing at 15 ns.
+* test; nominal D at tt moved by 5 ps against the crossing at 15 ns.
 let sine_amp = ampc / 2
 let sine_amp_n = -ampc / 2
 alter @vsinep[sin] = [ 0.45 $&sine_amp 10meg 0 0 331.2 ]

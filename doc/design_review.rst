@@ -52,7 +52,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - D built from gate delays is too small where fast transistors meet slow passives, and the counter toggles between two codes.
      - medium
      - The code holds at the first reversal of direction, which bounds the error by one step.
-     - The controller's testbench checks the hold. D of the drawn detector is 0.47 ns at the fast corner and at ff with slow passives and 85 C, and 0.66 to 0.68 ns at ff with 1.08 V and 85 C (deadzone bench in make crossings). In make mismatch 3 of the 6 runs at the fast corner held at code 17 on a reversal with one polarity's lag at 0.61 ns, and their re-tune stepped back to 16, so locked was 0 with the cut-off within 1.6 %: a code's lag step of about 0.75 ns and the offset's split of the two polarities exceed 2D. Three attempts at a dead zone that spreads less over the corners are recorded with the design failures: an rsil-line detector, drawn and extracted, locked all 23 runs of make mismatch (D 0.75 ns at fast) but reached 1.33 ns over the dead-zone rows' 40 samples at slow and 85 C, and larger reset devices that cut its mismatch lost the balance between the corners. Open, out of reach after those attempts (listed in signoff/pending as mismatch_fast_lock). The model bench's sweep at fast (D 0.47 ns drawn with 0.04 ns sigma, 100 starts) holds row 2 for starts from 7.91 MHz up, and its starts from 7.0 to 7.6 MHz end at codes 0 to 2 with done low after 36 cycles, because they need more than 12 steps (finding 8).
+     - The controller's testbench checks the hold. D of the drawn detector is 0.47 ns at the fast corner and at ff with slow passives and 85 C, and 0.66 to 0.68 ns at ff with 1.08 V and 85 C (deadzone bench in make crossings). In make mismatch 3 of the 6 runs at the fast corner held at code 17 on a reversal with one polarity's lag at 0.61 ns, and their re-tune stepped back to 16, so locked was 0 with the cut-off within 1.6 %: a code's lag step of about 0.75 ns and the offset's split of the two polarities exceed 2D. Three attempts at a dead zone that spreads less over the corners are recorded with the design failures: an rsil-line detector, drawn and extracted, locked all 23 runs of make mismatch (D 0.75 ns at fast) but reached 1.33 ns over the dead-zone rows' 40 samples at slow and 85 C, and larger reset devices that cut its mismatch lost the balance between the corners. They were out of reach until the fourth attempt, the current-starved detector below. The model bench's sweep at fast (D 0.47 ns drawn with 0.04 ns sigma, 100 starts) holds row 2 for starts from 7.91 MHz up, and its starts from 7.0 to 7.6 MHz end at codes 0 to 2 with done low after 36 cycles, because they need more than 12 steps (finding 8). With the current-starved detector of finding L2, D is 0.89 / 0.90 / 0.93 ns leading and 0.86 / 0.86 / 0.90 ns lagging at tt / slow / fast (CI run 18, commit 7a13f50), and make mismatch with a second draw at fast (seed 7) locks every run at slow and fast and 9 of 10 at tt (README, Whole-loop mismatch).
    * - 8
      - The ends of the 7 to 13 MHz span cannot settle in 28 reference cycles from code 16.
      - low
@@ -138,6 +138,11 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - medium
      - The OTAs ran 36 % above their stated currents and were brought to them (finding L4). The controller's power now comes from a simulated tuning.
      - The flow bench reports the controller's power at its slow and fast corners (0.27 and 0.41 mW with the flow's default switching activity), and a report_power run on the routed controller with the typical library gives 0.34 mW. A first attempt, every OTA's current cut by 7.7 % with the lead resistors lengthened 6.5 %, met the power with the controller (7.78 mW) and every row of the tune and stability benches, but moved lag_offset to 0.4026 ns against 0.4 and was reverted (Power with the controller, first attempt). A second with a 4 % cut met both at tt by 0.02 mW and 2.4 ps, within the uncertainty of the controller's figure, and was not adopted (second attempt). With the OTAs at their stated currents (finding L4) the project rows power_analog and power_controller are met: 6.57 mW and 0.29 mW at tt, the latter from a simulated tuning (signoff sim on 2026-12-24).
+   * - L2
+     - D was pure gate delay: each clock path was three long-channel inverters and the detector had no bias input. D was 1.07, 0.65 and 0.47 ns at slow, tt and fast, and at fast no code was quiet for both polarities under offset, so make mismatch left 3 of 6 fast runs unlocked and a second seed draw at fast 3 of its first 4.
+     - high
+     - Each clock path charges its delay node da or db from a 10 uA copy of ibias, taken from a fourth output of the bias block through a diode at the detector's new ibias pin, into a 6 fF PMOS capacitor, and a sense inverter and a restoring inverter clock the flip-flop, so D follows C V / I. The copy stays on and a clear device sinks its current while the input is low, so no switching step reaches the bias line. The reset path gained a minimum-length inverter loaded by two NMOS gates and a strong rst driver, whose delay tracks the gate stages left in the clock path (the flip-flop's clock buffers and slave and the capture's minimum pulse). Redrawn with layout/hustune_pd.tcl: mirror-image clock paths, the bias diode on the axis and the ibias line symmetric to both copies, 84.6 x 9.0 um, 87 MOS. The detector's own row runs at tt, slow and fast, and at slow and 85 C.
+     - CI run 18 (commit 7a13f50), detector configuration, extracted, D judged at the capture flop: 0.85 / 0.85 / 0.89 ns (lagging side) and 0.88 / 0.88 / 0.92 ns (leading side) at tt / slow / fast, 0.80 and 0.83 ns at slow and 85 C; DRC 0 errors, LVS match, both planted faults caught (SIGNOFF PASS). Channel configuration, both cells extracted: D 0.89 / 0.90 / 0.93 ns leading and 0.86 / 0.86 / 0.90 ns lagging at tt / slow / fast (model bench's deadzone runs); the dead-zone rows over their 80 samples 0.71 to 1.02 ns (both sides, 40 samples each at -20 C and 85 C, slow; 0.99 to 1.16 ns before). make mismatch and a second draw of 6 samples at fast with seed 7 (2026-12-24, design of commit 9bbeb39): every run at slow (5 of 5) and at fast (5 of 5 and 6 of 6) locks; at tt 9 of 10, seed 2 counting once on its re-tune with its final lag about 0.01 ns inside its own dead zone (listed as mismatch_lock).
    * - L3
      - The comparator's gain stages were biased by the supply rather than by ibias. With its inputs equal at 0.45 V it drew 79, 232 and 592 uA at slow, tt and fast; stage 3's NMOS carried 0.78 uA at slow and 45 uA at fast; stage 1's tail sat in triode at slow (0.12 V across it). The self-biased inverters followed vdd - Vthn - |Vthp|, so the sine-against-edge delay read 1.93 ns at slow against 1.13 at tt and 1.09 at fast, and comp_delay drove the comparator with 197 mV peak where the loop gives about 390 mV at tt.
      - high
@@ -148,6 +153,11 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - medium
      - The bias distribution and the pull-up reference cascoded, each cascode gate one rsil drop above its mirror gate; every finger of the reference 2 um wide; comments state the operating point (10.2 uA into each OTA, 645, 484 and 806 uA a side at tt). Miller capacitors 15 um squares and lead resistors 1.28 times longer, nulled at tt; the filter's resistors 714 um rather than 720 um, which keeps each corner's final code clear of the dead zone's edge. Row 7 split into the project rows power_analog (tune.power_mw at most 7.5 mW) and power_controller (flow.power_mw at most 0.5 mW), the latter from the routed controller's activity over a tuning from reset simulated in Icarus.
      - signoff sim on 2026-12-24: tune bench 6.57 mW at tt (5.10 at slow, 8.34 at fast), cut-off 10.12 / 9.96 / 10.31 MHz at tt / slow / fast, locked at every corner, final lag 0.07 / 0.63 / -0.11 ns; flow bench 0.29 mW; stability bench, worst margins 63.3 (differential) and 49.3 degrees (common mode), both at fast, -135 degree and -3 dB frequencies within 0.3 % at tt; linearity, noise, headroom and startup met at the three corners. lag_offset was then open (finding 3). After the OTA loads and the comparator's stages were resized for it (commit c273339, CI run 9): 7.00 mW at tt (5.48 at slow, 8.77 at fast) and 0.29 mW for the controller, 7.29 mW in all; cut-off 10.14 / 9.99 / 10.34 MHz, locked at every corner, final lag -0.01 / 0.32 / -0.15 ns; worst margins 63.1 and 49.9 degrees, both at fast; -135 degree and -3 dB frequencies within 0.23 % at tt (signoff sim of the stability bench); every row of the stability, linearity, noise, headroom, startup, lag and tune benches met at the three corners.
+   * - L5
+     - The dead zone was judged at the detector's pin (a pulse past vdd/2 on up or dn), while the controller's capture flop needs a minimum clock pulse, so the loop's dead zone was wider than the figure that row 3 judged.
+     - medium
+     - Both dead-zone benches load up and dn with the kit's transistor netlists of the routed controller's capture path (three sg13g2_buf_4 of its clock tree and the sg13g2_dfrbpq_1 capture, the probe flop and level buffer as their input capacitance, benches/capture_load.spice) and count a lead outside the dead zone only when the capture flop takes it. The guide curve of the deadzone bench was redrawn for the capture.
+     - CI run 18 (commit 7a13f50): the dead-zone rows 0.71 to 1.02 ns (both sides, 40 samples each at -20 C and 85 C, slow; 0.99 to 1.16 ns before) and the detector's row as in finding L2, each judged at the capture. On the detector alone (scratch bench, schematic) the capture's threshold lay 0.01 to 0.07 ns beyond the pin's.
    * - L6
      - tail_margin was held out of reach at 37.5 mV at slow with a plain change untried.
      - medium

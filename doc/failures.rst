@@ -227,6 +227,9 @@ Bench cost
   The drawn comparator has 136 transistors against 74, since the tails, bias diodes and input pair are drawn as 8 um fingers (104 of them), and each finger was a separate model instance in the simulated netlist; four dead-zone runs at slow took 157 s against 99 s for the earlier comparator (signoff sim of two samples at both temperatures, side by side).
   scripts/lump_caps.py now merges identical fingers in exact parallel into one instance with m set to their count, which gives the same nominal figures (comp_delay deck: the same delays to 0.1 ps, in 51 against 109 CPU-seconds). A first try summed the widths with ng set to the count and moved the delays by about 0.05 ns and the tune bench's worst lag by 0.11 ns at tt, because the model takes such an instance as one multi-finger device; it was replaced before it landed.
 
+- With the capture load included from pair_drive.spice, the model bench's comparator deck stopped in CI run 16 ('Cannot read environmental variable ROOT'), because the bench fills in $ROOT only in the deck it writes, and ngspice reads a nested include's $ROOT from the environment. The model bench now starts ngspice with ROOT set.
+- In the same run the dead-zone rows took 74 CPU-minutes: the lead side's first test landed up to 0.7 ns beyond D at slow, and when the guide curve's level at the threshold differed from a sample's, the tests crept up on it from below, so 33 of 80 lead sides took 10 or 11 tests. The lead side's second test now goes to a fixed guess near D when the first lies off the curve, each test is placed past the estimate on the far side from the one before, halving starts once both ends lie within four brackets, and the sine crosses at 8 ns rather than 15 ns: 35 CPU-minutes in CI run 18, 7.1 tests a run on average (signoff sim of the rows before the crossing moved).
+
 Recorded attempts on the tail margin
 ------------------------------------
 
