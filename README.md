@@ -204,6 +204,7 @@ Most of the misses of the 3 % band are starts that stop near the upper edge of t
 | CI run 16 | 9bbeb39 | 1833 s | 192 min | the detector current-starved and redrawn, the dead zone judged at the capture flop; red: the model bench's nested include of the capture load found no ROOT in ngspice's environment, and the dead-zone search took 10 to 11 tests on many lead sides; the machine to itself |
 | CI run 17 | a2dd36d | 1709 s | 170 min | the model bench passes ROOT, the search closes in from both sides, the probe flop and level buffer as their input capacitance; green, but at the 170-minute aim; the machine to itself |
 | CI run 18 | 7a13f50 | 1552 s | 155 min | the dead-zone bench's sine crossing at 8 ns rather than 15 ns; green; the machine to itself |
+| CI run 19 | ab085e5 | 1491 s | 147 min | the same circuits and benches as run 18, with documents, plots and one comment changed; the same verdicts; the machine to itself |
 
 The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
 On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI runs 4 and 5 ended with the same verdicts as run 3; at 168 CPU-minutes, run 5 would take about 85 to 90 minutes on 2 cores by the same count.
