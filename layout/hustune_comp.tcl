@@ -4,6 +4,7 @@ file delete -force build/mag/comp
 file mkdir build/gds build/mag/comp
 cd build/mag/comp
 load hustune_comp
+set top_cell hustune_comp
 box 0 0 0 0
 
 # GRID
@@ -123,31 +124,6 @@ source [file join $project layout wires.tcl]
 proc track_y {net} {
     global track0 track_pitch tracks
     return [expr {$track0 + $track_pitch * [dict get $tracks $net]}]
-}
-
-# Generator cell, terminals and extent of one device size, made once.
-proc device_cell {type w l} {
-    global made
-    set key $type/$w/$l
-    if {![info exists made($key)]} {
-        if {$type eq "n"} {
-            set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l nf 1 \
-                          topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-        } else {
-            set cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l $l nf 1 \
-                          topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
-        }
-        load $cell
-        set pins {}
-        foreach pin {D G S} {
-            findlabel $pin
-            lappend pins {*}[lrange [box values] 0 1]
-        }
-        select top cell
-        set made($key) [list $cell $pins [box values]]
-        load hustune_comp
-    }
-    return $made($key)
 }
 
 # Drain and source risers sit this far out from the gate.

@@ -4,6 +4,7 @@ file delete -force build/mag
 file mkdir build/gds build/mag
 cd build/mag
 load hustune_pd
+set top_cell hustune_pd
 box 0 0 0 0
 
 # GRID
@@ -95,10 +96,7 @@ proc pick {value side} {
 }
 
 proc net_name {token side} {
-    if {[llength $token] == 2} {
-        return [lindex $token [expr {$side eq "a" ? 0 : 1}]]
-    }
-    return [string map [list * _$side + ""] $token]
+    return [string map [list * _$side + ""] [pick $token $side]]
 }
 
 proc track_of {net} {
@@ -110,34 +108,10 @@ proc track_of {net} {
     return $track_y($net)
 }
 
-# generator cell of each device size
-proc cell_of {type w l} {
-    global made
-    set key $type/$w/$l
-    if {![info exists made($key)]} {
-        if {$type eq "n"} {
-            set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l nf 1 \
-                          topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-        } else {
-            set cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l $l nf 1 \
-                          topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
-        }
-        load $cell
-        set pins {}
-        foreach pin {D G S} {
-            findlabel $pin
-            lappend pins {*}[lrange [box values] 0 1]
-        }
-        select top cell
-        set made($key) [list $cell $pins [box values]]
-        load hustune_pd
-    }
-    return $made($key)
-}
 
 # Drain and source risers sit a quarter micron beyond the contacts, on a 50 nm grid.
 proc stub_of {type w l} {
-    set pins [lindex [cell_of $type $w $l] 1]
+    set pins [lindex [device_cell $type $w $l] 1]
     return [expr {0.05 * round((abs([lindex $pins 0]) + 0.25) / 0.05)}]
 }
 
@@ -164,7 +138,7 @@ proc pack {table edge} {
 # channel track, and return where the terminals landed. A net "." is wired by the caller.
 proc device {name type w l x ygate flip nets side} {
     global vss_rail vdd_rail span
-    lassign [cell_of $type $w $l] cell pins
+    lassign [device_cell $type $w $l] cell pins
     set stub [stub_of $type $w $l]
     if {$type eq "n"} {
         set rail vss
@@ -354,8 +328,8 @@ rect nsc [expr {0.3 - $edge}] [expr {$bottom + 0.22}] [expr {$edge - 0.3}] [expr
 rect nwell [expr {-$edge - 0.35}] [expr {$yp - 0.2}] [expr {$edge + 0.35}] [expr {$top + 0.35}]
 
 # wells of the PMOS below the row, joined up to the row's well
-set long_well [lindex [cell_of p 4 2] 2 2]
-set restore_well [lindex [cell_of p 0.6 0.13] 2 2]
+set long_well [lindex [device_cell p 4 2] 2 2]
+set restore_well [lindex [device_cell p 0.6 0.13] 2 2]
 set low_bottom [expr {$ylow - 0.1}]
 rect nwell -$long_well $low_bottom $long_well $yp
 foreach side {-1 1} {

@@ -21,3 +21,29 @@ proc riser {layer x y1 y2} {
     }
     rect $layer [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top
 }
+
+# Generator cell, terminals and extent of one device size, made once; the caller's
+# top_cell is loaded again after.
+proc device_cell {type w l} {
+    global made top_cell
+    set key $type/$w/$l
+    if {![info exists made($key)]} {
+        if {$type eq "n"} {
+            set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l nf 1 \
+                          topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+        } else {
+            set cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l $l nf 1 \
+                          topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+        }
+        load $cell
+        set pins {}
+        foreach pin {D G S} {
+            findlabel $pin
+            lappend pins {*}[lrange [box values] 0 1]
+        }
+        select top cell
+        set made($key) [list $cell $pins [box values]]
+        load $top_cell
+    }
+    return $made($key)
+}
