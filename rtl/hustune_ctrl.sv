@@ -282,6 +282,17 @@ module hustune_ctrl (
   logic moved;     // a step was taken since the rise of tune
   logic last_up;   // direction of that step
   logic hold;      // direction reversed, code frozen
+  logic kept;      // done was high at the rise of tune, and no step taken since
+  logic asked;     // the previous decided window of a kept code asked for a step
+  logic asked_up;  // direction of that request
+  logic wait_one;  // a kept code's request not yet confirmed by the next window
+
+  // A kept code steps only when two decided windows in a row, one on each crossing, ask
+  // for the same step. A re-tune from a lag at the edge of the dead zone, where one
+  // crossing reads just outside D and the other just inside, then keeps the code rather
+  // than stepping it between frames; a lag that has moved beyond D on both crossings
+  // still steps, one window later.
+  assign wait_one = kept && !(asked && asked_up == up_hit);
 
   assign up_hit = up_seen | up_hit_sync[1];
   assign dn_hit = dn_seen | dn_hit_sync[1];
@@ -289,27 +300,37 @@ module hustune_ctrl (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      code    <= CODE_RESET;
-      done    <= 1'b0;
-      quiet   <= 1'b0;
-      moved   <= 1'b0;
-      last_up <= 1'b0;
-      hold    <= 1'b0;
+      code     <= CODE_RESET;
+      done     <= 1'b0;
+      quiet    <= 1'b0;
+      moved    <= 1'b0;
+      last_up  <= 1'b0;
+      hold     <= 1'b0;
+      kept     <= 1'b0;
+      asked    <= 1'b0;
+      asked_up <= 1'b0;
     end else if (restart) begin
       // The code is kept, because a re-tune after warming may need to step back.
-      done    <= 1'b0;
-      quiet   <= 1'b0;
-      moved   <= 1'b0;
-      last_up <= 1'b0;
-      hold    <= 1'b0;
+      done     <= 1'b0;
+      quiet    <= 1'b0;
+      moved    <= 1'b0;
+      last_up  <= 1'b0;
+      hold     <= 1'b0;
+      kept     <= done;
+      asked    <= 1'b0;
+      asked_up <= 1'b0;
     end else if (decide) begin
       if (fault) begin
         done  <= 1'b0;
         quiet <= 1'b0;
-      end else if (hold || up_hit == dn_hit) begin
+        asked <= 1'b0;
+      end else if (hold || up_hit == dn_hit || wait_one) begin
+        // no step: a quiet window, a held code, or a kept code's first request
         if (quiet)
           done <= 1'b1;
-        quiet <= 1'b1;
+        quiet    <= 1'b1;
+        asked    <= kept && up_hit != dn_hit;
+        asked_up <= up_hit;
       end else if (moved && up_hit != last_up) begin
         hold  <= 1'b1;
         done  <= 1'b1;
@@ -323,6 +344,8 @@ module hustune_ctrl (
         quiet   <= 1'b0;
         moved   <= 1'b1;
         last_up <= up_hit;
+        kept    <= 1'b0;
+        asked   <= 1'b0;
       end
     end
 

@@ -319,6 +319,33 @@ module ctrl_tb;
     check(code == 5'd17 && done, "code and done kept while tune is low");
     noise_on = 1'b0;
 
+    // a kept code steps only when both crossings ask, in two windows in a row
+    reset_all();
+    start_tune();
+    after_window(4);
+    check(done && code == 5'd16, "locked at 16 before the re-tune");
+    tune = 1'b0;
+    clocks(40);
+    target = 17.0;
+    falling_on = 1'b0;
+    start_tune();
+    after_window(8);
+    check(code == 5'd16 && steps == 0 && done, "rising crossings alone leave a kept code held and done high");
+    tune = 1'b0;
+    clocks(40);
+    target = 15.0;
+    falling_on = 1'b1;
+    rising_on = 1'b0;
+    start_tune();
+    after_window(8);
+    check(code == 5'd16 && steps == 0 && done, "falling crossings alone leave a kept code held and done high");
+    tune = 1'b0;
+    clocks(40);
+    rising_on = 1'b1;
+    start_tune();
+    after_window(8);
+    check(code == 5'd15 && steps == 1 && done, "both crossings asking step a kept code down once");
+
     // a window left by tune makes no count
     reset_all();
     target = 24.0;
