@@ -52,7 +52,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - D built from gate delays is too small where fast transistors meet slow passives, and the counter toggles between two codes.
      - medium
      - The code holds at the first reversal of direction, which bounds the error by one step.
-     - The controller's testbench checks the hold. D of the drawn detector is 0.47 ns at the fast corner and at ff with slow passives and 85 C, and 0.66 to 0.68 ns at ff with 1.08 V and 85 C (deadzone bench in make crossings). In make mismatch 3 of the 6 runs at the fast corner held at code 17 on a reversal with one polarity's lag at 0.61 ns, and their re-tune stepped back to 16, so locked was 0 with the cut-off within 1.6 %: a code's lag step of about 0.75 ns and the offset's split of the two polarities exceed 2D. Three attempts at a dead zone that spreads less over the corners are recorded with the design failures: an rsil-line detector, drawn and extracted, locked all 23 runs of make mismatch (D 0.75 ns at fast) but reached 1.33 ns over the dead-zone rows' 40 samples at slow and 85 C, and larger reset devices that cut its mismatch lost the balance between the corners. They were out of reach until the fourth attempt, the current-starved detector below. The model bench's sweep at fast (D 0.47 ns drawn with 0.04 ns sigma, 100 starts) holds row 2 for starts from 7.91 MHz up, and its starts from 7.0 to 7.6 MHz end at codes 0 to 2 with done low after 36 cycles, because they need more than 12 steps (finding 8). With the current-starved detector of finding L2, D is 0.89 / 0.90 / 0.93 ns leading and 0.86 / 0.86 / 0.90 ns lagging at tt / slow / fast (CI run 18, commit 7a13f50), and make mismatch with a second draw at fast (seed 7) locks every run at slow and fast and 9 of 10 at tt (README, Whole-loop mismatch).
+     - The controller's testbench checks the hold. D of the drawn detector is 0.47 ns at the fast corner and at ff with slow passives and 85 C, and 0.66 to 0.68 ns at ff with 1.08 V and 85 C (deadzone bench in make crossings). In make mismatch 3 of the 6 runs at the fast corner held at code 17 on a reversal with one polarity's lag at 0.61 ns, and their re-tune stepped back to 16, so locked was 0 with the cut-off within 1.6 %: a code's lag step of about 0.75 ns and the offset's split of the two polarities exceed 2D. Three attempts at a dead zone that spreads less over the corners are recorded with the design failures: an rsil-line detector, drawn and extracted, locked all 23 runs of make mismatch (D 0.75 ns at fast) but reached 1.33 ns over the dead-zone rows' 40 samples at slow and 85 C, and larger reset devices that cut its mismatch lost the balance between the corners. They were out of reach until the fourth attempt, the current-starved detector below. The model bench's sweep at fast (D 0.47 ns drawn with 0.04 ns sigma, 100 starts) holds row 2 for starts from 7.91 MHz up, and its starts from 7.0 to 7.6 MHz end at codes 0 to 2 with done low after 36 cycles, because they need more than 12 steps (finding 8). With the current-starved detector of finding L2, D is 0.89 / 0.90 / 0.93 ns leading and 0.86 / 0.86 / 0.90 ns lagging at tt / slow / fast (CI run 18, commit 7a13f50), and make mismatch with a second draw at fast (seed 7) locked every run at slow and fast and 9 of 10 at tt (2026-12-24). The tt miss was a kept code re-tuned from the edge of its dead zone; with the controller's rule that a kept code steps only on two windows in a row, one on each crossing, the same runs lock 10 of 10 at tt (2026-12-25, commit 1d0875d; README, Whole-loop mismatch).
    * - 8
      - The ends of the 7 to 13 MHz span cannot settle in 28 reference cycles from code 16.
      - low
@@ -77,7 +77,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - A re-tune inherits the old reversal state and done flag, so it can stop after one step, and done stays high from the first tuning.
      - high
      - On each rise of tune the controller clears done, the quiet count, the last direction and the reversal hold, and keeps the code.
-     - The controller's testbench runs a re-tune that needs several steps opposite to the first tuning and checks that they are taken and that done falls first.
+     - The controller's testbench runs a re-tune that needs several steps opposite to the first tuning and checks that they are taken and that done falls first. A kept code (done high at the rise of tune) steps only when two windows in a row, one on each crossing, ask for the same step; the testbench checks that either crossing alone leaves it held with done high and that both step it once.
    * - 13
      - Windows that compare falling crossings can never count, because ref falls at clk 7 and 15 while capture is armed from clk 8 to 13.
      - high
@@ -142,7 +142,7 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - D was pure gate delay: each clock path was three long-channel inverters and the detector had no bias input. D was 1.07, 0.65 and 0.47 ns at slow, tt and fast, and at fast no code was quiet for both polarities under offset, so make mismatch left 3 of 6 fast runs unlocked and a second seed draw at fast 3 of its first 4.
      - high
      - Each clock path charges its delay node da or db from a 10 uA copy of ibias, taken from a fourth output of the bias block through a diode at the detector's new ibias pin, into a 6 fF PMOS capacitor, and a sense inverter and a restoring inverter clock the flip-flop, so D follows C V / I. The copy stays on and a clear device sinks its current while the input is low, so no switching step reaches the bias line. The reset path gained a minimum-length inverter loaded by two NMOS gates and a strong rst driver, whose delay tracks the gate stages left in the clock path (the flip-flop's clock buffers and slave and the capture's minimum pulse). Redrawn with layout/hustune_pd.tcl: mirror-image clock paths, the bias diode on the axis and the ibias line symmetric to both copies, 84.6 x 9.0 um, 87 MOS. The detector's own row runs at tt, slow and fast, and at slow and 85 C.
-     - CI run 18 (commit 7a13f50), detector configuration, extracted, D judged at the capture flop: 0.85 / 0.85 / 0.89 ns (lagging side) and 0.88 / 0.88 / 0.92 ns (leading side) at tt / slow / fast, 0.80 and 0.83 ns at slow and 85 C; DRC 0 errors, LVS match, both planted faults caught (SIGNOFF PASS). Channel configuration, both cells extracted: D 0.89 / 0.90 / 0.93 ns leading and 0.86 / 0.86 / 0.90 ns lagging at tt / slow / fast (model bench's deadzone runs); the dead-zone rows over their 80 samples 0.71 to 1.02 ns (both sides, 40 samples each at -20 C and 85 C, slow; 0.99 to 1.16 ns before). make mismatch and a second draw of 6 samples at fast with seed 7 (2026-12-24, design of commit 9bbeb39): every run at slow (5 of 5) and at fast (5 of 5 and 6 of 6) locks; at tt 9 of 10, seed 2 counting once on its re-tune with its final lag about 0.01 ns inside its own dead zone (listed as mismatch_lock).
+     - CI run 18 (commit 7a13f50), detector configuration, extracted, D judged at the capture flop: 0.85 / 0.85 / 0.89 ns (lagging side) and 0.88 / 0.88 / 0.92 ns (leading side) at tt / slow / fast, 0.80 and 0.83 ns at slow and 85 C; DRC 0 errors, LVS match, both planted faults caught (SIGNOFF PASS). Channel configuration, both cells extracted: D 0.89 / 0.90 / 0.93 ns leading and 0.86 / 0.86 / 0.90 ns lagging at tt / slow / fast (model bench's deadzone runs); the dead-zone rows over their 80 samples 0.71 to 1.02 ns (both sides, 40 samples each at -20 C and 85 C, slow; 0.99 to 1.16 ns before). make mismatch and a second draw of 6 samples at fast with seed 7 (2026-12-24, design of commit 9bbeb39): every run at slow (5 of 5) and at fast (5 of 5 and 6 of 6) locks; at tt 9 of 10, seed 2 counting once on its re-tune with its final lag about 0.01 ns inside its own dead zone. Rerun on 2026-12-25 with the controller of commit 1d0875d, which steps a code that was done at the rise of tune only when two windows in a row, one on each crossing, ask for the same step: every run locks, 10 of 10 at tt, and every figure but seed 2's re-tune count is unchanged.
    * - L3
      - The comparator's gain stages were biased by the supply rather than by ibias. With its inputs equal at 0.45 V it drew 79, 232 and 592 uA at slow, tt and fast; stage 3's NMOS carried 0.78 uA at slow and 45 uA at fast; stage 1's tail sat in triode at slow (0.12 V across it). The self-biased inverters followed vdd - Vthn - |Vthp|, so the sine-against-edge delay read 1.93 ns at slow against 1.13 at tt and 1.09 at fast, and comp_delay drove the comparator with 197 mV peak where the loop gives about 390 mV at tt.
      - high

@@ -172,6 +172,13 @@ Whole loop under mismatch
   In the comparator, stages 2 and 3 went to L = 0.26 um at the same W/L: scratch runs of the offset bench on the extracted netlist with each group of devices scaled put about two thirds of comp_offset's variance in stages 2 and 3 and about a fifth in the input pair.
   Scratch runs of the lag bench's 8 decks with both changes gave 0.05 to 0.26 ns; the drawn comparator, extracted, gives 0.024 to 0.201 ns, and comp_offset's sigma is 1.70 mV against 2.24 (signoff sim of the lag and offset benches on 2026-12-24).
 
+- With the current-starved detector, make mismatch at tt (seed 2) ended with locked at 0 (2026-12-24, commit 9bbeb39).
+  Its first tuning stepped from 16 to 14 and went quiet with both polarities' lag at 0.80 to 0.84 ns, just inside its dead zone of about 0.85 ns; the re-tune's first counting window, the first rising crossing after the signal, read 0.846 ns and counted down to 13.
+  The later windows of that re-tune repeat the first tuning's lags, so one window alone made the count. The loop stops at the first code inside the dead zone, so a final lag within a few hundredths of a nanosecond of D can recur in any run, wherever the code grid puts that code.
+  Fix, in the controller: a code that was done at the rise of tune steps only when two decided windows in a row, which are one rising and one falling crossing, ask for the same step; a window that asks alone counts as quiet for done, and after the first step the re-tune counts as before. The first tuning from reset never meets a kept code.
+  The controller's testbench checks that rising crossings alone and falling crossings alone leave a kept code held with done high, and that both together step it once.
+  make mismatch with the seed 7 draw at fast, rerun on 2026-12-25 on commit 1d0875d, locks every run; seed 2's re-tune keeps code 14, and every other run's figures are unchanged to the printed digit.
+
 Recorded attempts on the fast corner's lock
 -------------------------------------------
 
@@ -183,7 +190,7 @@ The tune bench's locked figure must hold in every run of make mismatch, and the 
 
 The records of the three attempts (Fast-corner lock under mismatch, first, second and third attempt) hold their figures and the analysis: a dead zone within the band at both ends and above about 0.65 ns at fast needs a line of about 0.75 ns at slow and -20 C and a reset path whose gates track the clock path's own gates at every corner, which was not drawn.
 
-- Fourth attempt, the plan's own fix of design review finding L2, drawn and extracted: each clock path charges its delay node from a 10 uA copy of ibias (a fourth output of the bias block) into a 6 fF PMOS capacitor, and the reset path's delay is a minimum-length inverter loaded by two NMOS gates, so that the gates that remain track the clock path's own. D is judged at the controller's capture flop (finding L5). The detector's own bench gives 0.85 to 0.92 ns at tt, slow and fast and 0.81 to 0.83 ns at slow and 85 C, and make mismatch with a second draw at fast locks every run at slow and fast (Whole-loop mismatch in the README). One run at tt, seed 2, counts once on its re-tune, with its final lag about 0.01 ns inside its dead zone; that miss stays listed as mismatch_lock.
+- Fourth attempt, the plan's own fix of design review finding L2, drawn and extracted: each clock path charges its delay node from a 10 uA copy of ibias (a fourth output of the bias block) into a 6 fF PMOS capacitor, and the reset path's delay is a minimum-length inverter loaded by two NMOS gates, so that the gates that remain track the clock path's own. D is judged at the controller's capture flop (finding L5). The detector's own bench gives 0.85 to 0.92 ns at tt, slow and fast and 0.81 to 0.83 ns at slow and 85 C, and make mismatch with a second draw at fast locks every run at slow and fast (Whole-loop mismatch in the README). One run at tt, seed 2, counted once on its re-tune, with its final lag about 0.01 ns inside its dead zone; the controller now keeps such a code on a re-tune (Whole loop under mismatch, above).
 
 Model, logic bench and flow
 ---------------------------

@@ -34,7 +34,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 | final code | | 13 | 10 | 16 | 13 to 14 / 9 to 10 / 16 to 17 | 13 / 9 / 16 |
 | last code change after reset (settle) | at most 28 reference cycles | 8.3 | 14.3 | 0 | at most 10.3 / 18.3 / 6.3 | 8.3 / 16.3 / 0 |
 | changes in cycles 28 to 36 (quiet) | 0 | 0 | 0 | 0 | 0 in every run made | 0 / 0 / 0 |
-| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | **9 of 10** / 5 of 5 / 5 of 5, and 6 of 6 in the seed 7 draw at fast | 1 / 1 / 1 |
+| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | 10 of 10 / 5 of 5 / 5 of 5, and 6 of 6 in the seed 7 draw at fast (2026-12-25) | 1 / 1 / 1 |
 | worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.18 ns | 0.37 ns | -0.83 ns | -0.35 to 0.84 / -0.51 to 0.54 / -0.83 to -0.19 ns | 0.59 / 0.32 / -0.46 ns |
 | tone at the filter output, peak differential | | 377 mV | 325 mV | 442 mV | |
 | power during tuning, analog blocks (power; power_analog, the budget of 7.5 mW) | at most 8 mW at tt | 6.02 mW | 5.00 mW | 7.17 mW | | 7.86 / 5.82 / 10.09 mW |
@@ -108,13 +108,13 @@ Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make 
 
 ### Whole-loop mismatch
 
-`make mismatch-tt JOBS=3` and `make mismatch-ends JOBS=3` side by side, and beside them the second draw of 6 samples at fast with `--seed 7` (the command that `make mismatch-draw` runs), on 2026-12-24 on the design of commit 9bbeb39, that of CI run 16: the tune bench with both drawn cells extracted, signoff's fixed seeds 1 to 10 at tt and 1 to 5 at slow and fast, the second draw's samples (numbered 70001 to 70006 by signoff), and the nominal run at each corner.
+`make mismatch-tt JOBS=3` and `make mismatch-ends JOBS=3` side by side, and beside them the second draw of 6 samples at fast with `--seed 7` (the command that `make mismatch-draw` runs), on 2026-12-25 on the design of commit 1d0875d: the tune bench with both drawn cells extracted, signoff's fixed seeds 1 to 10 at tt and 1 to 5 at slow and fast, the second draw's samples (numbered 70001 to 70006 by signoff), and the nominal run at each corner.
 
 | corner | draw | seed | code | cut-off (MHz) | error | worst lag | settle (cycles) | re-tune counts | locked |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | make mismatch | nominal | 13 | 9.938 | -0.62 % | 0.18 ns | 8.3 | 0 | 1 |
 | tt | make mismatch | 1 | 13 | 9.914 | -0.86 % | -0.35 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 2 | 14 | 9.745 | -2.55 % | 0.84 ns | 6.3 | 1 | 0 |
+| tt | make mismatch | 2 | 14 | 9.745 | -2.55 % | 0.84 ns | 6.3 | 0 | 1 |
 | tt | make mismatch | 3 | 13 | 9.953 | -0.47 % | 0.54 ns | 8.3 | 0 | 1 |
 | tt | make mismatch | 4 | 13 | 9.933 | -0.67 % | 0.33 ns | 10.3 | 0 | 1 |
 | tt | make mismatch | 5 | 13 | 9.937 | -0.63 % | 0.30 ns | 8.3 | 0 | 1 |
@@ -143,7 +143,7 @@ Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make 
 | fast | seed 7 draw | 70006 | 16 | 10.339 | +3.39 % | -0.73 ns | 0.0 | 0 | 1 |
 
 Every run lies within 3.6 % of 10 MHz, inside row 1's 4 %, and every run at slow and fast locks, in both draws at fast (design review findings 7 and L2).
-Seed 2 at tt does not lock. Its first tuning stepped from 16 to 14 and went quiet with both polarities' lag at 0.81 to 0.84 ns, just inside its own dead zone, and the re-tune's first counting window read 0.85 ns and counted down to 13, where the lag is near 0 (lags read from the run's waveforms of a and b). The loop stops at the first code inside the dead zone, so a run whose final lag lies within about 0.02 ns of D can count again on a re-tune. What moved the lag by 0.01 ns between the tuning and the re-tune was not isolated, and no hysteresis in the controller was tried; the miss is listed in signoff/pending as mismatch_lock.
+Every run locks. Seed 2 at tt ends its first tuning at code 14 with both polarities' lag at 0.80 to 0.84 ns, just inside its own dead zone (lags read from the run's waveforms of a and b). On the same seeds with the controller of commit 76cd75c this run did not lock: the re-tune's first counting window, the first rising crossing after the signal, read 0.846 ns and counted down to 13, where the lag is near 0, while the later windows of that re-tune repeat the first tuning's lags (0.80 to 0.84 ns). The loop stops at the first code inside the dead zone, so any run whose final lag lies within a few hundredths of a nanosecond of D can meet this. The controller now steps a code that was done at the rise of tune only when two windows in a row, one on each crossing, ask for the same step (Design failures, Whole loop under mismatch), and seed 2's re-tune keeps code 14. Every other run's figures are those of the 2026-12-24 runs on commit 9bbeb39 to the printed digit: their first tuning never meets a kept code, and none of their re-tunes asked for a step.
 The runs that stay at code 16 at fast end 3.4 to 3.5 % high, because the lock point does not sit on 10 MHz (design review finding 23), which the lock-point work addresses.
 Before the detector's clock paths were current-starved, make mismatch left 3 of 6 runs at fast unlocked on the same seeds, at code 17 with one polarity's lag outside D of 0.47 ns (Design failures, Recorded attempts on the fast corner's lock).
 
@@ -219,7 +219,7 @@ CI run 14 carried the comparator biased from ibias (Comparator, above) and ended
 CI run 15, with identical parallel fingers merged into one instance with m in the simulated netlist, ended with the same verdicts and the figures of the tables above in 1454 s and 144 user CPU-minutes (0.7 of system time), about 72 minutes on 2 cores by the same count; its tune figures at the three corners equal those of signoff sim runs of the tune bench on the unmerged netlist to the printed digit.
 CI run 18 carried the current-starved detector and ended SIGNOFF PASS for hustune (all rows met; the stretch row model_yield printed, 89 % at fast), OPEN for hustune_comp on comp_sine_skew alone and PASS for hustune_pd with both of its faults caught, in 1552 s and 155 user CPU-minutes (0.8 of system time), about 78 minutes on 2 cores by the same count. Its dead-zone rows took about 35 minutes by the sum of their run folders' times, against 43 in CI run 17 and 74 in CI run 16; its five tune runs took 53 and the model bench 24.
 
-Open items are listed in signoff/pending, which CI prints: the comparator's sine-to-edge skew misses its 0.5 ns after four attempts, one make mismatch run at tt (seed 2) counts once on its re-tune and does not lock, and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
+Open items are listed in signoff/pending, which CI prints: the comparator's sine-to-edge skew misses its 0.5 ns after four attempts, and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
 
 Blocks and ports
 ----------------

@@ -48,7 +48,7 @@ The controller counts clk in windows of 16 periods, two cycles of the 10 MHz ton
 3. The first window after each rise of tune probes the detector. The reference rises two clk early and falls two clk late, and the detector must answer dn and then up. Until it does, no count is made, done stays low and every second window probes again.
 4. Every window after that compares the squared output with the reference three clk after the tone, on rising crossings and on falling crossings in turn, and counts the code up or down by one at clk 14. The k-th count lands 2k + 2.25 tone cycles after the reset release, so 12 counts fit in the 28 cycles of row 2.
 5. done rises after two windows in a row with no count, or at the first reversal of direction, where the code is then held. A count or a stuck detector output keeps done low.
-6. Taking tune low returns the signal to the filter at the next window boundary, and code and done are held. A later rise of tune re-tunes from the held code.
+6. Taking tune low returns the signal to the filter at the next window boundary, and code and done are held. A later rise of tune re-tunes from the held code. If done was high at that rise, the kept code counts only when two windows in a row, one on each crossing, ask for the same count, and from its first count on the controller counts as in step 4. A lag at the edge of the dead zone, read just outside D on one crossing, then leaves the code where it was.
 
 A user should wait for done after each rise of tune, and at most 36 tone cycles (3.6 us) from the reset release at the three corners (tune bench).
 
@@ -78,7 +78,7 @@ Min, typ and max are over the three corners. Columns for mismatch and crossings 
 
 Row 7 limits the power during tuning at tt to 8 mW, for the whole IP. It is held as two budgets: the analog blocks draw 6.02 mW (at most 7.5) and the controller 0.29 mW (at most 0.5), 6.31 mW in all.
 
-The loop stops at the first code whose lag lies inside the dead zone, so where the final code lies in the dead zone follows the code grid. In the nominal tune runs the final lag is 0.18 ns at tt, 0.37 ns at slow and -0.83 ns at fast, against a D of about 0.9 ns at every corner, which the detector's current-starved clock paths set. The offset path splits the lags of rising and falling crossings under mismatch (lag_offset's worst sample, 0.29 ns a side, at tt). In make mismatch and a second draw at fast every run at slow and fast locks, and 9 of 10 at tt: seed 2 at tt ended its first tuning with its lag about 0.01 ns inside its dead zone and counted once on its re-tune.
+The loop stops at the first code whose lag lies inside the dead zone, so where the final code lies in the dead zone follows the code grid. In the nominal tune runs the final lag is 0.18 ns at tt, 0.37 ns at slow and -0.83 ns at fast, against a D of about 0.9 ns at every corner, which the detector's current-starved clock paths set. The offset path splits the lags of rising and falling crossings under mismatch (lag_offset's worst sample, 0.29 ns a side, at tt). In make mismatch and a second draw at fast every run locks (2026-12-25). Seed 2 at tt ends its first tuning with its lag about 0.01 ns inside its dead zone, and its re-tune's first window reads just outside it; the rule of step 6 keeps its code, where the controller before it counted once.
 
 ## Plots
 
