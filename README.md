@@ -38,8 +38,8 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 | worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.18 ns | 0.37 ns | -0.83 ns | -0.35 to 0.84 / -0.51 to 0.54 / -0.83 to -0.19 ns | 0.59 / 0.32 / -0.46 ns |
 | tone at the filter output, peak differential | | 377 mV | 325 mV | 442 mV | |
 | power during tuning, analog blocks (power; power_analog, the budget of 7.5 mW) | at most 8 mW at tt | 6.02 mW | 5.00 mW | 7.17 mW | | 7.86 / 5.82 / 10.09 mW |
-| controller power during a tuning from reset (power_controller, the budget of 0.5 mW) | | 0.29 mW | | | | |
-| row 7, the two figures added | at most 8 mW at tt | 6.31 mW | | | | |
+| controller power during a tuning from reset (power_controller, the budget of 0.5 mW; CI run 20) | | 0.30 mW | | | | |
+| row 7, the two figures added | at most 8 mW at tt | 6.32 mW | | | | |
 | D between the detector inputs, judged at the controller's capture flop (dead_zone_lead, dead_zone_lag; model bench's deadzone runs at the corners) | 0.65 to 1.20 ns at slow | 0.89 / 0.86 ns | 0.90 / 0.86 ns | 0.93 / 0.90 ns | 0.71 to 1.02 ns (40 samples each at -20 C and 85 C, slow; 0.99 to 1.16 ns in CI run 15, gate delays alone, at the detector's pin) | 1.00 to 1.14 ns (79 of 80 samples ran) |
 | comparator offset, sigma of 40 samples (comp_offset) | at most 3 mV at tt | | | | 1.55 mV at tt (1.70 in CI run 9, 2.24 in CI run 8) | 2.62 mV at tt; 2.64 and 3.11 mV at slow and fast (signoff sim) |
 | offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | 0.02 to 0.29 ns (worst 0.292 ns, sample 1; 0.13 ns in CI run 15, 0.615 ns in CI run 8) | 0.26 ns |
@@ -57,12 +57,12 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 | transistor run's margin to the nearer dead-zone edge at its final code | | 0.67 ns | 0.49 ns | 0.18 ns | |
 | model sweep, starts landing within 3 % of 10 MHz (model_yield, stretch) | at least 99 % | 100 % | 99 % | **89 %** | | |
 | model sweep, starts for which row 2 holds | | 7.79 to 12.21 MHz | 7.67 to 12.03 MHz | 7.79 to 12.39 MHz | |
-| controller flow, worst setup and hold slack at its slow and fast corners (flow_setup, flow_hold) | at least 0 ns | 4.77 ns (slow) and 0.115 ns (fast) | | | | |
+| controller flow, worst setup and hold slack at its slow and fast corners (flow_setup, flow_hold; CI run 20) | at least 0 ns | 5.36 ns (slow) and 0.131 ns (fast) | | | | |
 | controller flow, detailed-route violations (flow_route) | 0 | 0 | | | | |
 
 The dead-zone, offset and lag rows run only at the corner their row names, with mismatch. The noise figure is an estimate from .noise on the filter alone (see Verification).
 The model rows come from the model bench, which runs its own block decks and a shortened tune deck at each corner (see Verification). The logic and flow rows have no analog corner.
-Row 7 counts the whole IP during tuning. The tune bench's figure leaves the controller out, because the controller runs in d_cosim, so the row is held as two project rows in signoff/hustune.toml: the analog blocks at most 7.5 mW (tune.power_mw) and the controller at most 0.5 mW (flow.power_mw). The flow bench simulates the routed controller in Icarus through a tuning from reset against the real-number model, and report_power with the typical library (1.2 V, 25 C) reads that switching activity: 0.29 mW, against 0.34 mW with the flow's default activity. The two figures of the same run add to 6.29 mW.
+Row 7 counts the whole IP during tuning. The tune bench's figure leaves the controller out, because the controller runs in d_cosim, so the row is held as two project rows in signoff/hustune.toml: the analog blocks at most 7.5 mW (tune.power_mw) and the controller at most 0.5 mW (flow.power_mw). The flow bench simulates the routed controller in Icarus through a tuning from reset against the real-number model, and report_power with the typical library (1.2 V, 25 C) reads that switching activity: 0.30 mW (CI run 20; 0.29 mW before the kept-code rule), against 0.35 mW with the flow's default activity. The two figures of CI run 20 add to 6.32 mW.
 lag_offset is met with 0.29 ns at worst in CI run 18 (0.13 ns in CI run 15, 0.20 ns in CI run 9), where CI run 8 gave 0.615 ns. The detector's redesign added devices to the analog top, and ngspice draws mismatch device by device in netlist order, so the same seeds now draw other values; the rise of the worst sample has not been traced further. The OTA loads now run at a quarter of their former W/L on about the same gate area, so their gm is 0.29 of the input pair's at tt rather than 0.49, with the feedback diodes, tail and level shift resized to match, and the comparator's stages 2 and 3 run at L = 0.26 um, which brings comp_offset's sigma from 2.24 to 1.70 mV (Design failures, Whole loop under mismatch). The analog power rose by 0.43 mW at tt: the doubled feedback tails and level shifts draw about 0.20 mW by their currents, and the rest has not been split out by measurement; the comparators' longer stages are the remaining change. With the comparators' stages biased from ibias (Comparator, below) the analog power during tuning is 6.00 mW at tt, 4.97 at slow and 7.14 at fast, against 7.00, 5.48 and 8.77 in CI run 9.
 The model sweep's yield misses its stretch row because the loop's lock point does not sit on 10 MHz at every corner (design review finding 23), so starts that need counts up land near the upper edge of the dead zone.
 
@@ -205,6 +205,7 @@ Most of the misses of the 3 % band are starts that stop near the upper edge of t
 | CI run 17 | a2dd36d | 1709 s | 170 min | the model bench passes ROOT, the search closes in from both sides, the probe flop and level buffer as their input capacitance; green, but at the 170-minute aim; the machine to itself |
 | CI run 18 | 7a13f50 | 1552 s | 155 min | the dead-zone bench's sine crossing at 8 ns rather than 15 ns; green; the machine to itself |
 | CI run 19 | ab085e5 | 1491 s | 147 min | the same circuits and benches as run 18, with documents, plots and one comment changed; the same verdicts; the machine to itself |
+| CI run 20 | e094bef | 1355 s | 133 min | the controller's kept-code rule on a re-tune; the same verdicts, every analog row's figure as in run 18, the controller's flow figures as in the controller rows above; the machine to itself |
 
 The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
 On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI runs 4 and 5 ended with the same verdicts as run 3; at 168 CPU-minutes, run 5 would take about 85 to 90 minutes on 2 cores by the same count.

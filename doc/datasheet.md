@@ -71,12 +71,12 @@ Min, typ and max are over the three corners. Columns for mismatch and crossings 
 | HD3, 1 MHz, 400 mV peak-to-peak differential (limit -50) | -94.8 | -92.4 | -86.4 | | dBc | schematic, linearity bench |
 | output noise, 1 kHz to 30 MHz (limit 300) | 199 | 228 | 266 | | uVrms | schematic, .noise estimate |
 | analog power during tuning (budget 7.5 at tt) | 5.00 | 6.02 | 7.17 | | mW | tune bench |
-| controller power at 80 MHz during a tuning (budget 0.5 at tt) | | 0.29 | | | mW | routed controller simulated in Icarus through a tuning from reset, report_power with the typical library |
+| controller power at 80 MHz during a tuning (budget 0.5 at tt) | | 0.30 | | | mW | routed controller simulated in Icarus through a tuning from reset, report_power with the typical library |
 | model against transistors, final code | 0 | 0 | 0 | | codes | model bench |
 | model against transistors, cut-off | 0.011 | 0.014 | 0.023 | | % | model bench |
 | model sweep, starts landing within 3 % (stretch row, at least 99) | 89 | 100 | 99 | 98.5, 99.5 and 86.7 at slow, tt and fast over 601 starts (make model-sweep on CI run 18's model figures) | % | model bench, 100 starts from 7 to 13 MHz |
 
-Row 7 limits the power during tuning at tt to 8 mW, for the whole IP. It is held as two budgets: the analog blocks draw 6.02 mW (at most 7.5) and the controller 0.29 mW (at most 0.5), 6.31 mW in all.
+Row 7 limits the power during tuning at tt to 8 mW, for the whole IP. It is held as two budgets: the analog blocks draw 6.02 mW (at most 7.5) and the controller 0.30 mW (at most 0.5; CI run 20), 6.32 mW in all.
 
 The loop stops at the first code whose lag lies inside the dead zone, so where the final code lies in the dead zone follows the code grid. In the nominal tune runs the final lag is 0.18 ns at tt, 0.37 ns at slow and -0.83 ns at fast, against a D of about 0.9 ns at every corner, which the detector's current-starved clock paths set. The offset path splits the lags of rising and falling crossings under mismatch (lag_offset's worst sample, 0.29 ns a side, at tt). In make mismatch and a second draw at fast every run locks (2026-12-25). Seed 2 at tt ends its first tuning with its lag about 0.01 ns inside its dead zone, and its re-tune's first window reads just outside it; the rule of step 6 keeps its code, where the controller before it counted once.
 
