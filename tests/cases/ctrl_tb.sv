@@ -163,6 +163,17 @@ module ctrl_tb;
     lowest = code;
   endtask
 
+  // Tune from reset with the filter already at code 16, check the lock, then take tune low
+  // for 40 clk, so that the next rise of tune re-tunes a code that was done.
+  task automatic lock_at_16_and_release(input string what);
+    reset_all();
+    start_tune();
+    after_window(4);
+    check(done && code == 5'd16, what);
+    tune = 1'b0;
+    clocks(40);
+  endtask
+
   // Return just after the count of window w, counted from the restart.
   task automatic after_window(input int w);
     clocks(16 * w + 15);
@@ -281,12 +292,7 @@ module ctrl_tb;
     check(code == 5'd16 && !done, "up stuck high suppresses counting and done");
 
     // re-tune late in a window with a residue in the first window
-    reset_all();
-    start_tune();
-    after_window(4);
-    check(done && code == 5'd16, "locked before the re-tune");
-    tune = 1'b0;
-    clocks(40);
+    lock_at_16_and_release("locked before the re-tune");
     check(!sel && done, "sel low and done kept while not tuning");
     wait (dut.phase == 4'd12);
     #1;
@@ -320,12 +326,7 @@ module ctrl_tb;
     noise_on = 1'b0;
 
     // a kept code steps only when both crossings ask, in two windows in a row
-    reset_all();
-    start_tune();
-    after_window(4);
-    check(done && code == 5'd16, "locked at 16 before the re-tune");
-    tune = 1'b0;
-    clocks(40);
+    lock_at_16_and_release("locked at 16 before the re-tune");
     target = 17.0;
     falling_on = 1'b0;
     start_tune();
