@@ -80,7 +80,7 @@ foreach state 0 1
     end
   end
   foreach ota 1 2 3
-    foreach tail xmt xmct
+    foreach tail xcore.xmt xcmfb.xmct
       let x = abs(@n.xfilt.xota{$ota}.{$tail}.nsg13_lv_pmos[vds]) - @n.xfilt.xota{$ota}.{$tail}.nsg13_lv_pmos[vdss]
       if x < tm
         let tm = x

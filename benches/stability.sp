@@ -6,9 +6,6 @@ hustune filter stability: loop gain of every OTA inside the filter, and the 135-
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vcm vcm 0 0.45
-vcm1 vcm1 0 dc 0.45 ac 0
-vcm2 vcm2 0 dc 0.45 ac 0
-vcm3 vcm3 0 dc 0.45 ac 0
 rcm vcm vcmf 10
 ib1 ib1 0 10u
 ib2 ib2 0 10u
@@ -22,8 +19,10 @@ vb3 b3 0 0
 vb4 b4 0 0
 
 * PROBED COPY OF THE FILTER
-* The loops are broken at each OTA output by Middlebrook's double injection, so the filter is repeated
-* here from its cells with a probe at every OTA output. It must follow hustune_filter.
+* The loops are broken by Middlebrook's double injection, so the filter is repeated here from its
+* cells with probes in every OTA: at its outputs for the differential loop, and for the common-mode
+* loop between its feedback amplifier and the loads' gates (g) and at the sense gate (s). It must
+* follow hustune_filter and hustune_ota.
 vsp sp 0 dc 0.45
 vsn sn 0 dc 0.45
 rsp sp inp 100
@@ -41,7 +40,12 @@ xstnp tn vdd a1n vdd sg13_lv_pmos w=4u l=0.5u as={4u*0.3u} ad={4u*0.3u} ps={2*(4
 xrtp vcmf tp 0 rsil w=0.5u l=1967u
 xrtn vcmf tn 0 rsil w=0.5u l=1967u
 
-xota1 a1p a1n q1p q1n vcm1 ib1 vdd 0 hustune_ota drive=4
+xcore1 a1p a1n q1p q1n og1 qs1 nb1 ib1 vdd 0 hustune_ota_core drive=4
+vg1 og1 qg1 dc 0 ac 0
+ig1 0 og1 dc 0 ac 0
+vs1 os1 qs1 dc 0 ac 0
+is1 0 os1 dc 0 ac 0
+xcmfb1 os1 qg1 vcm nb1 ib1 vdd 0 hustune_ota_cmfb
 vi1p o1p q1p dc 0 ac 0
 vi1n o1n q1n dc 0 ac 0
 ii1p 0 o1p dc 0 ac 0
@@ -55,7 +59,12 @@ xri2p o1p a2p 0 rsil w=1u l=714u
 xri2n o1n a2n 0 rsil w=1u l=714u
 xrb2p o3n a2p 0 rsil w=1u l=714u
 xrb2n o3p a2n 0 rsil w=1u l=714u
-xota2 a2p a2n q2p q2n vcm2 ib2 vdd 0 hustune_ota drive=3
+xcore2 a2p a2n q2p q2n og2 qs2 nb2 ib2 vdd 0 hustune_ota_core drive=3
+vg2 og2 qg2 dc 0 ac 0
+ig2 0 og2 dc 0 ac 0
+vs2 os2 qs2 dc 0 ac 0
+is2 0 os2 dc 0 ac 0
+xcmfb2 os2 qg2 vcm nb2 ib2 vdd 0 hustune_ota_cmfb
 vi2p o2p q2p dc 0 ac 0
 vi2n o2n q2n dc 0 ac 0
 ii2p 0 o2p dc 0 ac 0
@@ -67,7 +76,12 @@ xbk2n o2p a2n b0 b1 b2 b3 b4 vdd 0 hustune_bank
 
 xri3p o2p a3p 0 rsil w=1u l=714u
 xri3n o2n a3n 0 rsil w=1u l=714u
-xota3 a3p a3n q3p q3n vcm3 ib3 vdd 0 hustune_ota drive=5
+xcore3 a3p a3n q3p q3n og3 qs3 nb3 ib3 vdd 0 hustune_ota_core drive=5
+vg3 og3 qg3 dc 0 ac 0
+ig3 0 og3 dc 0 ac 0
+vs3 os3 qs3 dc 0 ac 0
+is3 0 os3 dc 0 ac 0
+xcmfb3 os3 qg3 vcm nb3 ib3 vdd 0 hustune_ota_cmfb
 vi3p o3p q3p dc 0 ac 0
 vi3n o3n q3n dc 0 ac 0
 ii3p 0 o3p dc 0 ac 0
@@ -120,11 +134,12 @@ cwsqf fsqout 0 5f
 .nodeset v(o1p)=0.45 v(o1n)=0.45 v(o2p)=0.45 v(o2n)=0.45 v(o3p)=0.45 v(o3n)=0.45 v(a1p)=0.45 v(a1n)=0.45 v(a2p)=0.45 v(a2n)=0.45 v(a3p)=0.45 v(a3n)=0.45
 .nodeset v(xfilt.o1p)=0.45 v(xfilt.o1n)=0.45 v(xfilt.o2p)=0.45 v(xfilt.o2n)=0.45 v(foutp)=0.45 v(foutn)=0.45 v(xfilt.a1p)=0.45 v(xfilt.a1n)=0.45 v(xfilt.a2p)=0.45 v(xfilt.a2n)=0.45 v(xfilt.a3p)=0.45 v(xfilt.a3n)=0.45
 .csparam vddc = {vdd}
-.save v(o1p) v(o1n) v(q1p) v(q1n) v(o2p) v(o2n) v(q2p) v(q2n) v(o3p) v(o3n) v(q3p) v(q3n) i(vi1p) i(vi1n) i(vi2p) i(vi2n) i(vi3p) i(vi3n) v(foutp) v(foutn) v(xota1.cms) v(xota2.cms) v(xota3.cms) v(xota1.cmref) v(xota2.cmref) v(xota3.cmref)
+.save v(o1p) v(o1n) v(q1p) v(q1n) v(o2p) v(o2n) v(q2p) v(q2n) v(o3p) v(o3n) v(q3p) v(q3n) i(vi1p) i(vi1n) i(vi2p) i(vi2n) i(vi3p) i(vi3n) v(foutp) v(foutn)
+.save v(og1) v(qg1) v(os1) v(qs1) v(og2) v(qg2) v(os2) v(qs2) v(og3) v(qg3) v(os3) v(qs3) i(vg1) i(vg2) i(vg3) i(vs1) i(vs2) i(vs3)
 
 .control
 set num_threads=1
-let worst = vector(6)*0 + 1000
+let worst = vector(9)*0 + 1000
 let failures = 0
 let slot = 0
 let pm = 0
@@ -203,36 +218,48 @@ foreach code 0 16 31
     else
       meas ac phu find tph at=fu
       let pm = 180 + phu
+      if pm gt 180
+        let pm = pm - 360
+      end
       if pm < worst[slot]
         let worst[slot] = pm
       end
     end
     let slot = slot + 1
 
-    * The common-mode loop closes inside the OTA, from its outputs through the sense resistors
-    * to its error amplifier. Its gain comes from the sense node's response to the reference gate
-    * cmref, driven from the OTA's own vcm, H = T/(1 + T), so T = H/(1 - H). The reference is
-    * taken at cmref rather than at vcm, because the level-shift network between them has a pole
-    * and zero of its own that would read as loop gain.
-    alter vcm{$ota} acmag = 1
-    ac dec 40 1meg 20g
-    let h = v(xota{$ota}.cms) / v(xota{$ota}.cmref)
-    let t = h / (1 - h)
-    alter vcm{$ota} acmag = 0
-    let tdb = db(t)
-    let tph = 180/pi*cph(t)
-    let fu = -1
-    meas ac fu when tdb=0
-    if fu < 0
-      let failures = failures + 1
-    else
-      meas ac phu find tph at=fu
-      let pm = 180 + phu
-      if pm < worst[slot]
-        let worst[slot] = pm
+    * Common-mode loop at each break. The phase is unwrapped from 1 MHz, where it can start on
+    * either side of 180 degrees, so the margin is taken back into -180 to 180.
+    foreach at g s
+      alter v{$at}{$ota} acmag = 1
+      ac dec 40 1meg 20g
+      let tv = -v(q{$at}{$ota}) / v(o{$at}{$ota})
+      set vplot = $curplot
+      alter v{$at}{$ota} acmag = 0
+      alter i{$at}{$ota} acmag = 1
+      ac dec 40 1meg 20g
+      let iforward = -i(v{$at}{$ota})
+      let ti = -iforward / (iforward + 1)
+      let tvv = {$vplot}.tv
+      let t = (tvv*ti - 1) / (tvv + ti + 2)
+      alter i{$at}{$ota} acmag = 0
+      let tdb = db(t)
+      let tph = 180/pi*cph(t)
+      let fu = -1
+      meas ac fu when tdb=0
+      if fu < 0
+        let failures = failures + 1
+      else
+        meas ac phu find tph at=fu
+        let pm = 180 + phu
+        if pm gt 180
+          let pm = pm - 360
+        end
+        if pm < worst[slot]
+          let worst[slot] = pm
+        end
       end
+      let slot = slot + 1
     end
-    let slot = slot + 1
   end
 end
 
@@ -241,15 +268,21 @@ if failures > 0
 end
 let pm1d = worst[0]
 let pm1c = worst[1]
-let pm2d = worst[2]
-let pm2c = worst[3]
-let pm3d = worst[4]
-let pm3c = worst[5]
+let pm1s = worst[2]
+let pm2d = worst[3]
+let pm2c = worst[4]
+let pm2s = worst[5]
+let pm3d = worst[6]
+let pm3c = worst[7]
+let pm3s = worst[8]
 echo "pm_dm_ota1_deg = $&pm1d"
 echo "pm_cm_ota1_deg = $&pm1c"
+echo "pm_cm_sense_ota1_deg = $&pm1s"
 echo "pm_dm_ota2_deg = $&pm2d"
 echo "pm_cm_ota2_deg = $&pm2c"
+echo "pm_cm_sense_ota2_deg = $&pm2s"
 echo "pm_dm_ota3_deg = $&pm3d"
 echo "pm_cm_ota3_deg = $&pm3c"
+echo "pm_cm_sense_ota3_deg = $&pm3s"
 .endc
 .end

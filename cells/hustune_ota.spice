@@ -1,4 +1,11 @@
 .subckt hustune_ota inp inn outp outn vcm ibias vdd vss drive=3
+* The common-mode feedback amplifier is a subcircuit of its own, so that the stability bench can
+* break the common-mode loop between it and the loads' gates, and at the sense gate.
+xcore inp inn outp outn cmc cms nb ibias vdd vss hustune_ota_core drive={drive}
+xcmfb cms cmc vcm nb ibias vdd vss hustune_ota_cmfb
+.ends hustune_ota
+
+.subckt hustune_ota_core inp inn outp outn cmc cms nb ibias vdd vss drive=3
 
 * BIAS
 * The mirrors from ibias run at L = 0.5 um for a low saturation voltage at the tails. At L = 1 um
@@ -43,7 +50,7 @@ xccp zp outp cap_cmim w=15u l=15u
 xrcn x1p zn vss rsil w=1u l=250u
 xccn zn outn cap_cmim w=15u l=15u
 
-* COMMON-MODE FEEDBACK
+* COMMON-MODE SENSE
 xrsp outp cms vss rsil w=0.5u l=727u
 xrsn outn cms vss rsil w=0.5u l=727u
 * Bypass caps across the sense resistors cancel the pole of the sense node in the common-mode loop.
@@ -51,10 +58,21 @@ xcsp outp cms cap_cmim w=9u l=9u
 xcsn outn cms cap_cmim w=9u l=9u
 
 * LEVEL SHIFT
-* Equal sinks at the sense node and at the reference gate lower both feedback gates by 64 mV,
-* which gives the feedback tail as much more Vds. The reference repeats the sense network, so the
-* output common mode stays at vcm and the loop gets no new pole.
+* Equal sinks at the sense node and at the reference gate (xmlr, in the feedback amplifier) lower
+* both feedback gates by 64 mV, which gives the feedback tail as much more Vds. The reference
+* repeats the sense network, so the output common mode stays at vcm.
 xmls cms nb vss vss sg13_lv_nmos w=4u l=1u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}   ; 13.2 uA at tt, for the feedback pair's larger Vsg at 40 uA
+
+* WIRE LOADS (estimated)
+cw1 x1n vss 3f
+cw2 x1p vss 3f
+cw3 outp vss 5f
+cw4 outn vss 5f
+.ends hustune_ota_core
+
+.subckt hustune_ota_cmfb cms cmc vcm nb ibias vdd vss
+
+* REFERENCE GATE
 xmlr cmref nb vss vss sg13_lv_nmos w=4u l=1u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
 xrrp vcm cmref vss rsil w=0.5u l=727u
 xrrn vcm cmref vss rsil w=0.5u l=727u
@@ -67,10 +85,4 @@ xmc1 cmc cms ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.
 xmc2 cmr cmref ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}
 xmd1 cmc cmc vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}   ; the loads' size at 40 uA, cmc at 0.59 V at tt
 xmd2 cmr cmr vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}
-
-* WIRE LOADS (estimated)
-cw1 x1n vss 3f
-cw2 x1p vss 3f
-cw3 outp vss 5f
-cw4 outn vss 5f
-.ends hustune_ota
+.ends hustune_ota_cmfb
