@@ -85,4 +85,12 @@ xmc1 cmc cms ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.
 xmc2 cmr cmref ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}
 xmd1 cmc cmc vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}   ; the loads' size at 40 uA, cmc at 0.59 V at tt
 xmd2 cmr cmr vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}
+
+* ERROR DIVIDER
+* xra ties the sense gate to the reference gate, so the pair sees a third of the outputs' common-mode
+* error. The loop then crosses over at 38 MHz at fast rather than 64, below the pole that the loads'
+* long gates put at cmc, and the loads keep their gate area for offset. It carries no current at
+* balance, but the pair's own imbalance now reaches the outputs three times over: their common mode
+* sits 3.2 mV above vcm at tt, 5.0 mV at slow and 0.6 mV below it at fast.
+xra cms cmref vss rsil w=0.5u l=364u   ; 5.1 kOhm, the two sense resistors in parallel
 .ends hustune_ota_cmfb
