@@ -138,6 +138,11 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - medium
      - The OTAs ran 36 % above their stated currents and were brought to them (finding L4). The controller's power now comes from a simulated tuning.
      - The flow bench reports the controller's power at its slow and fast corners (0.27 and 0.41 mW with the flow's default switching activity), and a report_power run on the routed controller with the typical library gives 0.34 mW. A first attempt, every OTA's current cut by 7.7 % with the lead resistors lengthened 6.5 %, met the power with the controller (7.78 mW) and every row of the tune and stability benches, but moved lag_offset to 0.4026 ns against 0.4 and was reverted (Power with the controller, first attempt). A second with a 4 % cut met both at tt by 0.02 mW and 2.4 ps, within the uncertainty of the controller's figure, and was not adopted (second attempt). With the OTAs at their stated currents (finding L4) the project rows power_analog and power_controller are met: 6.57 mW and 0.29 mW at tt, the latter from a simulated tuning (signoff sim on 2026-12-24).
+   * - 25
+     - Read from the reference gate, the common-mode margin hid 35 degrees at fast.
+     - high
+     - 5.1 kOhm divider between the sense and reference gates.
+     - Stability bench broken at the loads' and sense gates; make crossings.
    * - L2
      - D was pure gate delay: each clock path was three long-channel inverters and the detector had no bias input. D was 1.07, 0.65 and 0.47 ns at slow, tt and fast, and at fast no code was quiet for both polarities under offset, so make mismatch left 3 of 6 fast runs unlocked and a second seed draw at fast 3 of its first 4.
      - high

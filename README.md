@@ -108,64 +108,64 @@ Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make 
 
 ### Whole-loop mismatch
 
-`make mismatch-tt JOBS=3` and `make mismatch-ends JOBS=3` side by side, and beside them the second draw of 6 samples at fast with `--seed 7` (the command that `make mismatch-draw` runs), on 2026-12-25 on the design of commit 1d0875d: the tune bench with both drawn cells extracted, signoff's fixed seeds 1 to 10 at tt and 1 to 5 at slow and fast, the second draw's samples (numbered 70001 to 70006 by signoff), and the nominal run at each corner.
+`make mismatch-tt JOBS=3`, `make mismatch-ends JOBS=3` and `make mismatch-draw JOBS=2` side by side on 2026-12-25 on the design of commit f08f31f: the tune bench with both drawn cells extracted, signoff's fixed seeds 1 to 10 at tt and 1 to 5 at slow and fast, a second draw of 6 samples at fast with seed 7 (numbered 70001 to 70006 by signoff), and the nominal run at each corner.
 
 | corner | draw | seed | code | cut-off (MHz) | error | worst lag | settle (cycles) | re-tune counts | locked |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | make mismatch | nominal | 13 | 9.938 | -0.62 % | 0.18 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 1 | 13 | 9.914 | -0.86 % | -0.35 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 2 | 14 | 9.745 | -2.55 % | 0.84 ns | 6.3 | 0 | 1 |
-| tt | make mismatch | 3 | 13 | 9.953 | -0.47 % | 0.54 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 4 | 13 | 9.933 | -0.67 % | 0.33 ns | 10.3 | 0 | 1 |
-| tt | make mismatch | 5 | 13 | 9.937 | -0.63 % | 0.30 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 6 | 13 | 9.934 | -0.66 % | 0.39 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 7 | 13 | 9.940 | -0.60 % | 0.31 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 8 | 13 | 9.940 | -0.60 % | 0.36 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 9 | 13 | 9.933 | -0.67 % | 0.29 ns | 10.3 | 0 | 1 |
-| tt | make mismatch | 10 | 13 | 9.948 | -0.52 % | 0.23 ns | 10.3 | 0 | 1 |
-| slow | make mismatch | nominal | 10 | 9.798 | -2.02 % | 0.37 ns | 14.3 | 0 | 1 |
-| slow | make mismatch | 1 | 10 | 9.771 | -2.29 % | 0.49 ns | 16.3 | 0 | 1 |
-| slow | make mismatch | 2 | 10 | 9.780 | -2.20 % | 0.24 ns | 14.3 | 0 | 1 |
-| slow | make mismatch | 3 | 9 | 10.005 | +0.05 % | -0.51 ns | 18.3 | 0 | 1 |
-| slow | make mismatch | 4 | 10 | 9.793 | -2.07 % | 0.54 ns | 14.3 | 0 | 1 |
-| slow | make mismatch | 5 | 10 | 9.796 | -2.04 % | 0.51 ns | 14.3 | 0 | 1 |
+| tt | make mismatch | nominal | 13 | 9.939 | -0.61 % | 0.18 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 1 | 13 | 9.917 | -0.83 % | -0.25 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 2 | 13 | 9.915 | -0.85 % | 0.16 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 3 | 13 | 9.953 | -0.47 % | 0.24 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 4 | 13 | 9.934 | -0.66 % | 0.36 ns | 10.3 | 0 | 1 |
+| tt | make mismatch | 5 | 13 | 9.943 | -0.57 % | 0.42 ns | 10.3 | 0 | 1 |
+| tt | make mismatch | 6 | 13 | 9.950 | -0.50 % | 0.44 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 7 | 13 | 9.947 | -0.53 % | 0.44 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 8 | 13 | 9.947 | -0.53 % | 0.22 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 9 | 13 | 9.944 | -0.56 % | 0.25 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 10 | 13 | 9.930 | -0.70 % | 0.12 ns | 8.3 | 0 | 1 |
+| slow | make mismatch | nominal | 10 | 9.799 | -2.01 % | 0.38 ns | 14.3 | 0 | 1 |
+| slow | make mismatch | 1 | 10 | 9.777 | -2.23 % | 0.29 ns | 16.3 | 0 | 1 |
+| slow | make mismatch | 2 | 10 | 9.774 | -2.26 % | 0.40 ns | 14.3 | 0 | 1 |
+| slow | make mismatch | 3 | 10 | 9.813 | -1.87 % | 0.43 ns | 14.3 | 0 | 1 |
+| slow | make mismatch | 4 | 10 | 9.795 | -2.05 % | 0.60 ns | 14.3 | 0 | 1 |
+| slow | make mismatch | 5 | 10 | 9.801 | -1.99 % | 0.66 ns | 14.3 | 0 | 1 |
 | fast | make mismatch | nominal | 16 | 10.338 | +3.38 % | -0.83 ns | 0.0 | 0 | 1 |
-| fast | make mismatch | 1 | 17 | 10.114 | +1.14 % | -0.52 ns | 6.3 | 0 | 1 |
-| fast | make mismatch | 2 | 17 | 10.123 | +1.23 % | -0.20 ns | 6.3 | 0 | 1 |
-| fast | make mismatch | 3 | 16 | 10.352 | +3.52 % | -0.81 ns | 0.0 | 0 | 1 |
-| fast | make mismatch | 4 | 17 | 10.136 | +1.36 % | -0.26 ns | 4.3 | 0 | 1 |
-| fast | make mismatch | 5 | 16 | 10.338 | +3.38 % | -0.70 ns | 0.0 | 0 | 1 |
-| fast | seed 7 draw | 70001 | 17 | 10.137 | +1.37 % | -0.19 ns | 6.3 | 0 | 1 |
-| fast | seed 7 draw | 70002 | 17 | 10.148 | +1.48 % | -0.25 ns | 4.3 | 0 | 1 |
-| fast | seed 7 draw | 70003 | 16 | 10.339 | +3.39 % | -0.81 ns | 0.0 | 0 | 1 |
-| fast | seed 7 draw | 70004 | 17 | 10.148 | +1.48 % | -0.21 ns | 6.3 | 0 | 1 |
-| fast | seed 7 draw | 70005 | 17 | 10.138 | +1.38 % | -0.26 ns | 6.3 | 0 | 1 |
-| fast | seed 7 draw | 70006 | 16 | 10.339 | +3.39 % | -0.73 ns | 0.0 | 0 | 1 |
+| fast | make mismatch | 1 | 17 | 10.117 | +1.17 % | -0.40 ns | 4.3 | 0 | 1 |
+| fast | make mismatch | 2 | 17 | 10.117 | +1.17 % | -0.21 ns | 6.3 | 0 | 1 |
+| fast | make mismatch | 3 | 16 | 10.352 | +3.52 % | -0.79 ns | 0.0 | 0 | 1 |
+| fast | make mismatch | 4 | 17 | 10.134 | +1.34 % | -0.23 ns | 4.3 | 0 | 1 |
+| fast | make mismatch | 5 | 16 | 10.344 | +3.44 % | -0.79 ns | 0.0 | 0 | 1 |
+| fast | seed 7 draw | 70001 | 17 | 10.134 | +1.34 % | -0.20 ns | 6.3 | 0 | 1 |
+| fast | seed 7 draw | 70002 | 16 | 10.354 | +3.54 % | -0.81 ns | 0.0 | 0 | 1 |
+| fast | seed 7 draw | 70003 | 17 | 10.139 | +1.39 % | -0.19 ns | 4.3 | 0 | 1 |
+| fast | seed 7 draw | 70004 | 17 | 10.135 | +1.35 % | -0.24 ns | 6.3 | 0 | 1 |
+| fast | seed 7 draw | 70005 | 16 | 10.343 | +3.43 % | -0.86 ns | 0.0 | 0 | 1 |
+| fast | seed 7 draw | 70006 | 16 | 10.350 | +3.50 % | -0.70 ns | 0.0 | 0 | 1 |
 
-Every run lies within 3.6 % of 10 MHz, inside row 1's 4 %, and every run at slow and fast locks, in both draws at fast (design review findings 7 and L2).
-Every run locks. Seed 2 at tt ends its first tuning at code 14 with both polarities' lag at 0.80 to 0.84 ns, just inside its own dead zone (lags read from the run's waveforms of a and b). On the same seeds with the controller of commit 76cd75c this run did not lock: the re-tune's first counting window, the first rising crossing after the signal, read 0.846 ns and counted down to 13, where the lag is near 0, while the later windows of that re-tune repeat the first tuning's lags (0.80 to 0.84 ns). The loop stops at the first code inside the dead zone, so any run whose final lag lies within a few hundredths of a nanosecond of D can meet this. The controller now steps a code that was done at the rise of tune only when two windows in a row, one on each crossing, ask for the same step (Design failures, Whole loop under mismatch), and seed 2's re-tune keeps code 14. Every other run's figures are those of the 2026-12-24 runs on commit 9bbeb39 to the printed digit: their first tuning never meets a kept code, and none of their re-tunes asked for a step.
-The runs that stay at code 16 at fast end 3.4 to 3.5 % high, because the lock point does not sit on 10 MHz (design review finding 23), which the lock-point work addresses.
-Before the detector's clock paths were current-starved, make mismatch left 3 of 6 runs at fast unlocked on the same seeds, at code 17 with one polarity's lag outside D of 0.47 ns (Design failures, Recorded attempts on the fast corner's lock).
+Every run locks and lies within 3.6 % of 10 MHz, inside row 1's 4 %, and no re-tune makes a count (design review findings 7 and L2).
+The divider in each OTA's common-mode feedback added a device to every OTA, and ngspice draws mismatch device by device in netlist order, so each seed now draws other values than in the runs before it.
+The runs that stay at code 16 at fast end 3.4 to 3.5 % high, because the lock point does not sit on 10 MHz (design review finding 23).
 
 ### Crossings
 
-`make -j2 crossings JOBS=2` on 2026-12-24, on the circuits of CI run 8, before the resizing for lag_offset; not rerun since: each block bench once at each crossing with no mismatch, and the tune bench at the two crossings of transistors against passives. The slow corner is the slow-and-cold crossing.
+`make crossings JOBS=2` on 2026-12-25 on the design of commit f08f31f: each block bench once at each crossing with no mismatch, then `make crossing-tune JOBS=2`, the tune bench at the two crossings of transistors against passives (make crossings stops after its block benches, because the lag bench finds no crossing at ff, 1.32 V, 85 C with wcs passives). The slow corner is the slow-and-cold crossing, whose tune run is the nominal slow run of make mismatch.
 
 | figure | slow (ss, 1.08 V, -20 C, wcs passives) | ff, 1.08 V, 85 C, bcs passives | ss, 1.08 V, -20 C, bcs passives | ff, 1.32 V, 85 C, wcs passives |
 |---|---|---|---|---|
-| smallest switch overdrive (at least 150 mV) | 226 mV | 393 mV | 227 mV | 632 mV |
-| smallest OTA tail margin (at least 50 mV) | 60.9 mV | 185 mV | 61.2 mV | 423 mV |
-| differential phase margin, worst OTA and code (at least 60 deg) | 67.8 | 63.7 | 63.4 | 65.3 |
-| common-mode phase margin, worst OTA and code (at least 45 deg) | 59.1 | 49.1 | 45.9 | 63.2 |
-| -3 dB frequency at codes 0 / 16 / 31 (MHz) | 12.23 / 8.73 / 6.87 | 14.52 / 10.33 / 8.12 | 20.31 / 14.40 / 11.28 | 8.76 / 6.28 / 4.95 |
+| smallest switch overdrive (at least 150 mV) | 225 mV | 392 mV | 228 mV | 630 mV |
+| smallest tail margin, every OTA tail and the squaring comparator's two (at least 50 mV) | 59.7 mV | 66.0 mV | 52.6 mV | 136 mV |
+| differential phase margin, worst OTA and code (at least 60 deg) | 67.3 | 63.2 | 63.2 | 65.0 |
+| common-mode phase margin, broken at the loads' gates, worst OTA and code (at least 45 deg) | 66.0 | 60.9 | 58.1 | 71.0 |
+| common-mode phase margin, broken at the sense gate (at least 45 deg) | 76.0 | 74.3 | 69.5 | 82.8 |
+| -3 dB frequency at codes 0 / 16 / 31 (MHz) | 12.27 / 8.76 / 6.89 | 14.56 / 10.36 / 8.14 | 20.39 / 14.44 / 11.32 | 8.78 / 6.29 / 4.96 |
 | recovery from every OTA output at vdd | 1 | 1 | 1 | 1 |
-| comparator offset, no mismatch | -0.03 mV | -0.13 mV | -0.03 mV | -0.38 mV |
-| D leading / lagging, detector extracted | 1.06 / 1.05 ns | 0.68 / 0.66 ns | 1.08 / 1.06 ns | 0.47 / 0.47 ns |
-| lag bench at code 13, mean lag | 3.95 ns | -2.20 ns | -13.17 ns | **no crossing in its window** |
-| tune bench | | | **code 31, 11.27 MHz, done low** | **code 0, 8.76 MHz, done low** |
+| comparator offset, no mismatch | 0.03 mV | 0.68 mV | 0.08 mV | 1.18 mV |
+| D leading / lagging, detector extracted | 0.90 / 0.86 ns | 0.81 / 0.77 ns | 0.89 / 0.86 ns | 0.93 / 0.90 ns |
+| lag bench at code 13, mean lag | 2.78 ns | -2.90 ns | -13.95 ns | **no crossing in its window** |
+| tune bench | code 10, 9.80 MHz, locked | | **code 31, 11.30 MHz, done low** | **code 0, 8.77 MHz, done low** |
 
-With fast passives when cold, the bank spans 11.3 to 20.3 MHz, so the loop saturates at code 31 with the cut-off 12.7 % high; the common-mode phase margin there is 45.9 degrees, where it was 43.4 before the OTAs' currents were brought to their stated values.
-With slow passives when hot, the bank spans 4.95 to 8.76 MHz and the loop saturates at code 0 with the cut-off 12.4 % low; the lag bench's fixed code 13 is then so far from tune that its measure finds no crossing.
+With fast passives when cold, the bank spans 11.3 to 20.4 MHz, so the loop saturates at code 31 with the cut-off 13.0 % high.
+With slow passives when hot, the bank spans 4.96 to 8.78 MHz and the loop saturates at code 0 with the cut-off 12.3 % low; the lag bench's fixed code 13 is then so far from tune that its measure finds no crossing.
 In both, done stays low, as it should when the loop cannot tune. Both crossings lie outside the bank's span of 0.7 to 1.3 of the nominal capacitance, which the specification fixes, as design review finding 11 expected, and are listed in signoff/pending as out of reach within that span.
 
 ### Model sweeps
@@ -229,7 +229,7 @@ One hand-written SPICE subcircuit a file in cells/, and the controller in rtl/.
 
 | block | subcircuit | ports |
 |---|---|---|
-| OTA | hustune_ota | inp inn outp outn vcm ibias vdd vss (parameter drive) |
+| OTA | hustune_ota, made of hustune_ota_core and its common-mode feedback amplifier hustune_ota_cmfb in the same file | inp inn outp outn vcm ibias vdd vss (parameter drive) |
 | capacitor bank | hustune_bank | top vg b0 b1 b2 b3 b4 vdd vss |
 | filter | hustune_filter | inp inn tonep tonen sel outp outn b0..b4 vcm ibias vdd vss |
 | tone and reference mux | hustune_mux | tone ref sel tonep tonen refp refn vcm vdd vss |
@@ -280,7 +280,7 @@ Verification
 | deadzone | benches/deadzone.sp | the reference through the mux's own drivers and divider and the filter's sine at the corner's amplitude, into the two comparators and the detector, whose up and dn drive the controller's capture flop (sg13g2_dfrbpq_1) through its three clock-tree buffers (benches/capture_load.spice); the lead on each side at which the flop first captures, taken between the detector inputs (D) and also referred to the comparator inputs; each test is one short transient with one edge on each input, placed from the peak of the leading flip-flop's output in the tests before (by plain halving after six), until a test with a capture and one without lie within 20 ps |
 | offset | benches/offset.sp | the squaring comparator's input-referred trip point from a DC sweep |
 | lag | benches/lag.sp | the analog top at code 13 with the controller's tone and reference from sources, the lag of rising and of falling crossings between the squared output and the reference, and half their difference |
-| stability | benches/stability.sp | each OTA's differential and common-mode loop inside the filter at codes 0, 16 and 31, and the -135 degree and -3 dB frequencies |
+| stability | benches/stability.sp | each OTA's differential loop and its common-mode loop, broken at two points, inside the filter at codes 0, 16 and 31, and the -135 degree and -3 dB frequencies |
 | linearity | benches/linearity.sp | HD3 of a 1 MHz, 400 mV peak-to-peak tone through the input switches at codes 0, 16 and 31 |
 | noise | benches/noise.sp | .noise from 1 kHz to 30 MHz at codes 0, 16 and 31 |
 | headroom | benches/headroom.sp | the smallest switch overdrive and the smallest margin of every OTA tail and of the squaring comparator's two tails (read from copies of the tails at their own gate and drain voltages, since the comparator is simulated extracted) |
@@ -310,7 +310,8 @@ The model samples the code on clk's falling edge and the tune bench on its risin
 After each rise of tune the controller probes the detector in the first window: the reference rises two clk early before the rising crossing and falls two clk late after the falling crossing, and only a dn and then an up, each alone, pass. Until the detector has passed, nothing counts, done stays low and the code holds, and every second window probes again.
 
 Noise is an estimate from .noise on the filter alone, since ngspice has no periodic noise analysis and its devices are silent in transient.
-The stability bench repeats the filter's netlist from its cells with a probe at each OTA output, so it must be kept in step with hustune_filter by hand.
+The stability bench repeats the filter's netlist from its cells, with probes at each OTA's outputs and between the two halves of each OTA, so it must be kept in step with hustune_filter and hustune_ota by hand.
+It breaks every loop by Middlebrook's double injection: the differential loop at the OTA's outputs, and the common-mode loop between the feedback amplifier and the loads' gates (the pm_cm rows) and at the feedback pair's sense gate (the project rows pm_cm_sense).
 
 Planted faults, each a patch that signoff applies to a copy:
 
