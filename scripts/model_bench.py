@@ -53,8 +53,11 @@ def start_deck(folder, name, text):
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
     log = open(os.path.join(folder, f"{name}.log"), "w")
-    # ngspice reads $ROOT in the benches' own includes from the environment
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    notes = open(os.path.join(folder, f"{name}.err"), "w")
+    # ngspice writes its notes unbuffered to stderr and the echoed figures buffered to stdout, so
+    # the two go to separate files; in one file a note can land in the middle of a figure's line.
+    # ngspice reads $ROOT in the benches' own includes from the environment.
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes,
                             env={**os.environ, "ROOT": ROOT})
 
 
@@ -62,7 +65,9 @@ def finish_deck(process, folder, name):
     code = process.wait()
     with open(os.path.join(folder, f"{name}.log")) as handle:
         text = handle.read()
-    found = _ERROR.search(text)
+    with open(os.path.join(folder, f"{name}.err")) as handle:
+        notes = handle.read()
+    found = _ERROR.search(text) or _ERROR.search(notes)
     if code != 0 or found:
         raise MeasureError(f"ngspice failed on {name} (exit {code}): {found.group(0) if found else ''}")
     return text

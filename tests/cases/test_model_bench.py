@@ -81,6 +81,39 @@ def test_garbled_number_fails():
         model_bench.parse_figures("d_lead_ns = 1.0\n", ["d_lead_ns", "d_lag_ns"])
 
 
+# DECKS
+
+SOURCE_STEPPING_DECK = """diode from a resistor
+v1 a 0 1
+r1 a b 1k
+d1 b 0 dmod
+.model dmod d
+.options noopiter gminsteps=0
+.control
+op
+let vb = v(b)
+echo "code 7 fc_mhz $&vb"
+{extra}
+.endc
+.end
+"""
+
+
+def test_deck_notes_stay_out_of_the_figures(tmp_path):
+    text = model_bench.run_deck(str(tmp_path), "notes", SOURCE_STEPPING_DECK.format(extra=""))
+    assert "source stepping" not in text
+    assert "source stepping" in (tmp_path / "notes.err").read_text()
+    line = [row for row in text.splitlines() if row.startswith("code 7 fc_mhz ")]
+    assert len(line) == 1
+    # a diode from 1 V through 1 kOhm sits near 0.63 V
+    assert 0.5 < float(line[0].split()[-1]) < 0.75
+
+
+def test_deck_error_on_stderr_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.run_deck(str(tmp_path), "broken", SOURCE_STEPPING_DECK.format(extra="let x = v(nosuchnode)"))
+
+
 # MARGIN
 
 def test_margin_picks_the_worst_in_either_order():
