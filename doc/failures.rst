@@ -39,7 +39,7 @@ OTA and filter
   Every filter resistor went from 720 um to 714 um, which puts the final lag at 0.07 ns at tt, 0.63 ns at slow and -0.11 ns at fast (tune bench), with margins of 0.57, 0.44 and 0.37 ns in the model bench's transistor runs; 710 um had overshot, leaving tt's final code 13 on the edge (lag 0.65 ns against D of 0.65 ns).
   With 714 um, 5 of the 6 tt runs that make mismatch finished locked, the other being lag_offset's sample 2, 5 of 5 at slow, and 5 of 6 at fast in a run of the fast seeds on their own; seeds 6 to 10 at tt and 5 at slow were not run.
   The final code's place in the dead zone follows the code grid, which any change to the filter's bandwidth moves, so the dead zone's width against a code step and the offset (design review findings 7 and L2) remain the real limit.
-- The common-mode margin read 50 to 60 degrees from the sense node's response to the reference gate, but 34.7 (fast) to 42.5 (slow) with the loop broken at the loads' gates, since the pole at cmc of the feedback diode and the long loads sat near the 64 MHz crossover (stability bench).
+- The common-mode margin read 50 to 60 degrees from the sense node's response to the reference gate, but 34.7 (fast) to 42.5 (slow) with the loop broken at the loads' gates, since the pole that the feedback diode and the long loads put at cmc sat near the 64 MHz crossover (stability bench; a copy with them at a quarter of their gate area read 48.9 degrees at fast).
   The bench now breaks the loop at the loads' gates and at the sense gate, and a 5.1 kOhm divider between the sense and reference gates brings the crossover to 38 MHz and the worst margin to 62.4 degrees.
   A 5 kOhm resistor between cmc and the reference diode instead held the loads on with the outputs stuck high, and start-up failed at slow.
 

@@ -22,7 +22,7 @@ A dead-zone phase detector compares the squared filter output with the divider's
 Results
 -------
 
-The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 18, the clean-clone run of .ci/run on 2026-12-25 at commit 7a13f50, unless a cell names another run.
+The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 22, the clean-clone run of .ci/run on 2026-12-25 at commit 5a47382, unless a cell names another run.
 Every bench simulates the comparator and the detector from their drawn layouts: the detector as signoff extracts it, with capacitance, and the comparator from that extraction with each coupling capacitor under 0.2 fF moved to ground on both its nodes and identical parallel fingers merged (`make lumped`; 22 fF of 607 fF moved, 102 fingers in 7 instances).
 The filter, mux, bias and banks are not drawn and are simulated from their schematics.
 The last column gives CI run 1 (commit 7ac4a12), in which the comparator was still simulated from its schematic and the OTAs ran about 36 % above their stated currents, for comparison.
@@ -30,43 +30,44 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 
 | row | limit | tt | slow | fast | under mismatch (make mismatch, or the row's own samples) | comparator schematic, CI run 1 (tt / slow / fast) |
 |---|---|---|---|---|---|---|
-| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 9.94 | 9.80 | 10.34 | 9.74 to 9.95 / 9.77 to 10.01 / 10.11 to 10.35 (make mismatch and the seed 7 draw at fast, 2026-12-24) | 9.97 / 10.06 / 10.34 |
-| final code | | 13 | 10 | 16 | 13 to 14 / 9 to 10 / 16 to 17 | 13 / 9 / 16 |
-| last code change after reset (settle) | at most 28 reference cycles | 8.3 | 14.3 | 0 | at most 10.3 / 18.3 / 6.3 | 8.3 / 16.3 / 0 |
+| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 9.94 | 9.80 | 10.34 | 9.91 to 9.95 / 9.77 to 9.81 / 10.12 to 10.35 (make mismatch and the seed 7 draw at fast, 2026-12-25) | 9.97 / 10.06 / 10.34 |
+| final code | | 13 | 10 | 16 | 13 / 10 / 16 to 17 | 13 / 9 / 16 |
+| last code change after reset (settle) | at most 28 reference cycles | 8.3 | 14.3 | 0 | at most 10.3 / 16.3 / 6.3 | 8.3 / 16.3 / 0 |
 | changes in cycles 28 to 36 (quiet) | 0 | 0 | 0 | 0 | 0 in every run made | 0 / 0 / 0 |
 | locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | 10 of 10 / 5 of 5 / 5 of 5, and 6 of 6 in the seed 7 draw at fast (2026-12-25) | 1 / 1 / 1 |
-| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.18 ns | 0.37 ns | -0.83 ns | -0.35 to 0.84 / -0.51 to 0.54 / -0.83 to -0.19 ns | 0.59 / 0.32 / -0.46 ns |
+| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.18 ns | 0.38 ns | -0.83 ns | -0.25 to 0.44 / 0.29 to 0.66 / -0.86 to -0.19 ns | 0.59 / 0.32 / -0.46 ns |
 | tone at the filter output, peak differential | | 377 mV | 325 mV | 442 mV | |
 | power during tuning, analog blocks (power; power_analog, the budget of 7.5 mW) | at most 8 mW at tt | 6.02 mW | 5.00 mW | 7.17 mW | | 7.86 / 5.82 / 10.09 mW |
-| controller power during a tuning from reset (power_controller, the budget of 0.5 mW; CI run 20) | | 0.30 mW | | | | |
+| controller power during a tuning from reset (power_controller, the budget of 0.5 mW) | | 0.30 mW | | | | |
 | row 7, the two figures added | at most 8 mW at tt | 6.32 mW | | | | |
 | D between the detector inputs, judged at the controller's capture flop (dead_zone_lead, dead_zone_lag; model bench's deadzone runs at the corners) | 0.65 to 1.20 ns at slow | 0.89 / 0.86 ns | 0.90 / 0.86 ns | 0.93 / 0.90 ns | 0.71 to 1.02 ns (40 samples each at -20 C and 85 C, slow; 0.99 to 1.16 ns in CI run 15, gate delays alone, at the detector's pin) | 1.00 to 1.14 ns (79 of 80 samples ran) |
 | comparator offset, sigma of 40 samples (comp_offset) | at most 3 mV at tt | | | | 1.55 mV at tt (1.70 in CI run 9, 2.24 in CI run 8) | 2.62 mV at tt; 2.64 and 3.11 mV at slow and fast (signoff sim) |
-| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | 0.02 to 0.29 ns (worst 0.292 ns, sample 1; 0.13 ns in CI run 15, 0.615 ns in CI run 8) | 0.26 ns |
+| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | 0.02 to 0.25 ns (worst 0.248 ns, sample 6) | 0.26 ns |
 | differential phase margin, worst OTA and code (pm_dm_*) | at least 60 deg | 65.3 | 67.3 | 62.6 | not run | worst 61.4 (fast) |
-| common-mode phase margin, worst OTA and code (pm_cm_*) | at least 45 deg | 55.3 | 60.2 | 49.9 | not run | worst 47.6 (fast) |
-| HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -92.4 | -94.8 | -86.4 | not run | worst -82.1 |
+| common-mode phase margin, loop broken at the loads' gates, worst OTA and code (pm_cm_*) | at least 45 deg | 65.2 | 66.0 | 62.4 | not run | 47.6 (fast), read from the reference gate and not comparable |
+| common-mode phase margin, loop broken at the sense gate, worst OTA and code (pm_cm_sense_*) | at least 45 deg | 78.0 | 76.0 | 76.1 | not run | |
+| HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -92.6 | -95.0 | -86.4 | not run | worst -82.1 |
 | output noise 1 kHz to 30 MHz, worst code (noise) | at most 300 uVrms | 228 | 199 | 266 | not run | worst 268 |
-| smallest switch overdrive (switch_overdrive) | at least 150 mV | 424 | 229 | 630 | not run | 426 / 228 / 633 |
-| smallest tail margin, every OTA tail and the squaring comparator's two (tail_margin) | at least 50 mV | 93.1 | 63.0 | 80.4 | not run | 201 / 37.5 / 381 |
+| smallest switch overdrive (switch_overdrive) | at least 150 mV | 422 | 225 | 631 | not run | 426 / 228 / 633 |
+| smallest tail margin, every OTA tail and the squaring comparator's two (tail_margin) | at least 50 mV | 93.1 | 59.7 | 80.4 | not run | 201 / 37.5 / 381 |
 | recovery from every OTA output at vdd (startup) | 1 | 1 | 1 | 1 | not run | 1 / 1 / 1 |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | | | | 0 |
 | closed-loop logic bench failures (logic_bench) | 0 | 0 | | | | |
 | model against transistors, final code (model_code) | at most 1 code | 0 (13 and 13) | 0 (10 and 10) | 0 (16 and 16) | | |
-| model against transistors, cut-off (model_cutoff) | at most 1 % | 0.014 % | 0.023 % | 0.011 % | | |
-| transistor run's margin to the nearer dead-zone edge at its final code | | 0.67 ns | 0.49 ns | 0.18 ns | |
+| model against transistors, cut-off (model_cutoff) | at most 1 % | 0.014 % | 0.022 % | 0.010 % | | |
+| transistor run's margin to the nearer dead-zone edge at its final code | | 0.67 ns | 0.48 ns | 0.17 ns | |
 | model sweep, starts landing within 3 % of 10 MHz (model_yield, stretch) | at least 99 % | 100 % | 99 % | **89 %** | | |
 | model sweep, starts for which row 2 holds | | 7.79 to 12.21 MHz | 7.67 to 12.03 MHz | 7.79 to 12.39 MHz | |
-| controller flow, worst setup and hold slack at its slow and fast corners (flow_setup, flow_hold; CI run 20) | at least 0 ns | 5.36 ns (slow) and 0.131 ns (fast) | | | | |
+| controller flow, worst setup and hold slack at its slow and fast corners (flow_setup, flow_hold) | at least 0 ns | 5.36 ns (slow) and 0.131 ns (fast) | | | | |
 | controller flow, detailed-route violations (flow_route) | 0 | 0 | | | | |
 
 The dead-zone, offset and lag rows run only at the corner their row names, with mismatch. The noise figure is an estimate from .noise on the filter alone (see Verification).
 The model rows come from the model bench, which runs its own block decks and a shortened tune deck at each corner (see Verification). The logic and flow rows have no analog corner.
-Row 7 counts the whole IP during tuning. The tune bench's figure leaves the controller out, because the controller runs in d_cosim, so the row is held as two project rows in signoff/hustune.toml: the analog blocks at most 7.5 mW (tune.power_mw) and the controller at most 0.5 mW (flow.power_mw). The flow bench simulates the routed controller in Icarus through a tuning from reset against the real-number model, and report_power with the typical library (1.2 V, 25 C) reads that switching activity: 0.30 mW (CI run 20; 0.29 mW before the kept-code rule), against 0.35 mW with the flow's default activity. The two figures of CI run 20 add to 6.32 mW.
-lag_offset is met with 0.29 ns at worst in CI run 18 (0.13 ns in CI run 15, 0.20 ns in CI run 9), where CI run 8 gave 0.615 ns. The detector's redesign added devices to the analog top, and ngspice draws mismatch device by device in netlist order, so the same seeds now draw other values; the rise of the worst sample has not been traced further. The OTA loads now run at a quarter of their former W/L on about the same gate area, so their gm is 0.29 of the input pair's at tt rather than 0.49, with the feedback diodes, tail and level shift resized to match, and the comparator's stages 2 and 3 run at L = 0.26 um, which brings comp_offset's sigma from 2.24 to 1.70 mV (Design failures, Whole loop under mismatch). The analog power rose by 0.43 mW at tt: the doubled feedback tails and level shifts draw about 0.20 mW by their currents, and the rest has not been split out by measurement; the comparators' longer stages are the remaining change. With the comparators' stages biased from ibias (Comparator, below) the analog power during tuning is 6.00 mW at tt, 4.97 at slow and 7.14 at fast, against 7.00, 5.48 and 8.77 in CI run 9.
+Row 7 counts the whole IP during tuning. The tune bench's figure leaves the controller out, because the controller runs in d_cosim, so the row is held as two project rows in signoff/hustune.toml: the analog blocks at most 7.5 mW (tune.power_mw) and the controller at most 0.5 mW (flow.power_mw). The flow bench simulates the routed controller in Icarus through a tuning from reset against the real-number model, and report_power with the typical library (1.2 V, 25 C) reads that switching activity: 0.30 mW, against 0.35 mW with the flow's default activity. The two figures add to 6.32 mW.
+lag_offset is met with 0.25 ns at worst. ngspice draws mismatch device by device in netlist order, so a change that adds devices ahead of the comparators, such as the divider in each OTA, makes the same seeds draw other values. The OTA loads now run at a quarter of their former W/L on about the same gate area, so their gm is 0.29 of the input pair's at tt rather than 0.49, with the feedback diodes, tail and level shift resized to match, and the comparator's stages 2 and 3 run at L = 0.26 um, which brings comp_offset's sigma from 2.24 to 1.70 mV (Design failures, Whole loop under mismatch). The analog power rose by 0.43 mW at tt: the doubled feedback tails and level shifts draw about 0.20 mW by their currents, and the rest has not been split out by measurement; the comparators' longer stages are the remaining change. With the comparators' stages biased from ibias (Comparator, below) the analog power during tuning is 6.00 mW at tt, 4.97 at slow and 7.14 at fast, against 7.00, 5.48 and 8.77 in CI run 9.
 The model sweep's yield misses its stretch row because the loop's lock point does not sit on 10 MHz at every corner (design review finding 23), so starts that need counts up land near the upper edge of the dead zone.
 
-The retarget rows run the tune bench at tt with other clocks, where the loop must move the code (CI run 18):
+The retarget rows run the tune bench at tt with other clocks, where the loop must move the code:
 
 | clock | target | cut-off | error (limit 4 %) | final code |
 |---|---|---|---|---|
@@ -81,8 +82,8 @@ With the current-starved detector (design review finding L2) D is about 0.9 ns a
 
 | cell | configuration | size | DRC | LVS | own rows |
 |---|---|---|---|---|---|
-| detector | signoff/hustune_pd.toml | 84.6 x 9.0 um, 87 MOS | 0 errors | match | D judged at the capture flop, extracted, lagging / leading side: 0.85 / 0.88 ns at tt, 0.85 / 0.88 ns at slow, 0.89 / 0.92 ns at fast, 0.80 / 0.83 ns at slow and 85 C (0.65 to 1.20; CI run 18) |
-| comparator | signoff/hustune_comp.toml | 298.8 x 24.4 um, 136 MOS (two of them dummies), 72 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 0.76 / 0.77 / 0.69 ns at tt / slow / fast against 0.5 ns (out of reach after four attempts); supply current at tt 168 uA with the inputs equal and 182 uA 100 mV apart, against 0.3 mA (CI run 15) |
+| detector | signoff/hustune_pd.toml | 84.6 x 9.0 um, 87 MOS | 0 errors | match | D judged at the capture flop, extracted, lagging / leading side: 0.85 / 0.88 ns at tt, 0.85 / 0.88 ns at slow, 0.89 / 0.92 ns at fast, 0.80 / 0.83 ns at slow and 85 C (0.65 to 1.20; CI run 22) |
+| comparator | signoff/hustune_comp.toml | 298.8 x 24.4 um, 136 MOS (two of them dummies), 72 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 0.76 / 0.77 / 0.69 ns at tt / slow / fast against 0.5 ns (out of reach after four attempts); supply current at tt 168 uA with the inputs equal and 182 uA 100 mV apart, against 0.3 mA (CI run 22) |
 
 The detector's clock paths are current-starved: each charges its delay node from a 10 uA copy of ibias (the bias block's fourth output) into a 6 fF PMOS capacitor, and the reset path's delay is a minimum-length inverter loaded by two NMOS gates, which tracks the gate stages left in the clock path (design review finding L2; Design failures, Comparator and detector). The detector's configuration ends SIGNOFF PASS with its two planted faults caught; the comparator's ends SIGNOFF OPEN on its skew row, whose four attempts are recorded in doc/attempts/.
 
@@ -206,6 +207,8 @@ Most of the misses of the 3 % band are starts that stop near the upper edge of t
 | CI run 18 | 7a13f50 | 1552 s | 155 min | the dead-zone bench's sine crossing at 8 ns rather than 15 ns; green; the machine to itself |
 | CI run 19 | ab085e5 | 1491 s | 147 min | the same circuits and benches as run 18, with documents, plots and one comment changed; the same verdicts; the machine to itself |
 | CI run 20 | e094bef | 1355 s | 133 min | the controller's kept-code rule on a re-tune; the same verdicts, every analog row's figure as in run 18, the controller's flow figures as in the controller rows above; the machine to itself |
+| CI run 21 | 627b180 | 2287 s | 234 min | the common-mode divider in each OTA and the stability bench's broken common-mode loops; red: the model bench at tt lost a figure line to an ngspice note written into the middle of it; the machine to itself |
+| CI run 22 | 5a47382 | 2629 s | 280 min | the model bench's ngspice notes in a file of their own; green; the machine to itself, but slower than in runs 18 to 20 (below) |
 
 The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
 On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI runs 4 and 5 ended with the same verdicts as run 3; at 168 CPU-minutes, run 5 would take about 85 to 90 minutes on 2 cores by the same count.
@@ -219,6 +222,7 @@ CI run 13, with only the order of the tune post script's schedule checks changed
 CI run 14 carried the comparator biased from ibias (Comparator, above) and ended with the same verdicts (hustune SIGNOFF PASS with 32 of 32 rows, both faults caught; hustune_comp OPEN on comp_sine_skew alone; hustune_pd PASS), but took 2333 s and 240 user CPU-minutes, over the aim of 170: by the run folders' times the dead-zone rows took 72 minutes and the tune runs 79, since each of the drawn comparator's 8 um fingers was a model instance of its own (Design failures, Bench cost).
 CI run 15, with identical parallel fingers merged into one instance with m in the simulated netlist, ended with the same verdicts and the figures of the tables above in 1454 s and 144 user CPU-minutes (0.7 of system time), about 72 minutes on 2 cores by the same count; its tune figures at the three corners equal those of signoff sim runs of the tune bench on the unmerged netlist to the printed digit.
 CI run 18 carried the current-starved detector and ended SIGNOFF PASS for hustune (all rows met; the stretch row model_yield printed, 89 % at fast), OPEN for hustune_comp on comp_sine_skew alone and PASS for hustune_pd with both of its faults caught, in 1552 s and 155 user CPU-minutes (0.8 of system time), about 78 minutes on 2 cores by the same count. Its dead-zone rows took about 35 minutes by the sum of their run folders' times, against 43 in CI run 17 and 74 in CI run 16; its five tune runs took 53 and the model bench 24.
+CI run 22 ended SIGNOFF PASS for hustune (35 of 35 rows met, both planted faults caught), OPEN for hustune_comp on comp_sine_skew alone and PASS for hustune_pd, in 2629 s and 280 user CPU-minutes (1.4 of system time), over the aim of 170. The machine was slower than in the runs before it: the dead-zone rows, whose decks this work did not change, took 72 CPU-minutes by their run folders against 35 in CI run 18, and one of their decks took 30 s of user time alone on the same machine against 54 s inside the run. Scaled by the dead-zone rows' ratio, the run comes to about 136 CPU-minutes on the machine of CI run 18, which has not been measured. Most of the rest is the stability bench's broken common-mode loops: its deck at tt took 71 s of user time against 33 s before, alone and one after the other (57 operating points and ac sweeps against 30), and the fault miller_half repeats it at each corner.
 
 Open items are listed in signoff/pending, which CI prints: the comparator's sine-to-edge skew misses its 0.5 ns after four attempts, and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
 
@@ -248,7 +252,7 @@ Using it
 --------
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides the kit, ngspice 45 with OSDI, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its ihp-sg13g2 platform (in $FLOW_HOME), Python 3 with numpy and scipy, and make. The datasheet's plots also need matplotlib.
-Only a run whose last line reads SIGNOFF PASS is signed off. In CI run 18 signoff/hustune.toml and signoff/hustune_pd.toml end with SIGNOFF PASS, and signoff/hustune_comp.toml ends with SIGNOFF OPEN until its skew row in signoff/pending is closed. The whole channel is not signed off while signoff/pending lists items: the lock of every make mismatch run and the two crossings of transistors against passives are judged by make mismatch and make crossings, which signoff run does not run.
+Only a run whose last line reads SIGNOFF PASS is signed off. In CI run 22 signoff/hustune.toml and signoff/hustune_pd.toml end with SIGNOFF PASS, and signoff/hustune_comp.toml ends with SIGNOFF OPEN until its skew row in signoff/pending is closed. The whole channel is not signed off while signoff/pending lists items: the lock of every make mismatch run and the two crossings of transistors against passives are judged by make mismatch and make crossings, which signoff run does not run.
 
 The whole channel tuning itself at the typical corner, printing the final code (code_final), the cut-off (fc_mhz) and the settle time (settle_cycles) among the tune bench's figures:
 
