@@ -79,7 +79,7 @@ Min, typ and max are over the three corners. Columns for mismatch and crossings 
 
 Row 7 limits the power during tuning at tt to 8 mW, for the whole IP. It is held as two budgets: the analog blocks draw 6.02 mW (at most 7.5) and the controller 0.30 mW (at most 0.5), 6.32 mW in all.
 
-The loop stops at the first code whose lag lies inside the dead zone, so where the final code lies in the dead zone follows the code grid. In the nominal tune runs the final lag is 0.18 ns at tt, 0.37 ns at slow and -0.83 ns at fast, against a D of about 0.9 ns at every corner, which the detector's current-starved clock paths set. The offset path splits the lags of rising and falling crossings under mismatch (lag_offset's worst sample, 0.25 ns a side, at tt). In make mismatch and a second draw at fast every run locks, and no re-tune makes a count (2026-12-25).
+The loop stops at the first code whose lag lies inside the dead zone, so where the final code lies in the dead zone follows the code grid. In the nominal tune runs the final lag is 0.18 ns at tt, 0.38 ns at slow and -0.83 ns at fast, against a D of about 0.9 ns at every corner, which the detector's current-starved clock paths set. The offset path splits the lags of rising and falling crossings under mismatch (lag_offset's worst sample, 0.25 ns a side, at tt). In make mismatch and a second draw at fast every run locks, and no re-tune makes a count (2026-12-25).
 
 ## Plots
 
