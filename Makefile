@@ -80,9 +80,10 @@ tune: cosim
 JOBS     ?= $(shell nproc)
 SWEEPS   := sweeps/sweeps.toml
 CROSSING := slow,fast_hot_low,slow_fast_passives,fast_slow_passives
+SUPPLY   := typical_low_cold,typical_low_hot,typical_high_cold,typical_high_hot,slow_low_hot,slow_high_cold,slow_high_hot,fast_low_cold,fast_high_cold,fast_hot_low
 FIGURES  := ^(code_final|fc_mhz|lag_ns|locked|settle_cycles|retune_counts|d_lead_ns|d_lag_ns|offset_mv|offset_shift_ns|[a-z_]+_deg|tail_margin_mv|sw_overdrive_mv|recovered) =
 
-.PHONY: mismatch mismatch-tt mismatch-ends mismatch-draw crossings crossing-blocks crossing-tune
+.PHONY: mismatch mismatch-tt mismatch-ends mismatch-draw crossings crossing-blocks crossing-tune crossing-supply
 
 mismatch: mismatch-tt mismatch-ends
 	grep -E "$(FIGURES)" $(BUILD)/sweeps/mismatch_*/spec/tune/*/run.log
@@ -99,7 +100,7 @@ SEED ?= 7
 mismatch-draw: cosim
 	signoff sim $(SWEEPS) tune --corner fast --samples 6 --seed $(SEED) -j $(JOBS) --out $(BUILD)/sweeps/mismatch_fast_seed$(SEED)
 
-crossings: crossing-blocks crossing-tune
+crossings: crossing-blocks crossing-tune crossing-supply
 	grep -E "$(FIGURES)" $(BUILD)/sweeps/crossing_*/spec/*/*/run.log
 
 crossing-blocks:
@@ -107,6 +108,11 @@ crossing-blocks:
 
 crossing-tune: cosim
 	signoff sim $(SWEEPS) tune --corner slow_fast_passives,fast_slow_passives -j $(JOBS) --out $(BUILD)/sweeps/crossing_tune
+
+# the tune bench at both supply ends and both temperature ends of tt, ss and ff, each with its
+# corner's passives; the nominal runs of make mismatch at slow and fast are the other two
+crossing-supply: cosim
+	signoff sim $(SWEEPS) tune --corner $(SUPPLY) -j $(JOBS) --out $(BUILD)/sweeps/crossing_supply
 
 # MODEL SWEEPS
 # model-runs runs the model bench at the three corners; model-sweep runs 601 starts from 7 to
