@@ -29,7 +29,7 @@ xm1 x1n inp tail tail sg13_lv_pmos w=120u l=0.5u ng=12 as={120u*0.3u} ad={120u*0
 xm2 x1p inn tail tail sg13_lv_pmos w=120u l=0.5u ng=12 as={120u*0.3u} ad={120u*0.3u} ps={2*(120u+0.3u)} pd={2*(120u+0.3u)}
 * The loads set most of the filter's offset. At L = 2 um and W/L = 1.75 their gm is 0.29 of the
 * pair's at tt (0.49 at 6u/1u) on 7 um2 against 6, so the feedback pole keeps about its gate area.
-xm3 x1n cmc vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}   ; 39 uA, Vds 0.51 V against Vdsat 0.31 V at tt, 0.45 against 0.37 at fast
+xm3 x1n cmc vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}   ; 39 uA, Vds 0.51 V against Vdsat 0.31 V at tt, 0.47 against 0.39 at fast
 xm4 x1p cmc vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}
 * Start-up bleed. With the outputs stuck high the pair is cut off and the feedback turns the loads off,
 * so this current lifts the second-stage gates and pulls the outputs down.
@@ -39,7 +39,7 @@ xma2 x1p ibias vdd vdd sg13_lv_pmos w=9.6u l=0.5u as={9.6u*0.3u} ad={9.6u*0.3u} 
 * OUTPUT STAGE
 xm5 outp x1n vss vss sg13_lv_nmos w={8u*drive} l=0.3u ng={2*drive} as={8u*drive*0.3u} ad={8u*drive*0.3u} ps={2*(8u*drive+0.3u)} pd={2*(8u*drive+0.3u)}
 xm6 outn x1p vss vss sg13_lv_nmos w={8u*drive} l=0.3u ng={2*drive} as={8u*drive*0.3u} ad={8u*drive*0.3u} ps={2*(8u*drive+0.3u)} pd={2*(8u*drive+0.3u)}
-xm7 outp ph vdd vdd sg13_lv_pmos w={30u*drive} l=0.5u ng={6*drive} as={30u*drive*0.3u} ad={30u*drive*0.3u} ps={2*(30u*drive+0.3u)} pd={2*(30u*drive+0.3u)}   ; 161 uA per drive step at tt, 149 at slow, 175 at fast
+xm7 outp ph vdd vdd sg13_lv_pmos w={30u*drive} l=0.5u ng={6*drive} as={30u*drive*0.3u} ad={30u*drive*0.3u} ps={2*(30u*drive+0.3u)} pd={2*(30u*drive+0.3u)}   ; 160 uA per drive step at tt, 136 at slow, 194 at fast
 xm8 outn ph vdd vdd sg13_lv_pmos w={30u*drive} l=0.5u ng={6*drive} as={30u*drive*0.3u} ad={30u*drive*0.3u} ps={2*(30u*drive+0.3u)} pd={2*(30u*drive+0.3u)}
 
 * COMPENSATION
@@ -81,7 +81,7 @@ xcrn vcm cmref cap_cmim w=9u l=9u
 
 * FEEDBACK AMPLIFIER
 xmct ctail ibias vdd vdd sg13_lv_pmos w=192u l=0.5u ng=24 as={192u*0.3u} ad={192u*0.3u} ps={2*(192u+0.3u)} pd={2*(192u+0.3u)}   ; 80 uA at tt, so each diode matches a load 1:1
-xmc1 cmc cms ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}   ; 40 uA, Vsd 0.19 V against Vdsat 0.17 V at fast, its tightest corner
+xmc1 cmc cms ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}   ; 40 uA at tt; 49 uA at fast, with Vsd 0.16 V against Vdsat 0.18 V, just in triode
 xmc2 cmr cmref ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}
 xmd1 cmc cmc vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}   ; the loads' size at 40 uA, cmc at 0.59 V at tt
 xmd2 cmr cmr vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}
@@ -91,6 +91,6 @@ xmd2 cmr cmr vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={
 * error. The loop then crosses over at 38 MHz at fast rather than 64, below the pole that the loads'
 * long gates put at cmc, and the loads keep their gate area for offset. It carries no current at
 * balance, but the pair's own imbalance now reaches the outputs three times over: their common mode
-* sits 3.2 mV above vcm at tt, 5.0 mV at slow and 0.6 mV below it at fast.
+* sits 3.3 mV above vcm at tt, 4.7 mV at slow and 1.4 mV below it at fast.
 xra cms cmref vss rsil w=0.5u l=364u   ; 5.1 kOhm, the two sense resistors in parallel
 .ends hustune_ota_cmfb
