@@ -8,15 +8,15 @@ xmfbc ibg ibias ibs vdd sg13_lv_pmos w=24u l=1u ng=3 as={24u*0.3u} ad={24u*0.3u}
 xrfb ibg ibias vss rsil w=0.5u l=1000u
 xmfm nms ibg vdd vdd sg13_lv_pmos w=24u l=1u ng=3 as={24u*0.3u} ad={24u*0.3u} ps={2*(24u+0.3u)} pd={2*(24u+0.3u)}
 xmfmc nbc ibias nms vdd sg13_lv_pmos w=24u l=1u ng=3 as={24u*0.3u} ad={24u*0.3u} ps={2*(24u+0.3u)} pd={2*(24u+0.3u)}
-xrfn nbc nbias vss rsil w=0.5u l=3000u   ; 0.42 V, so that the weak-inversion sinks keep their Vds at fast
+xrfn nbc nbias vss rsil w=0.5u l=3000u   ; about 0.41 V, so that the weak-inversion sinks keep their Vds at fast
 xmfnc nbias nbc nns vss sg13_lv_nmos w=4u l=1u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
-xmfn nns nbias vss vss sg13_lv_nmos w=40u l=1u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}   ; weak inversion at 10 uA
+xmfn nns nbias vss vss sg13_lv_nmos w=40u l=1u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}   ; gm / Id of 25 /V at 10 uA
 * Each OTA's sink is eight times as wide as xmfn over an rsil source resistor, so it carries the
 * two gates' Vgs difference over that resistor, and the OTAs' weak-inversion gm follows 1 / R of
 * rsil as the leads of the banks do.
 xmf1c ib1 nbc n1s vss sg13_lv_nmos w=4u l=1u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
 xmf1 n1s nbias n1r vss sg13_lv_nmos w=320u l=1u ng=32 as={320u*0.3u} ad={320u*0.3u} ps={2*(320u+0.3u)} pd={2*(320u+0.3u)}
-xrf1 n1r vss vss rsil w=1u l=940u   ; 10.2 uA to each OTA at tt, 9.0 at slow, 11.7 at fast
+xrf1 n1r vss vss rsil w=1u l=940u   ; 6.5 kOhm; 10.2 uA to each OTA at tt, 9.1 at slow, 11.8 at fast
 xmf2c ib2 nbc n2s vss sg13_lv_nmos w=4u l=1u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
 xmf2 n2s nbias n2r vss sg13_lv_nmos w=320u l=1u ng=32 as={320u*0.3u} ad={320u*0.3u} ps={2*(320u+0.3u)} pd={2*(320u+0.3u)}
 xrf2 n2r vss vss rsil w=1u l=940u

@@ -59,9 +59,11 @@ xcsn outn cms cap_cmim w=9u l=9u
 
 * LEVEL SHIFT
 * Equal sinks at the sense node and at the reference gate (xmlr, in the feedback amplifier) lower
-* both feedback gates by 64 mV, which gives the feedback tail as much more Vds. The reference
-* repeats the sense network, so the output common mode stays at vcm.
-xmls cms nb vss vss sg13_lv_nmos w=4u l=1u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}   ; 13.2 uA at tt, for the feedback pair's larger Vsg at 40 uA
+* both feedback gates by 74 mV, which gives the feedback tail as much more Vds. The reference
+* repeats the sense network, so the output common mode stays at vcm. The shift is sized for the
+* feedback tail at ss with fast passives when cold, and at fast it leaves the feedback pair in
+* triode, where the common-mode loop still keeps 62 degrees of margin.
+xmls cms nb vss vss sg13_lv_nmos w=4.6u l=1u as={4.6u*0.3u} ad={4.6u*0.3u} ps={2*(4.6u+0.3u)} pd={2*(4.6u+0.3u)}   ; 15.7 uA at tt, for the feedback pair's larger Vsg at 40 uA
 
 * WIRE LOADS (estimated)
 cw1 x1n vss 3f
@@ -73,7 +75,7 @@ cw4 outn vss 5f
 .subckt hustune_ota_cmfb cms cmc vcm nb ibias vdd vss
 
 * REFERENCE GATE
-xmlr cmref nb vss vss sg13_lv_nmos w=4u l=1u as={4u*0.3u} ad={4u*0.3u} ps={2*(4u+0.3u)} pd={2*(4u+0.3u)}
+xmlr cmref nb vss vss sg13_lv_nmos w=4.6u l=1u as={4.6u*0.3u} ad={4.6u*0.3u} ps={2*(4.6u+0.3u)} pd={2*(4.6u+0.3u)}
 xrrp vcm cmref vss rsil w=0.5u l=727u
 xrrn vcm cmref vss rsil w=0.5u l=727u
 xcrp vcm cmref cap_cmim w=9u l=9u
@@ -81,7 +83,7 @@ xcrn vcm cmref cap_cmim w=9u l=9u
 
 * FEEDBACK AMPLIFIER
 xmct ctail ibias vdd vdd sg13_lv_pmos w=192u l=0.5u ng=24 as={192u*0.3u} ad={192u*0.3u} ps={2*(192u+0.3u)} pd={2*(192u+0.3u)}   ; 80 uA at tt, so each diode matches a load 1:1
-xmc1 cmc cms ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}   ; 40 uA at tt; 49 uA at fast, with Vsd 0.16 V against Vdsat 0.18 V, just in triode
+xmc1 cmc cms ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}   ; 40 uA at tt; 49 uA at fast, with Vsd 0.15 V against Vdsat 0.18 V, in triode
 xmc2 cmr cmref ctail ctail sg13_lv_pmos w=40u l=0.5u ng=4 as={40u*0.3u} ad={40u*0.3u} ps={2*(40u+0.3u)} pd={2*(40u+0.3u)}
 xmd1 cmc cmc vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}   ; the loads' size at 40 uA, cmc at 0.59 V at tt
 xmd2 cmr cmr vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={2*(3.5u+0.3u)} pd={2*(3.5u+0.3u)}
@@ -91,6 +93,6 @@ xmd2 cmr cmr vss vss sg13_lv_nmos w=3.5u l=2u as={3.5u*0.3u} ad={3.5u*0.3u} ps={
 * error. The loop then crosses over at 38 MHz at fast rather than 64, below the pole that the loads'
 * long gates put at cmc, and the loads keep their gate area for offset. It carries no current at
 * balance, but the pair's own imbalance now reaches the outputs three times over: their common mode
-* sits 3.3 mV above vcm at tt, 4.7 mV at slow and 1.4 mV below it at fast.
+* sits 4.4 mV above vcm at tt, 6.9 mV at slow and 0.7 mV below it at fast.
 xra cms cmref vss rsil w=0.5u l=364u   ; 5.1 kOhm, the two sense resistors in parallel
 .ends hustune_ota_cmfb
