@@ -143,6 +143,11 @@ Where the covering run belongs to work that is not built yet, the row says so.
      - high
      - 5.1 kOhm divider between the sense and reference gates.
      - Stability bench broken at the loads' and sense gates; make crossings.
+   * - 26
+     - Row 1 missed at ss, 1.32 V, -20 C (9.58 MHz): OTA gm followed 1 / T, the leads R C, so the lock point spread 3.8 %.
+     - high
+     - OTA sinks carry a Vgs difference over rsil (finding N2).
+     - tuned_slow_high_supply; make crossing-supply.
    * - L2
      - D was pure gate delay: each clock path was three long-channel inverters and the detector had no bias input. D was 1.07, 0.65 and 0.47 ns at slow, tt and fast, and at fast no code was quiet for both polarities under offset, so make mismatch left 3 of 6 fast runs unlocked and a second seed draw at fast 3 of its first 4.
      - high

@@ -42,6 +42,9 @@ OTA and filter
 - The common-mode margin read 50 to 60 degrees from the sense node's response to the reference gate, but 34.7 (fast) to 42.5 (slow) with the loop broken at the loads' gates, since the pole that the feedback diode and the long loads put at cmc sat near the 64 MHz crossover (stability bench; a copy with them at a quarter of their gate area read 48.9 degrees at fast).
   The bench now breaks the loop at the loads' gates and at the sense gate, and a 5.1 kOhm divider between the sense and reference gates brings the crossover to 38 MHz and the worst margin to 62.4 degrees.
   A 5 kOhm resistor between cmc and the reference diode instead held the loads on with the outputs stuck high, and start-up failed at slow.
+- The tuned cut-off fell to 9.58 MHz (code 11, 4.2 % low) at ss, 1.32 V, -20 C, because the lock point spread over 9.83 to 10.21 MHz across the crossings: the OTAs' weak-inversion gm followed ibias / T while the leads follow R C of rsil.
+  Each OTA's sink now carries the Vgs difference of a 1:8 pair over rsil, so gm follows 1 / R; the lock point spans 9.89 to 10.08 MHz and that crossing tunes to 9.82 MHz (make crossing-supply).
+- With that bias the feedback tail kept 49.1 mV beyond saturation at ss, 1.08 V, -20 C with bcs passives, where each OTA takes 10.9 uA; a level shift 15 % larger gives it 55.3 mV and leaves the feedback pair 28 mV into triode at fast.
 
 Controller and mux
 ------------------
