@@ -7,9 +7,8 @@ hustune filter stability: loop gain of every OTA inside the filter, and the 135-
 vdd vdd 0 {vdd}
 vcm vcm 0 0.45
 rcm vcm vcmf 10
-ib1 ib1 0 10u
-ib2 ib2 0 10u
-ib3 ib3 0 10u
+ibp ibp 0 10u
+xfbias ibp ib1 ib2 ib3 vdd 0 hustune_filter_bias
 ibf ibf 0 10u
 vsel sel 0 0
 vb0 b0 0 0
@@ -27,8 +26,8 @@ vsp sp 0 dc 0.45
 vsn sn 0 dc 0.45
 rsp sp inp 100
 rsn sn inn 100
-xrip inp sip 0 rsil w=1u l=714u
-xrin inn sin 0 rsil w=1u l=714u
+xrip inp sip 0 rsil w=1u l=712.6u
+xrin inn sin 0 rsil w=1u l=712.6u
 xsspn sip vdd a1p 0 sg13_lv_nmos w=48u l=0.5u ng=4 as={48u*0.3u} ad={48u*0.3u} ps={2*(48u+0.3u)} pd={2*(48u+0.3u)}
 xsspp sip 0 a1p vdd sg13_lv_pmos w=24u l=0.5u ng=2 as={24u*0.3u} ad={24u*0.3u} ps={2*(24u+0.3u)} pd={2*(24u+0.3u)}
 xssnn sin vdd a1n 0 sg13_lv_nmos w=48u l=0.5u ng=4 as={48u*0.3u} ad={48u*0.3u} ps={2*(48u+0.3u)} pd={2*(48u+0.3u)}
@@ -50,15 +49,15 @@ vi1p o1p q1p dc 0 ac 0
 vi1n o1n q1n dc 0 ac 0
 ii1p 0 o1p dc 0 ac 0
 ii1n 0 o1n dc 0 ac 0
-xrf1p o1n a1p 0 rsil w=1u l=714u
-xrf1n o1p a1n 0 rsil w=1u l=714u
+xrf1p o1n a1p 0 rsil w=1u l=712.6u
+xrf1n o1p a1n 0 rsil w=1u l=712.6u
 xbk1p o1n a1p b0 b1 b2 b3 b4 vdd 0 hustune_bank
 xbk1n o1p a1n b0 b1 b2 b3 b4 vdd 0 hustune_bank
 
-xri2p o1p a2p 0 rsil w=1u l=714u
-xri2n o1n a2n 0 rsil w=1u l=714u
-xrb2p o3n a2p 0 rsil w=1u l=714u
-xrb2n o3p a2n 0 rsil w=1u l=714u
+xri2p o1p a2p 0 rsil w=1u l=712.6u
+xri2n o1n a2n 0 rsil w=1u l=712.6u
+xrb2p o3n a2p 0 rsil w=1u l=712.6u
+xrb2n o3p a2n 0 rsil w=1u l=712.6u
 xcore2 a2p a2n q2p q2n og2 qs2 nb2 ib2 vdd 0 hustune_ota_core drive=3
 vg2 og2 qg2 dc 0 ac 0
 ig2 0 og2 dc 0 ac 0
@@ -69,13 +68,13 @@ vi2p o2p q2p dc 0 ac 0
 vi2n o2n q2n dc 0 ac 0
 ii2p 0 o2p dc 0 ac 0
 ii2n 0 o2n dc 0 ac 0
-xrq2p o2n a2p 0 rsil w=1u l=714u
-xrq2n o2p a2n 0 rsil w=1u l=714u
+xrq2p o2n a2p 0 rsil w=1u l=712.6u
+xrq2n o2p a2n 0 rsil w=1u l=712.6u
 xbk2p o2n a2p b0 b1 b2 b3 b4 vdd 0 hustune_bank
 xbk2n o2p a2n b0 b1 b2 b3 b4 vdd 0 hustune_bank
 
-xri3p o2p a3p 0 rsil w=1u l=714u
-xri3n o2n a3n 0 rsil w=1u l=714u
+xri3p o2p a3p 0 rsil w=1u l=712.6u
+xri3n o2n a3n 0 rsil w=1u l=712.6u
 xcore3 a3p a3n q3p q3n og3 qs3 nb3 ib3 vdd 0 hustune_ota_core drive=5
 vg3 og3 qg3 dc 0 ac 0
 ig3 0 og3 dc 0 ac 0
