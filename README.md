@@ -22,7 +22,7 @@ A dead-zone phase detector compares the squared filter output with the divider's
 Results
 -------
 
-The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 22, the clean-clone run of .ci/run on 2026-12-25 at commit 5a47382, unless a cell names another run.
+The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 24, the clean-clone run of .ci/run on 2026-12-25 at commit 35e3c9f, unless a cell names another run.
 Every bench simulates the comparator and the detector from their drawn layouts: the detector as signoff extracts it, with capacitance, and the comparator from that extraction with each coupling capacitor under 0.2 fF moved to ground on both its nodes and identical parallel fingers merged (`make lumped`; 22 fF of 607 fF moved, 102 fingers in 7 instances).
 The filter, mux, bias and banks are not drawn and are simulated from their schematics.
 The last column gives CI run 1 (commit 7ac4a12), in which the comparator was still simulated from its schematic and the OTAs ran about 36 % above their stated currents, for comparison.
@@ -30,53 +30,51 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 
 | row | limit | tt | slow | fast | under mismatch (make mismatch, or the row's own samples) | comparator schematic, CI run 1 (tt / slow / fast) |
 |---|---|---|---|---|---|---|
-| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 9.94 | 9.80 | 10.34 | 9.91 to 9.95 / 9.77 to 9.81 / 10.12 to 10.35 (make mismatch and the seed 7 draw at fast, 2026-12-25) | 9.97 / 10.06 / 10.34 |
-| final code | | 13 | 10 | 16 | 13 / 10 / 16 to 17 | 13 / 9 / 16 |
-| last code change after reset (settle) | at most 28 reference cycles | 8.3 | 14.3 | 0 | at most 10.3 / 16.3 / 6.3 | 8.3 / 16.3 / 0 |
+| cut-off after tuning (tuned_typical, cutoff) | 9.6 to 10.4 MHz | 9.96 | 9.85 | 10.12 | 9.93 to 9.95 / 9.82 to 10.03 / 10.10 to 10.11 (make mismatch and the seed 7 draw at fast, 2026-12-25, before the resistors' change) | 9.97 / 10.06 / 10.34 |
+| cut-off after tuning at the slow corner with the supply at 1.32 V (tuned_slow_high_supply) | 9.6 to 10.4 MHz | | 9.83 | | | |
+| final code | | 13 | 10 | 17 | 13 / 9 to 10 / 17 | 13 / 9 / 16 |
+| last code change after reset (settle) | at most 28 reference cycles | 8.3 | 14.3 | 4.3 | at most 10.3 / 18.3 / 4.3 | 8.3 / 16.3 / 0 |
 | changes in cycles 28 to 36 (quiet) | 0 | 0 | 0 | 0 | 0 in every run made | 0 / 0 / 0 |
-| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | 10 of 10 / 5 of 5 / 5 of 5, and 6 of 6 in the seed 7 draw at fast (2026-12-25) | 1 / 1 / 1 |
-| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.18 ns | 0.38 ns | -0.83 ns | -0.25 to 0.44 / 0.29 to 0.66 / -0.86 to -0.19 ns | 0.59 / 0.32 / -0.46 ns |
-| tone at the filter output, peak differential | | 377 mV | 325 mV | 442 mV | |
-| power during tuning, analog blocks (power; power_analog, the budget of 7.5 mW) | at most 8 mW at tt | 6.02 mW | 5.00 mW | 7.17 mW | | 7.86 / 5.82 / 10.09 mW |
+| locked (done, code held, lag within 1.2 ns, quiet re-tune) | 1 | 1 | 1 | 1 | 10 of 10 / 5 of 5 / 5 of 5, and 6 of 6 in the seed 7 draw at fast | 1 / 1 / 1 |
+| worst lag between the squared output and the reference, last 8 cycles | within 1.2 ns | 0.13 ns | 0.64 ns | -0.49 ns | 0.17 to 0.45 / -0.75 to 0.81 / -0.83 to -0.41 ns | 0.59 / 0.32 / -0.46 ns |
+| tone at the filter output, peak differential | | 378 mV | 327 mV | 427 mV | |
+| power during tuning, analog blocks (power; power_analog, the budget of 7.5 mW) | at most 8 mW at tt | 5.99 mW | 4.59 mW | 7.87 mW | | 7.86 / 5.82 / 10.09 mW |
 | controller power during a tuning from reset (power_controller, the budget of 0.5 mW) | | 0.30 mW | | | | |
-| row 7, the two figures added | at most 8 mW at tt | 6.32 mW | | | | |
+| row 7, the two figures added | at most 8 mW at tt | 6.29 mW | | | | |
 | D between the detector inputs, judged at the controller's capture flop (dead_zone_lead, dead_zone_lag; model bench's deadzone runs at the corners) | 0.65 to 1.20 ns at slow | 0.89 / 0.86 ns | 0.90 / 0.86 ns | 0.93 / 0.90 ns | 0.71 to 1.02 ns (40 samples each at -20 C and 85 C, slow; 0.99 to 1.16 ns in CI run 15, gate delays alone, at the detector's pin) | 1.00 to 1.14 ns (79 of 80 samples ran) |
 | comparator offset, sigma of 40 samples (comp_offset) | at most 3 mV at tt | | | | 1.55 mV at tt (1.70 in CI run 9, 2.24 in CI run 8) | 2.62 mV at tt; 2.64 and 3.11 mV at slow and fast (signoff sim) |
-| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | 0.02 to 0.25 ns (worst 0.248 ns, sample 6) | 0.26 ns |
-| differential phase margin, worst OTA and code (pm_dm_*) | at least 60 deg | 65.3 | 67.3 | 62.6 | not run | worst 61.4 (fast) |
-| common-mode phase margin, loop broken at the loads' gates, worst OTA and code (pm_cm_*) | at least 45 deg | 65.2 | 66.0 | 62.4 | not run | 47.6 (fast), read from the reference gate and not comparable |
-| common-mode phase margin, loop broken at the sense gate, worst OTA and code (pm_cm_sense_*) | at least 45 deg | 78.0 | 76.0 | 76.1 | not run | |
-| HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -92.6 | -95.0 | -86.4 | not run | worst -82.1 |
-| output noise 1 kHz to 30 MHz, worst code (noise) | at most 300 uVrms | 228 | 199 | 266 | not run | worst 268 |
-| smallest switch overdrive (switch_overdrive) | at least 150 mV | 422 | 225 | 631 | not run | 426 / 228 / 633 |
-| smallest tail margin, every OTA tail and the squaring comparator's two (tail_margin) | at least 50 mV | 93.1 | 59.7 | 80.4 | not run | 201 / 37.5 / 381 |
+| offset path, half the rise-fall lag difference, 8 samples at code 13 (lag_offset) | at most 0.4 ns at tt | | | | 0.07 to 0.38 ns (worst 0.383 ns, sample 1) | 0.26 ns |
+| differential phase margin, worst OTA and code (pm_dm_*) | at least 60 deg | 65.2 | 68.9 | 61.8 | not run | worst 61.4 (fast) |
+| common-mode phase margin, loop broken at the loads' gates, worst OTA and code (pm_cm_*) | at least 45 deg | 65.3 | 66.3 | 63.2 | not run | 47.6 (fast), read from the reference gate and not comparable |
+| common-mode phase margin, loop broken at the sense gate, worst OTA and code (pm_cm_sense_*) | at least 45 deg | 77.8 | 76.2 | 76.4 | not run | |
+| HD3, 1 MHz, 400 mV peak-to-peak, worst code (hd3) | at most -50 dBc | -92.7 | -95.2 | -85.2 | not run | worst -82.1 |
+| output noise 1 kHz to 30 MHz, worst code (noise) | at most 300 uVrms | 228 | 203 | 259 | not run | worst 268 |
+| smallest switch overdrive (switch_overdrive) | at least 150 mV | 421 | 223 | 631 | not run | 426 / 228 / 633 |
+| smallest tail margin, every OTA tail and the squaring comparator's two (tail_margin) | at least 50 mV | 93.0 | 63.6 | 80.4 | not run | 201 / 37.5 / 381 |
 | recovery from every OTA output at vdd (startup) | 1 | 1 | 1 | 1 | not run | 1 / 1 / 1 |
 | controller outputs unknown after reset (logic_reset) | 0 | 0 | | | | 0 |
 | closed-loop logic bench failures (logic_bench) | 0 | 0 | | | | |
-| model against transistors, final code (model_code) | at most 1 code | 0 (13 and 13) | 0 (10 and 10) | 0 (16 and 16) | | |
-| model against transistors, cut-off (model_cutoff) | at most 1 % | 0.014 % | 0.022 % | 0.010 % | | |
-| transistor run's margin to the nearer dead-zone edge at its final code | | 0.67 ns | 0.48 ns | 0.17 ns | |
-| model sweep, starts landing within 3 % of 10 MHz (model_yield, stretch) | at least 99 % | 100 % | 99 % | **89 %** | | |
-| model sweep, starts for which row 2 holds | | 7.79 to 12.21 MHz | 7.67 to 12.03 MHz | 7.79 to 12.39 MHz | |
+| model against transistors, final code (model_code) | at most 1 code | 0 (13 and 13) | 0 (10 and 10) | 0 (17 and 17) | | |
+| model against transistors, cut-off (model_cutoff) | at most 1 % | 0.018 % | 0.010 % | 0.009 % | | |
+| transistor run's margin to the nearer dead-zone edge at its final code | | 0.72 ns | 0.22 ns | 0.52 ns | |
+| model sweep, starts landing within 3 % of 10 MHz (model_yield, stretch) | at least 99 % | 100 % | 99 % | 100 % | | |
+| model sweep, starts for which row 2 holds | | 7.79 to 12.21 MHz | 7.79 to 12.21 MHz | 7.73 to 12.21 MHz | |
 | controller flow, worst setup and hold slack at its slow and fast corners (flow_setup, flow_hold) | at least 0 ns | 5.36 ns (slow) and 0.131 ns (fast) | | | | |
 | controller flow, detailed-route violations (flow_route) | 0 | 0 | | | | |
 
 The dead-zone, offset and lag rows run only at the corner their row names, with mismatch. The noise figure is an estimate from .noise on the filter alone (see Verification).
 The model rows come from the model bench, which runs its own block decks and a shortened tune deck at each corner (see Verification). The logic and flow rows have no analog corner.
-Row 7 counts the whole IP during tuning. The tune bench's figure leaves the controller out, because the controller runs in d_cosim, so the row is held as two project rows in signoff/hustune.toml: the analog blocks at most 7.5 mW (tune.power_mw) and the controller at most 0.5 mW (flow.power_mw). The flow bench simulates the routed controller in Icarus through a tuning from reset against the real-number model, and report_power with the typical library (1.2 V, 25 C) reads that switching activity: 0.30 mW, against 0.35 mW with the flow's default activity. The two figures add to 6.32 mW.
-lag_offset is met with 0.25 ns at worst. ngspice draws mismatch device by device in netlist order, so a change that adds devices ahead of the comparators, such as the divider in each OTA, makes the same seeds draw other values. The OTA loads now run at a quarter of their former W/L on about the same gate area, so their gm is 0.29 of the input pair's at tt rather than 0.49, with the feedback diodes, tail and level shift resized to match, and the comparator's stages 2 and 3 run at L = 0.26 um, which brings comp_offset's sigma from 2.24 to 1.70 mV (Design failures, Whole loop under mismatch). The analog power rose by 0.43 mW at tt: the doubled feedback tails and level shifts draw about 0.20 mW by their currents, and the rest has not been split out by measurement; the comparators' longer stages are the remaining change. With the comparators' stages biased from ibias (Comparator, below) the analog power during tuning is 6.00 mW at tt, 4.97 at slow and 7.14 at fast, against 7.00, 5.48 and 8.77 in CI run 9.
-The model sweep's yield misses its stretch row because the loop's lock point does not sit on 10 MHz at every corner (design review finding 23), so starts that need counts up land near the upper edge of the dead zone.
+Row 7 counts the whole IP during tuning. The tune bench's figure leaves the controller out, because the controller runs in d_cosim, so the row is held as two project rows in signoff/hustune.toml: the analog blocks at most 7.5 mW (tune.power_mw) and the controller at most 0.5 mW (flow.power_mw). The flow bench simulates the routed controller in Icarus through a tuning from reset against the real-number model, and report_power with the typical library (1.2 V, 25 C) reads that switching activity: 0.30 mW, against 0.35 mW with the flow's default activity. The two figures add to 6.29 mW.
+lag_offset is met with 0.38 ns at worst. ngspice draws mismatch device by device in netlist order, so a change that adds devices ahead of the comparators, such as the filter's bias sinks, makes the same seeds draw other values. The OTA loads now run at a quarter of their former W/L on about the same gate area, so their gm is 0.29 of the input pair's at tt rather than 0.49, with the feedback diodes, tail and level shift resized to match, and the comparator's stages 2 and 3 run at L = 0.26 um, which brings comp_offset's sigma from 2.24 to 1.70 mV (Design failures, Whole loop under mismatch). The analog power rose by 0.43 mW at tt: the doubled feedback tails and level shifts draw about 0.20 mW by their currents, and the rest has not been split out by measurement; the comparators' longer stages are the remaining change. With the OTAs' bias following 1 / R of rsil the analog power during tuning is 5.99 mW at tt, 4.59 at slow and 7.87 at fast.
 
 The retarget rows run the tune bench at tt with other clocks, where the loop must move the code:
 
 | clock | target | cut-off | error (limit 4 %) | final code |
 |---|---|---|---|---|
-| 72 MHz | 9 MHz | 9.08 MHz | 0.91 % | 18 |
-| 88 MHz | 11 MHz | 10.75 MHz | 2.24 % | 9 |
+| 72 MHz | 9 MHz | 9.10 MHz | 1.13 % | 18 |
+| 88 MHz | 11 MHz | 10.78 MHz | 2.03 % | 9 |
 
-With the comparator biased from ibias the corners tune to codes 13, 10 and 17 at tt, slow and fast (12, 9 and 16 in CI run 9), the same codes as with the comparator as schematic (tune bench on a scratch copy with the detector extracted), and the fast corner now makes a count from code 16. The slow corner's cut-off is 9.80 MHz, 2.0 % low (9.99 MHz in CI run 9): the larger gate capacitance of the new input pair slows the reference edge from the divider, which reaches the comparator's inputs 1.60 ns after the reference pin against 1.21 ns with the earlier comparator (scratch deck on the schematic; Design failures, Comparator and detector).
-
-With the current-starved detector (design review finding L2) D is about 0.9 ns at every corner, against 0.65, 1.06 and 0.47 ns before. The fast corner's start at code 16 now lies inside the dead zone (lag -0.83 ns), so it makes no count and ends at 10.34 MHz, 3.4 % high, where it counted to code 17 and 10.14 MHz before; the 88 MHz retarget run ends at code 9 and 2.24 % off its 11 MHz target, against code 8 and 0.05 % before. Both follow from the wider window and the lock point that does not sit on the target (design review finding 23). The model bench's stretch row model_yield falls to 89 % at fast for the same reason.
+The corners tune to codes 13, 10 and 17 at tt, slow and fast. The OTAs' bias follows 1 / R of rsil (design review findings N2 and 26), so the filter's phase at the tone keeps its place against its -3 dB point, and over the supply and temperature crossings at which the bank reaches 10 MHz the lock point lies at 9.89 to 10.08 MHz (Crossings, below). The loop stops at the first code inside the dead zone, whose edges lie about D (0.9 ns of lag, about 2.2 % of cut-off) to either side of the lock point, so the final cut-off lies up to that far from it, on the side the count came from. The filter's resistors are 712.6 um long so that no corner's final lag lies nearer the dead zone's edge than the model's lag error there, which is up to 0.40 ns at slow.
 
 ### Drawn cells
 
@@ -109,65 +107,88 @@ Pictures of the cells are in doc/hustune_pd.png and doc/hustune_comp.png (`make 
 
 ### Whole-loop mismatch
 
-`make mismatch-tt JOBS=3`, `make mismatch-ends JOBS=3` and `make mismatch-draw JOBS=2` side by side on 2026-12-25 on the design of commit f08f31f: the tune bench with both drawn cells extracted, signoff's fixed seeds 1 to 10 at tt and 1 to 5 at slow and fast, a second draw of 6 samples at fast with seed 7 (numbered 70001 to 70006 by signoff), and the nominal run at each corner.
+The tune bench with both drawn cells extracted, signoff's fixed seeds 1 to 10 at tt and 1 to 5 at slow and fast, a second draw of 6 samples at fast with seed 7 (numbered 70001 to 70006 by signoff), and the nominal run at each corner, on 2026-12-25. `make mismatch-ends JOBS=4` ran on the design of commit 3bf3544, and `make mismatch-tt JOBS=3` and `make mismatch-draw JOBS=4` on commit 8cdb17f, which differs from 3bf3544 only by the common-mode level shift. The slow and fast runs, made on both commits, end at the same codes, with cut-offs within 0.005 % and final lags within 5 ps of each other.
 
-| corner | draw | seed | code | cut-off (MHz) | error | worst lag | settle (cycles) | re-tune counts | locked |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | make mismatch | nominal | 13 | 9.939 | -0.61 % | 0.18 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 1 | 13 | 9.917 | -0.83 % | -0.25 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 2 | 13 | 9.915 | -0.85 % | 0.16 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 3 | 13 | 9.953 | -0.47 % | 0.24 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 4 | 13 | 9.934 | -0.66 % | 0.36 ns | 10.3 | 0 | 1 |
-| tt | make mismatch | 5 | 13 | 9.943 | -0.57 % | 0.42 ns | 10.3 | 0 | 1 |
-| tt | make mismatch | 6 | 13 | 9.950 | -0.50 % | 0.44 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 7 | 13 | 9.947 | -0.53 % | 0.44 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 8 | 13 | 9.947 | -0.53 % | 0.22 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 9 | 13 | 9.944 | -0.56 % | 0.25 ns | 8.3 | 0 | 1 |
-| tt | make mismatch | 10 | 13 | 9.930 | -0.70 % | 0.12 ns | 8.3 | 0 | 1 |
-| slow | make mismatch | nominal | 10 | 9.799 | -2.01 % | 0.38 ns | 14.3 | 0 | 1 |
-| slow | make mismatch | 1 | 10 | 9.777 | -2.23 % | 0.29 ns | 16.3 | 0 | 1 |
-| slow | make mismatch | 2 | 10 | 9.774 | -2.26 % | 0.40 ns | 14.3 | 0 | 1 |
-| slow | make mismatch | 3 | 10 | 9.813 | -1.87 % | 0.43 ns | 14.3 | 0 | 1 |
-| slow | make mismatch | 4 | 10 | 9.795 | -2.05 % | 0.60 ns | 14.3 | 0 | 1 |
-| slow | make mismatch | 5 | 10 | 9.801 | -1.99 % | 0.66 ns | 14.3 | 0 | 1 |
-| fast | make mismatch | nominal | 16 | 10.338 | +3.38 % | -0.83 ns | 0.0 | 0 | 1 |
-| fast | make mismatch | 1 | 17 | 10.117 | +1.17 % | -0.40 ns | 4.3 | 0 | 1 |
-| fast | make mismatch | 2 | 17 | 10.117 | +1.17 % | -0.21 ns | 6.3 | 0 | 1 |
-| fast | make mismatch | 3 | 16 | 10.352 | +3.52 % | -0.79 ns | 0.0 | 0 | 1 |
-| fast | make mismatch | 4 | 17 | 10.134 | +1.34 % | -0.23 ns | 4.3 | 0 | 1 |
-| fast | make mismatch | 5 | 16 | 10.344 | +3.44 % | -0.79 ns | 0.0 | 0 | 1 |
-| fast | seed 7 draw | 70001 | 17 | 10.134 | +1.34 % | -0.20 ns | 6.3 | 0 | 1 |
-| fast | seed 7 draw | 70002 | 16 | 10.354 | +3.54 % | -0.81 ns | 0.0 | 0 | 1 |
-| fast | seed 7 draw | 70003 | 17 | 10.139 | +1.39 % | -0.19 ns | 4.3 | 0 | 1 |
-| fast | seed 7 draw | 70004 | 17 | 10.135 | +1.35 % | -0.24 ns | 6.3 | 0 | 1 |
-| fast | seed 7 draw | 70005 | 16 | 10.343 | +3.43 % | -0.86 ns | 0.0 | 0 | 1 |
-| fast | seed 7 draw | 70006 | 16 | 10.350 | +3.50 % | -0.70 ns | 0.0 | 0 | 1 |
+| corner | draw | commit | seed | code | cut-off (MHz) | error | worst lag | settle (cycles) | re-tune counts | locked |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | make mismatch | 8cdb17f | nominal | 13 | 9.941 | -0.59 % | 0.20 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 8cdb17f | 1 | 13 | 9.937 | -0.63 % | 0.45 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 8cdb17f | 2 | 13 | 9.940 | -0.60 % | 0.24 ns | 10.3 | 0 | 1 |
+| tt | make mismatch | 8cdb17f | 3 | 13 | 9.934 | -0.66 % | 0.32 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 8cdb17f | 4 | 13 | 9.944 | -0.56 % | 0.39 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 8cdb17f | 5 | 13 | 9.952 | -0.48 % | 0.32 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 8cdb17f | 6 | 13 | 9.947 | -0.53 % | 0.38 ns | 10.3 | 0 | 1 |
+| tt | make mismatch | 8cdb17f | 7 | 13 | 9.942 | -0.58 % | 0.26 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 8cdb17f | 8 | 13 | 9.932 | -0.68 % | 0.31 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 8cdb17f | 9 | 13 | 9.939 | -0.61 % | 0.17 ns | 8.3 | 0 | 1 |
+| tt | make mismatch | 8cdb17f | 10 | 13 | 9.935 | -0.65 % | 0.28 ns | 8.3 | 0 | 1 |
+| slow | make mismatch | 3bf3544 | nominal | 10 | 9.828 | -1.72 % | 0.72 ns | 14.3 | 0 | 1 |
+| slow | make mismatch | 3bf3544 | 1 | 9 | 10.018 | +0.18 % | -0.75 ns | 16.3 | 0 | 1 |
+| slow | make mismatch | 3bf3544 | 2 | 10 | 9.828 | -1.72 % | 0.74 ns | 14.3 | 0 | 1 |
+| slow | make mismatch | 3bf3544 | 3 | 10 | 9.822 | -1.78 % | 0.81 ns | 14.3 | 0 | 1 |
+| slow | make mismatch | 3bf3544 | 4 | 9 | 10.024 | +0.24 % | -0.23 ns | 18.3 | 0 | 1 |
+| slow | make mismatch | 3bf3544 | 5 | 9 | 10.032 | +0.32 % | -0.22 ns | 16.3 | 0 | 1 |
+| fast | make mismatch | 3bf3544 | nominal | 17 | 10.102 | +1.02 % | -0.41 ns | 4.3 | 0 | 1 |
+| fast | make mismatch | 3bf3544 | 1 | 17 | 10.099 | +0.99 % | -0.83 ns | 4.3 | 0 | 1 |
+| fast | make mismatch | 3bf3544 | 2 | 17 | 10.099 | +0.99 % | -0.44 ns | 4.3 | 0 | 1 |
+| fast | make mismatch | 3bf3544 | 3 | 17 | 10.096 | +0.96 % | -0.43 ns | 4.3 | 0 | 1 |
+| fast | make mismatch | 3bf3544 | 4 | 17 | 10.107 | +1.07 % | -0.44 ns | 4.3 | 0 | 1 |
+| fast | make mismatch | 3bf3544 | 5 | 17 | 10.113 | +1.13 % | -0.44 ns | 4.3 | 0 | 1 |
+| fast | seed 7 draw | 8cdb17f | 70001 | 17 | 10.095 | +0.95 % | -0.66 ns | 4.3 | 0 | 1 |
+| fast | seed 7 draw | 8cdb17f | 70002 | 17 | 10.106 | +1.06 % | -0.49 ns | 4.3 | 0 | 1 |
+| fast | seed 7 draw | 8cdb17f | 70003 | 17 | 10.112 | +1.12 % | -0.48 ns | 4.3 | 0 | 1 |
+| fast | seed 7 draw | 8cdb17f | 70004 | 17 | 10.101 | +1.01 % | -0.82 ns | 4.3 | 0 | 1 |
+| fast | seed 7 draw | 8cdb17f | 70005 | 17 | 10.103 | +1.03 % | -0.47 ns | 4.3 | 0 | 1 |
+| fast | seed 7 draw | 8cdb17f | 70006 | 17 | 10.104 | +1.04 % | -0.49 ns | 4.3 | 0 | 1 |
 
-Every run locks and lies within 3.6 % of 10 MHz, inside row 1's 4 %, and no re-tune makes a count (design review findings 7 and L2).
-The divider in each OTA's common-mode feedback added a device to every OTA, and ngspice draws mismatch device by device in netlist order, so each seed now draws other values than in the runs before it.
-The runs that stay at code 16 at fast end 3.4 to 3.5 % high, because the lock point does not sit on 10 MHz (design review finding 23).
+Every run locks and lies within 1.8 % of 10 MHz, and no re-tune makes a count (design review findings 7 and L2).
+These runs were made before the filter's resistors went from 714 to 712.6 um (commit 35e3c9f), which raises every code's cut-off by about 0.2 % and moves each final lag by about -0.08 ns. They have not been rerun on that commit.
+ngspice draws mismatch device by device in netlist order, and the filter's bias now has more devices ahead of the comparators, so each seed draws other values than in the runs before it.
 
 ### Crossings
 
-`make crossings JOBS=2` on 2026-12-25 on the design of commit f08f31f: each block bench once at each crossing with no mismatch, then `make crossing-tune JOBS=2`, the tune bench at the two crossings of transistors against passives (make crossings stops after its block benches, because the lag bench finds no crossing at ff, 1.32 V, 85 C with wcs passives). The slow corner is the slow-and-cold crossing, whose tune run is the nominal slow run of make mismatch.
+On 2026-12-25 each block bench of make crossings ran once at each crossing with no mismatch on the design of commit 3bf3544 (its signoff sim line with -j 2), and the tune bench ran at the two crossings of transistors against passives (make crossing-tune) and at the supply and temperature crossings of tt, ss and ff (make crossing-supply) on commit 8cdb17f, which differs from 3bf3544 only by the common-mode level shift. make crossings itself stops after its block benches, because the lag bench finds no crossing at ff, 1.32 V, 85 C with wcs passives. The slow corner is the slow-and-cold crossing, whose tune run is the nominal slow run of make mismatch.
 
 | figure | slow (ss, 1.08 V, -20 C, wcs passives) | ff, 1.08 V, 85 C, bcs passives | ss, 1.08 V, -20 C, bcs passives | ff, 1.32 V, 85 C, wcs passives |
 |---|---|---|---|---|
-| smallest switch overdrive (at least 150 mV) | 225 mV | 392 mV | 228 mV | 630 mV |
-| smallest tail margin, every OTA tail and the squaring comparator's two (at least 50 mV) | 59.7 mV | 66.0 mV | 52.6 mV | 136 mV |
-| differential phase margin, worst OTA and code (at least 60 deg) | 67.3 | 63.2 | 63.2 | 65.0 |
-| common-mode phase margin, broken at the loads' gates, worst OTA and code (at least 45 deg) | 66.0 | 60.9 | 58.1 | 71.0 |
-| common-mode phase margin, broken at the sense gate (at least 45 deg) | 76.0 | 74.3 | 69.5 | 82.8 |
-| -3 dB frequency at codes 0 / 16 / 31 (MHz) | 12.27 / 8.76 / 6.89 | 14.56 / 10.36 / 8.14 | 20.39 / 14.44 / 11.32 | 8.78 / 6.29 / 4.96 |
+| smallest switch overdrive (at least 150 mV) | 223 mV | 391 mV | 226 mV | 629 mV |
+| smallest tail margin, every OTA tail and the squaring comparator's two (at least 50 mV) | 63.6 mV | 65.9 mV | 55.3 mV | 136 mV |
+| differential phase margin, worst OTA and code (at least 60 deg) | 67.4 | 63.2 | 63.2 | 65.0 |
+| common-mode phase margin, broken at the loads' gates, worst OTA and code (at least 45 deg) | 65.9 | 61.0 | 58.0 | 71.0 |
+| common-mode phase margin, broken at the sense gate (at least 45 deg) | 75.8 | 74.2 | 69.3 | 82.5 |
+| -3 dB frequency at codes 0 / 16 / 31 (MHz) | 12.31 / 8.78 / 6.91 | 14.48 / 10.31 / 8.11 | 20.31 / 14.40 / 11.29 | 8.79 / 6.30 / 4.97 |
 | recovery from every OTA output at vdd | 1 | 1 | 1 | 1 |
 | comparator offset, no mismatch | 0.03 mV | 0.68 mV | 0.08 mV | 1.18 mV |
 | D leading / lagging, detector extracted | 0.90 / 0.86 ns | 0.81 / 0.77 ns | 0.89 / 0.86 ns | 0.93 / 0.90 ns |
-| lag bench at code 13, mean lag | 2.78 ns | -2.90 ns | -13.95 ns | **no crossing in its window** |
-| tune bench | code 10, 9.80 MHz, locked | | **code 31, 11.30 MHz, done low** | **code 0, 8.77 MHz, done low** |
+| lag bench at code 13, mean lag | 3.11 ns | -3.25 ns | -14.09 ns | **no crossing in its window** |
+| tune bench | code 10, 9.83 MHz, locked | code 17, 10.11 MHz, locked | **code 31, 11.27 MHz, done low** | **code 0, 8.79 MHz, done low** |
 
-With fast passives when cold, the bank spans 11.3 to 20.4 MHz, so the loop saturates at code 31 with the cut-off 13.0 % high.
-With slow passives when hot, the bank spans 4.96 to 8.78 MHz and the loop saturates at code 0 with the cut-off 12.3 % low; the lag bench's fixed code 13 is then so far from tune that its measure finds no crossing.
+With fast passives when cold, the bank spans 11.3 to 20.3 MHz, so the loop saturates at code 31 with the cut-off 12.7 % high.
+With slow passives when hot, the bank spans 4.97 to 8.79 MHz and the loop saturates at code 0 with the cut-off 12.1 % low; the lag bench's fixed code 13 is then so far from tune that its measure finds no crossing.
 In both, done stays low, as it should when the loop cannot tune. Both crossings lie outside the bank's span of 0.7 to 1.3 of the nominal capacitance, which the specification fixes, as design review finding 11 expected, and are listed in signoff/pending as out of reach within that span.
+With fast passives when cold each OTA takes 10.9 uA, since the OTAs' bias follows 1 / R of rsil, and the feedback tail's margin there sets the level shift in the common-mode feedback.
+
+The tune bench at the supply and temperature crossings, each process corner with its own passives, before the bias change (commit 17f7903, and for tt, slow and fast make mismatch's nominal runs on commit f08f31f, the same circuit) and after it (commit 8cdb17f, whose make mismatch runs give the tt, slow and fast rows):
+
+| process and passives | supply | temperature | before: code, cut-off, error | after: code | cut-off | error | final lag | settle (cycles) | locked |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, typical | 1.08 V | -20 C | 21, 10.123 MHz, +1.23 % | 21 | 10.126 MHz | +1.26 % | -0.10 ns | 12.3 | 1 |
+| tt, typical | 1.08 V | 85 C | 5, 9.881 MHz, -1.19 % | 5 | 9.876 MHz | -1.24 % | -0.04 ns | 24.3 | 1 |
+| tt, typical (make mismatch's nominal tt run) | 1.2 V | 27 C | 13, 9.939 MHz, -0.61 % | 13 | 9.941 MHz | -0.59 % | 0.20 ns | 8.3 | 1 |
+| tt, typical | 1.32 V | -20 C | 21, 10.112 MHz, +1.12 % | 21 | 10.118 MHz | +1.18 % | -0.31 ns | 12.3 | 1 |
+| tt, typical | 1.32 V | 85 C | 6, 9.663 MHz, -3.37 % | 6 | 9.661 MHz | -3.39 % | 0.69 ns | 22.3 | 1 |
+| ss, wcs (slow) | 1.08 V | -20 C | 10, 9.799 MHz, -2.01 % | 10 | 9.828 MHz | -1.72 % | 0.71 ns | 14.3 | 1 |
+| ss, wcs | 1.08 V | 85 C | 0, 8.816 MHz, -11.84 %, done low | 0 | 8.835 MHz | **-11.65 %** | 7.34 ns | 34.3 | **0, done low** |
+| ss, wcs (tuned_slow_high_supply) | 1.32 V | -20 C | **11, 9.580 MHz, -4.20 %** | 10 | 9.815 MHz | -1.85 % | 0.39 ns | 14.3 | 1 |
+| ss, wcs | 1.32 V | 85 C | 0, 8.799 MHz, -12.01 %, done low | 0 | 8.821 MHz | **-11.79 %** | 6.86 ns | 34.3 | **0, done low** |
+| ff, bcs | 1.08 V | -20 C | 31, 11.306 MHz, +13.06 %, done low | 31 | 11.278 MHz | **+12.78 %** | -5.82 ns | 32.3 | **0, done low** |
+| ff, bcs | 1.08 V | 85 C | 16, 10.347 MHz, +3.47 % | 17 | 10.107 MHz | +1.07 % | -0.23 ns | 4.3 | 1 |
+| ff, bcs | 1.32 V | -20 C | 31, 11.294 MHz, +12.94 %, done low | 31 | 11.270 MHz | **+12.70 %** | -5.97 ns | 32.3 | **0, done low** |
+| ff, bcs (fast) | 1.32 V | 85 C | 16, 10.338 MHz, +3.38 % | 17 | 10.102 MHz | +1.02 % | -0.41 ns | 4.3 | 1 |
+
+Every crossing at which the bank reaches 10 MHz tunes within 3.4 % of it and locks. ss with wcs passives when hot and ff with bcs passives when cold lie outside the bank's span, like the two crossings of transistors against passives above, so the loop saturates with done low; they are listed in signoff/pending.
+Split into the model's parts (scratch runs of the model bench's filter, pair and dead-zone decks at each crossing), the lock point lay at 9.83 to 10.21 MHz over the nine points of the table that tune before the bias change and lies at 9.89 to 10.08 MHz after it. The lowest is now tt at 1.32 V and 85 C, whose tuned cut-off did not move.
+These tune runs were made before the filter's resistors went from 714 to 712.6 um (commit 35e3c9f), and the block benches above on commit 3bf3544, before it too. Of the tune runs, only tt at 85 C was repeated on commit 35e3c9f (signoff sim, 2026-12-25): code 5, 9.895 MHz (-1.05 %) at 1.08 V and code 6, 9.679 MHz (-3.22 %) at 1.32 V, both locked. The slow corner at 1.32 V is CI's row tuned_slow_high_supply.
 
 ### Model sweeps
 
@@ -209,6 +230,8 @@ Most of the misses of the 3 % band are starts that stop near the upper edge of t
 | CI run 20 | e094bef | 1355 s | 133 min | the controller's kept-code rule on a re-tune; the same verdicts, every analog row's figure as in run 18, the controller's flow figures as in the controller rows above; the machine to itself |
 | CI run 21 | 627b180 | 2287 s | 234 min | the common-mode divider in each OTA and the stability bench's broken common-mode loops; red: the model bench at tt lost a figure line to an ngspice note written into the middle of it; the machine to itself |
 | CI run 22 | 5a47382 | 2629 s | 280 min | the model bench's ngspice notes in a file of their own; green; the machine to itself, but slower than in runs 18 to 20 (below) |
+| CI run 23 | d0cefe9 | 2527 s | 202 min | the filter's bias following 1 / R of rsil, the larger level shift and the row tuned_slow_high_supply; red: model_cutoff 1.99 % at slow, the model one code beyond the transistors |
+| CI run 24 | 35e3c9f | 2090 s | 164 min | the filter's resistors at 712.6 um and the stability bench on the filter's bias subcircuit; green; two tune runs of mine shared the machine for its first quarter hour |
 
 The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
 On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI runs 4 and 5 ended with the same verdicts as run 3; at 168 CPU-minutes, run 5 would take about 85 to 90 minutes on 2 cores by the same count.
@@ -224,7 +247,9 @@ CI run 15, with identical parallel fingers merged into one instance with m in th
 CI run 18 carried the current-starved detector and ended SIGNOFF PASS for hustune (all rows met; the stretch row model_yield printed, 89 % at fast), OPEN for hustune_comp on comp_sine_skew alone and PASS for hustune_pd with both of its faults caught, in 1552 s and 155 user CPU-minutes (0.8 of system time), about 78 minutes on 2 cores by the same count. Its dead-zone rows took about 35 minutes by the sum of their run folders' times, against 43 in CI run 17 and 74 in CI run 16; its five tune runs took 53 and the model bench 24.
 CI run 22 ended SIGNOFF PASS for hustune (35 of 35 rows met, both planted faults caught), OPEN for hustune_comp on comp_sine_skew alone and PASS for hustune_pd, in 2629 s and 280 user CPU-minutes (1.4 of system time), over the aim of 170. The machine was slower than in the runs before it: the dead-zone rows, whose decks this work did not change, took 72 CPU-minutes by their run folders against 35 in CI run 18, and one of their decks took 30 s of user time alone on the same machine against 54 s inside the run. Scaled by the dead-zone rows' ratio, the run comes to about 136 CPU-minutes on the machine of CI run 18, which has not been measured. Most of the rest is the stability bench's broken common-mode loops: its deck at tt took 71 s of user time against 33 s before, alone and one after the other (57 operating points and ac sweeps against 30), and the fault miller_half repeats it at each corner.
 
-Open items are listed in signoff/pending, which CI prints: the comparator's sine-to-edge skew misses its 0.5 ns after four attempts, and the two crossings of transistors against passives lie outside the bank's span, which the specification fixes.
+CI run 24 ended SIGNOFF PASS for hustune (36 of 36 rows met, both planted faults caught), OPEN for hustune_comp on comp_sine_skew alone and PASS for hustune_pd, in 2090 s and 164 user CPU-minutes (0.7 of system time), within the aim of 170, though two tune runs of mine (about 20 CPU-minutes each, not counted in its times line) shared the 8 cores for its first quarter hour.
+
+Open items are listed in signoff/pending, which CI prints: the comparator's sine-to-edge skew misses its 0.5 ns after four attempts, and six crossings lie outside the bank's span, which the specification fixes: the two of transistors against passives, and ss with wcs passives when hot and ff with bcs passives when cold, each at both supply ends.
 
 Blocks and ports
 ----------------
@@ -235,7 +260,7 @@ One hand-written SPICE subcircuit a file in cells/, and the controller in rtl/.
 |---|---|---|
 | OTA | hustune_ota, made of hustune_ota_core and its common-mode feedback amplifier hustune_ota_cmfb in the same file | inp inn outp outn vcm ibias vdd vss (parameter drive) |
 | capacitor bank | hustune_bank | top vg b0 b1 b2 b3 b4 vdd vss |
-| filter | hustune_filter | inp inn tonep tonen sel outp outn b0..b4 vcm ibias vdd vss |
+| filter | hustune_filter, with its bias distribution hustune_filter_bias in the same file | inp inn tonep tonen sel outp outn b0..b4 vcm ibias vdd vss |
 | tone and reference mux | hustune_mux | tone ref sel tonep tonen refp refn vcm vdd vss |
 | comparator | hustune_comp | inp inn pol out ibias vdd vss |
 | phase detector | hustune_pd | a b up dn ibias vdd vss |
@@ -245,6 +270,7 @@ One hand-written SPICE subcircuit a file in cells/, and the controller in rtl/.
 
 The IP's pins are vdd, vss, inp, inn, outp, outn, vcm (0.45 V from the chip reference), ibias (10 uA sunk by the chip reference), clk (80 MHz), rst_n, tune, done and code[4:0].
 Every block's ibias port is a diode-connected PMOS that the bias block sinks 10 uA from.
+The filter hands each OTA the Vgs difference of a 1:8 pair over 6.5 kOhm of rsil rather than a copy of its 10 uA (10.2 uA at tt, 9.1 at slow and 11.8 at fast), so the OTAs' weak-inversion gm follows 1 / R of rsil as the banks' lead resistors do, and the filter's phase at the tone keeps its place against its -3 dB point over the corners.
 The bias block has four outputs (the filter, the two comparators and the detector), since the filter shares its current among its three OTAs and the mux needs none. The detector's current charges the delay node of each clock path, so D follows C V / I.
 The controller's ref output is named reference in SystemVerilog, where ref is a keyword.
 
@@ -252,7 +278,7 @@ Using it
 --------
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides the kit, ngspice 45 with OSDI, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its ihp-sg13g2 platform (in $FLOW_HOME), Python 3 with numpy and scipy, and make. The datasheet's plots also need matplotlib.
-Only a run whose last line reads SIGNOFF PASS is signed off. In CI run 22 signoff/hustune.toml and signoff/hustune_pd.toml end with SIGNOFF PASS, and signoff/hustune_comp.toml ends with SIGNOFF OPEN until its skew row in signoff/pending is closed. The whole channel is not signed off while signoff/pending lists items: the lock of every make mismatch run and the two crossings of transistors against passives are judged by make mismatch and make crossings, which signoff run does not run.
+Only a run whose last line reads SIGNOFF PASS is signed off. In CI run 24 signoff/hustune.toml and signoff/hustune_pd.toml end with SIGNOFF PASS, and signoff/hustune_comp.toml ends with SIGNOFF OPEN until its skew row in signoff/pending is closed. The whole channel is not signed off while signoff/pending lists items: the lock of every make mismatch run and the crossings, six of which lie outside the bank's span, are judged by make mismatch and make crossings, which signoff run does not run.
 
 The whole channel tuning itself at the typical corner, printing the final code (code_final), the cut-off (fc_mhz) and the settle time (settle_cycles) among the tune bench's figures:
 
@@ -314,7 +340,7 @@ The model samples the code on clk's falling edge and the tune bench on its risin
 After each rise of tune the controller probes the detector in the first window: the reference rises two clk early before the rising crossing and falls two clk late after the falling crossing, and only a dn and then an up, each alone, pass. Until the detector has passed, nothing counts, done stays low and the code holds, and every second window probes again.
 
 Noise is an estimate from .noise on the filter alone, since ngspice has no periodic noise analysis and its devices are silent in transient.
-The stability bench repeats the filter's netlist from its cells, with probes at each OTA's outputs and between the two halves of each OTA, so it must be kept in step with hustune_filter and hustune_ota by hand.
+The stability bench repeats the filter's netlist from its cells, with probes at each OTA's outputs and between the two halves of each OTA, so it must be kept in step with hustune_filter and hustune_ota by hand. Its probed OTAs take their currents from the filter's own bias subcircuit, hustune_filter_bias.
 It breaks every loop by Middlebrook's double injection: the differential loop at the OTA's outputs, and the common-mode loop between the feedback amplifier and the loads' gates (the pm_cm rows) and at the feedback pair's sense gate (the project rows pm_cm_sense).
 
 Planted faults, each a patch that signoff applies to a copy:

@@ -5,7 +5,7 @@ It is the anti-alias filter of a time-of-flight sensor's receive channel and sit
 The filter tunes its own capacitors. At power-up and between frames it is taken off-line and fed a 10 MHz square wave, and a controller steps a 5-bit capacitor code until the filter's output crosses 135 degrees behind the tone, within the dead zone D of a phase detector.
 The filter is an active-RC real pole followed by a Tow-Thomas biquad, built from three two-stage Miller OTAs with rsil resistors and binary cap_cmim banks that span 0.7 to 1.3 of the nominal capacitance.
 
-The figures below come from CI run 22 (`signoff run` on every configuration, clean clone of commit 5a47382, 2026-12-25) unless a row names another run, and the long model sweep from CI run 18's model figures (`make model-sweep`, same day), which has not been rerun on the circuits of CI run 22. The mismatch runs (make mismatch and a second draw at fast with seed 7) and the crossings (make crossings and make crossing-tune) were made on 2026-12-25 on the circuits of CI run 22.
+The figures below come from CI run 24 (`signoff run` on every configuration, clean clone of commit 35e3c9f, 2026-12-25) unless a row names another run, and the long model sweep from CI run 18's model figures (`make model-sweep`), which has not been rerun since. The mismatch runs (make mismatch and a second draw at fast with seed 7) and the crossings (make crossings, make crossing-tune and make crossing-supply) were made on 2026-12-25 on commits 8cdb17f and 3bf3544, before the filter's resistors went from 714 to 712.6 um, which raises every code's cut-off by about 0.2 %.
 The comparator and the detector are simulated from their drawn layouts, extracted with capacitance. The filter, mux, bias and banks are simulated from their schematics with estimated wire loads.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
@@ -36,8 +36,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 | cut-off at code 16 before tuning, for row 2's settle time (model sweep of 601 starts, every corner, CI run 18's figures) | 7.90 | | 11.89 | MHz |
 
 The bank reaches 10 MHz when the untuned cut-off at code 16 lies between about 7.1 and 12.7 MHz, since the cut-off at code 0 is 1.40 times and at code 31 0.787 times the one at code 16 at every corner.
-At the three corners the bank spans 7.41 to 13.19 MHz (tt), 6.89 to 12.26 MHz (slow) and 8.13 to 14.51 MHz (fast) from code 31 to code 0 (model bench, filter deck).
-Fast passives when cold and slow passives when hot lie outside the bank's span. There the loop saturates at code 31 or 0 with done low (make crossing-tune on 2026-12-25, 11.30 MHz and 8.77 MHz).
+Fast passives when cold and slow passives when hot lie outside the bank's span: bcs passives at -20 C and wcs passives at 85 C, with ss or ff transistors, at 1.08 V and at 1.32 V. There the loop saturates at code 31 (11.27 to 11.28 MHz) or code 0 (8.79 to 8.84 MHz) with done low, and row 1 is not met (make crossing-tune and make crossing-supply on 2026-12-25).
 
 ## Tuning sequence
 
@@ -58,28 +57,28 @@ Min, typ and max are over the three corners. Columns for mismatch and crossings 
 
 | parameter | min | typ (tt) | max | under mismatch and at crossings | unit | source |
 |---|---|---|---|---|---|---|
-| cut-off after tuning (limit 9.6 to 10.4) | 9.80 | 9.94 | 10.34 | 9.77 to 10.35 over the 26 mismatch samples | MHz | whole channel, comparator and detector extracted, tune bench |
-| final code | 10 | 13 | 16 | 10 to 17 | | tune bench |
-| last code change after reset (limit 28) | 0 | 8.3 | 14.3 | at most 16.3 | tone cycles | tune bench |
+| cut-off after tuning (limit 9.6 to 10.4) | 9.85 | 9.96 | 10.12 | 9.82 to 10.11 over the 26 mismatch samples; 9.66 to 10.13 at the supply and temperature crossings that reach 10 MHz; 9.83 at slow with 1.32 V | MHz | whole channel, comparator and detector extracted, tune bench |
+| final code | 10 | 13 | 17 | 9 to 17 | | tune bench |
+| last code change after reset (limit 28) | 4.3 | 8.3 | 14.3 | at most 24.3 | tone cycles | tune bench |
 | D, filter leading and lagging, judged at the controller's capture flop (limit 0.65 to 1.20 at slow) | 0.86 (tt, lagging) | 0.89 / 0.86 | 0.93 (fast, leading) | 0.71 to 1.02 at slow over 80 samples at -20 C and 85 C | ns | detector and comparators extracted, deadzone and model benches |
 | comparator offset, sigma | | 1.55 | | 40 samples | mV | comparator extracted, offset bench |
 | comparator supply current, inputs equal at 0.45 V | 151 (slow) | 168 | 183 (fast) | | uA | comparator alone, extracted, comp_delay bench |
 | comparator supply current, inputs 100 mV apart, the larger sign | 164 (slow) | 182 | 193 (fast) | | uA | comparator alone, extracted, comp_delay bench |
 | comparator delay on the filter's sine minus on a 100 ps edge (limit 0.5, not met) | 0.69 (fast) | 0.76 | 0.77 (slow) | | ns | comparator alone, extracted, comp_delay bench at the tune bench's amplitude |
-| differential phase margin, worst OTA and code (limit 60) | 62.6 | 65.3 | 67.3 | 63.2 at ss, 1.08 V, -20 C, bcs passives (make crossings) | deg | schematic, stability bench |
-| common-mode phase margin, loop broken at the loads' gates, worst OTA and code (limit 45) | 62.4 | 65.2 | 66.0 | 58.1 at ss, 1.08 V, -20 C, bcs passives (make crossings) | deg | schematic, stability bench |
-| common-mode phase margin, loop broken at the sense gate, worst OTA and code (limit 45) | 76.0 | 78.0 | 78.0 | 69.5 at ss, 1.08 V, -20 C, bcs passives (make crossings) | deg | schematic, stability bench |
-| HD3, 1 MHz, 400 mV peak-to-peak differential (limit -50) | -95.0 | -92.6 | -86.4 | | dBc | schematic, linearity bench |
-| output noise, 1 kHz to 30 MHz (limit 300) | 199 | 228 | 266 | | uVrms | schematic, .noise estimate |
-| analog power during tuning (budget 7.5 at tt) | 5.00 | 6.02 | 7.17 | | mW | tune bench |
+| differential phase margin, worst OTA and code (limit 60) | 61.8 | 65.2 | 68.9 | 63.2 at ss, 1.08 V, -20 C, bcs passives (make crossings, before the stability bench took the filter's bias) | deg | schematic, stability bench |
+| common-mode phase margin, loop broken at the loads' gates, worst OTA and code (limit 45) | 63.2 | 65.3 | 66.3 | 58.0 at ss, 1.08 V, -20 C, bcs passives (make crossings, as above) | deg | schematic, stability bench |
+| common-mode phase margin, loop broken at the sense gate, worst OTA and code (limit 45) | 76.2 | 77.8 | 76.4 | 69.3 at ss, 1.08 V, -20 C, bcs passives (make crossings, as above) | deg | schematic, stability bench |
+| HD3, 1 MHz, 400 mV peak-to-peak differential (limit -50) | -95.2 | -92.7 | -85.2 | | dBc | schematic, linearity bench |
+| output noise, 1 kHz to 30 MHz (limit 300) | 203 | 228 | 259 | | uVrms | schematic, .noise estimate |
+| analog power during tuning (budget 7.5 at tt) | 4.59 | 5.99 | 7.87 | | mW | tune bench |
 | controller power at 80 MHz during a tuning (budget 0.5 at tt) | | 0.30 | | | mW | routed controller simulated in Icarus through a tuning from reset, report_power with the typical library |
 | model against transistors, final code | 0 | 0 | 0 | | codes | model bench |
-| model against transistors, cut-off | 0.010 | 0.014 | 0.022 | | % | model bench |
-| model sweep, starts landing within 3 % (stretch row, at least 99) | 89 | 100 | 99 | 98.5, 99.5 and 86.7 at slow, tt and fast over 601 starts (make model-sweep on CI run 18's model figures) | % | model bench, 100 starts from 7 to 13 MHz |
+| model against transistors, cut-off | 0.009 | 0.018 | 0.010 | | % | model bench |
+| model sweep, starts landing within 3 % (stretch row, at least 99) | 99 | 100 | 100 | 98.5, 99.5 and 86.7 at slow, tt and fast over 601 starts (make model-sweep on CI run 18's model figures) | % | model bench, 100 starts from 7 to 13 MHz |
 
-Row 7 limits the power during tuning at tt to 8 mW, for the whole IP. It is held as two budgets: the analog blocks draw 6.02 mW (at most 7.5) and the controller 0.30 mW (at most 0.5), 6.32 mW in all.
+Row 7 limits the power during tuning at tt to 8 mW, for the whole IP. It is held as two budgets: the analog blocks draw 5.99 mW (at most 7.5) and the controller 0.30 mW (at most 0.5), 6.29 mW in all.
 
-The loop stops at the first code whose lag lies inside the dead zone, so where the final code lies in the dead zone follows the code grid. In the nominal tune runs the final lag is 0.18 ns at tt, 0.38 ns at slow and -0.83 ns at fast, against a D of about 0.9 ns at every corner, which the detector's current-starved clock paths set. The offset path splits the lags of rising and falling crossings under mismatch (lag_offset's worst sample, 0.25 ns a side, at tt). In make mismatch and a second draw at fast every run locks, and no re-tune makes a count (2026-12-25).
+The loop stops at the first code whose lag lies inside the dead zone, so where the final code lies in the dead zone follows the code grid. In the nominal tune runs the final lag is 0.13 ns at tt, 0.64 ns at slow and -0.49 ns at fast, against a D of about 0.9 ns at every corner, which the detector's current-starved clock paths set. The offset path splits the lags of rising and falling crossings under mismatch (lag_offset's worst sample, 0.38 ns a side, at tt). In make mismatch and a second draw at fast every run locks, and no re-tune makes a count (2026-12-25).
 
 ## Plots
 
