@@ -62,7 +62,7 @@ xcsn outn cms cap_cmim w=9u l=9u
 * both feedback gates by 74 mV, which gives the feedback tail as much more Vds. The reference
 * repeats the sense network, so the output common mode stays at vcm. The shift is sized for the
 * feedback tail at ss with fast passives when cold, and at fast it leaves the feedback pair in
-* triode, where the common-mode loop still keeps 62 degrees of margin.
+* triode, where the common-mode loop still keeps 63 degrees of margin.
 xmls cms nb vss vss sg13_lv_nmos w=4.6u l=1u as={4.6u*0.3u} ad={4.6u*0.3u} ps={2*(4.6u+0.3u)} pd={2*(4.6u+0.3u)}   ; 15.7 uA at tt, for the feedback pair's larger Vsg at 40 uA
 
 * WIRE LOADS (estimated)
