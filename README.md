@@ -81,7 +81,7 @@ The corners tune to codes 13, 10 and 17 at tt, slow and fast. The OTAs' bias fol
 | cell | configuration | size | DRC | LVS | own rows |
 |---|---|---|---|---|---|
 | detector | signoff/hustune_pd.toml | 84.6 x 9.0 um, 87 MOS | 0 errors | match | D judged at the capture flop, extracted, lagging / leading side: 0.85 / 0.88 ns at tt, 0.85 / 0.88 ns at slow, 0.89 / 0.92 ns at fast, 0.80 / 0.83 ns at slow and 85 C (0.65 to 1.20; CI run 22) |
-| comparator | signoff/hustune_comp.toml | 298.8 x 24.4 um, 136 MOS (two of them dummies), 72 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 0.76 / 0.77 / 0.69 ns at tt / slow / fast against 0.5 ns (out of reach after four attempts); supply current at tt 168 uA with the inputs equal and 182 uA 100 mV apart, against 0.3 mA (CI run 22) |
+| comparator | signoff/hustune_comp.toml | 298.8 x 24.4 um, 136 MOS (two of them dummies), 72 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 0.76 / 0.77 / 0.69 ns at tt / slow / fast against 0.5 ns, so the row fails at every corner (out of reach after four attempts); supply current at tt 168 uA with the inputs equal and 182 uA 100 mV apart, against 0.3 mA (CI run 22) |
 
 The detector's clock paths are current-starved: each charges its delay node from a 10 uA copy of ibias (the bias block's fourth output) into a 6 fF PMOS capacitor, and the reset path's delay is a minimum-length inverter loaded by two NMOS gates, which tracks the gate stages left in the clock path (design review finding L2; Design failures, Comparator and detector). The detector's configuration ends SIGNOFF PASS with its two planted faults caught; the comparator's ends SIGNOFF OPEN on its skew row, whose four attempts are recorded in doc/attempts/.
 
@@ -165,7 +165,7 @@ On 2026-12-25 each block bench of make crossings ran once at each crossing with 
 
 With fast passives when cold, the bank spans 11.3 to 20.3 MHz, so the loop saturates at code 31 with the cut-off 12.7 % high.
 With slow passives when hot, the bank spans 4.97 to 8.79 MHz and the loop saturates at code 0 with the cut-off 12.1 % low; the lag bench's fixed code 13 is then so far from tune that its measure finds no crossing.
-In both, done stays low, as it should when the loop cannot tune. Both crossings lie outside the bank's span of 0.7 to 1.3 of the nominal capacitance, which the specification fixes, as design review finding 11 expected, and are listed in signoff/pending as out of reach within that span.
+In both, done stays low, as it should when the loop cannot tune, and row 1 fails. Both crossings lie outside the bank's span of 0.7 to 1.3 of the nominal capacitance, which the specification fixes, as design review finding 11 expected, and are listed in signoff/pending as out of reach within that span.
 With fast passives when cold each OTA takes 10.9 uA, since the OTAs' bias follows 1 / R of rsil, and the feedback tail's margin there sets the level shift in the common-mode feedback.
 
 The tune bench at the supply and temperature crossings, each process corner with its own passives, before the bias change (commit 17f7903, and for tt, slow and fast make mismatch's nominal runs on commit f08f31f, the same circuit) and after it (commit 8cdb17f, whose make mismatch runs give the tt, slow and fast rows):
@@ -186,7 +186,7 @@ The tune bench at the supply and temperature crossings, each process corner with
 | ff, bcs | 1.32 V | -20 C | 31, 11.294 MHz, +12.94 %, done low | 31 | 11.270 MHz | **+12.70 %** | -5.97 ns | 32.3 | **0, done low** |
 | ff, bcs (fast) | 1.32 V | 85 C | 16, 10.338 MHz, +3.38 % | 17 | 10.102 MHz | +1.02 % | -0.41 ns | 4.3 | 1 |
 
-Every crossing at which the bank reaches 10 MHz tunes within 3.4 % of it and locks. ss with wcs passives when hot and ff with bcs passives when cold lie outside the bank's span, like the two crossings of transistors against passives above, so the loop saturates with done low; they are listed in signoff/pending.
+Every crossing at which the bank reaches 10 MHz tunes within 3.4 % of it and locks. ss with wcs passives when hot and ff with bcs passives when cold lie outside the bank's span, like the two crossings of transistors against passives above, so the loop saturates with done low and row 1 fails there; they are listed in signoff/pending.
 Split into the model's parts (scratch runs of the model bench's filter, pair and dead-zone decks at each crossing), the lock point lay at 9.83 to 10.21 MHz over the nine points of the table that tune before the bias change and lies at 9.89 to 10.08 MHz after it. The lowest is now tt at 1.32 V and 85 C, whose tuned cut-off did not move.
 These tune runs were made before the filter's resistors went from 714 to 712.6 um (commit 35e3c9f), and the block benches above on commit 3bf3544, before it too. Of the tune runs, only tt at 85 C was repeated on commit 35e3c9f (signoff sim, 2026-12-25): code 5, 9.895 MHz (-1.05 %) at 1.08 V and code 6, 9.679 MHz (-3.22 %) at 1.32 V, both locked. The slow corner at 1.32 V is CI's row tuned_slow_high_supply.
 
@@ -268,7 +268,7 @@ One hand-written SPICE subcircuit a file in cells/, and the controller in rtl/.
 | analog top | hustune_analog | inp inn outp outn vcm ibias tone ref sel pol b0..b4 up dn vdd vss |
 | controller | hustune_ctrl | clk rst_n tune up dn code[4:0] tone reference sel pol done |
 
-The IP's pins are vdd, vss, inp, inn, outp, outn, vcm (0.45 V from the chip reference), ibias (10 uA sunk by the chip reference), clk (80 MHz), rst_n, tune, done and code[4:0].
+The IP's pins are vdd, vss, inp, inn, outp, outn, vcm (0.45 V from a low-impedance chip reference, since vcm sources the OTAs' level-shift current into the IP; the datasheet's Operating conditions give its size), ibias (10 uA sunk by the chip reference), clk (80 MHz), rst_n, tune, done and code[4:0].
 Every block's ibias port is a diode-connected PMOS that the bias block sinks 10 uA from.
 The filter hands each OTA the Vgs difference of a 1:8 pair over 6.5 kOhm of rsil rather than a copy of its 10 uA (10.2 uA at tt, 9.1 at slow and 11.8 at fast), so the OTAs' weak-inversion gm follows 1 / R of rsil as the banks' lead resistors do, and the filter's phase at the tone keeps its place against its -3 dB point over the corners.
 The bias block has four outputs (the filter, the two comparators and the detector), since the filter shares its current among its three OTAs and the mux needs none. The detector's current charges the delay node of each clock path, so D follows C V / I.
@@ -295,7 +295,9 @@ Runs kept outside CI:
 
     make -j2 mismatch JOBS=4     # the tune bench with seeds 1 to 10 at tt and 1 to 5 at slow and fast
     make mismatch-draw           # a second draw of 6 samples at fast, seed 7 (SEED=N for another)
-    make -j2 crossings JOBS=4    # block benches at the crossings, and the tune bench at the two passive crossings
+    make -j2 crossings JOBS=4    # block benches at the crossings, then the tune bench at the crossings
+    make crossing-tune           # the tune bench at the two crossings of transistors against passives
+    make crossing-supply         # the tune bench at the supply and temperature crossings of tt, ss and ff
     make pictures                # the layout pictures in doc/
     make model-runs              # the model bench at tt, slow and fast, into build/sweeps/model
     make model-sweep             # 601 starts from 7 to 13 MHz on each corner's model figures
@@ -358,5 +360,5 @@ Documents
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/attempts/: the records of the three attempts on each item kept open as out of reach (comp_sine_skew, and the fast corner's lock under mismatch, which the current-starved detector then met), the four attempts on tail_margin, the fourth of which met it, and the first two attempts on the power with the controller counted, which the OTAs at their stated currents then met.
-- doc/datasheet.md: the IP's datasheet, with its plots in doc/ (response, cutoff_code, tuning_code, sweep and deadzone PNGs, written by scripts/datasheet_plots.py from CI run 8's folders and the model sweeps).
+- doc/datasheet.md: the IP's datasheet, with its plots in doc/ (response, cutoff_code, tuning_code, sweep and deadzone PNGs, written by scripts/datasheet_plots.py from CI run 18's folders and the model sweeps).
 - doc/hustune_pd.png and doc/hustune_comp.png: the drawn cells.

@@ -15,7 +15,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 |---|---|---|
 | inp, inn | input | differential signal from the pixel column, common mode 0.45 V |
 | outp, outn | output | differential output to the column ADC |
-| vcm | input | 0.45 V common-mode reference from the chip reference |
+| vcm | input | 0.45 V common-mode reference from a low-impedance chip reference; vcm sources 46.5 uA into the IP at tt (Operating conditions) |
 | ibias | input | 10 uA sunk by the chip reference |
 | clk | input | 80 MHz clock |
 | rst_n | input | asynchronous reset, active low |
@@ -31,12 +31,18 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 | supply vdd | 1.08 | 1.2 | 1.32 | V |
 | temperature | -20 | 27 | 85 | C |
 | vcm | | 0.45 | | V |
+| current that vcm sources into the IP | 38.4 | 46.5 | 58.8 | uA |
+| source resistance of vcm, as every bench drives it | | | 50 | Ohm |
 | ibias | | 10 | | uA |
 | clk | | 80 | | MHz |
 | cut-off at code 16 before tuning, for row 2's settle time (model sweep of 601 starts, every corner, CI run 18's figures) | 7.90 | | 11.89 | MHz |
 
+vcm is not a gate-only pin. Each OTA's common-mode feedback lowers its reference gate by a level-shift sink (xmlr in hustune_ota_cmfb) whose current flows from vcm through the reference resistors: 15.4 uA into each of the three OTAs at tt. The mux's reference dividers also end at vcm. They balance at 1.2 V and take or return a few uA at the supply's ends. The current above is the pin's total, min and max over ss with wcs passives, tt with typical and ff with bcs passives, each at 1.08, 1.2 and 1.32 V and at -20, 27 and 85 C.
+A resistance in series with vcm lowers vcm, and with it the outputs' common mode, by about 4.6 mV per 100 Ohm at tt: 2.3 mV behind 50 Ohm and 41 mV behind 1 kOhm. Behind 10 kOhm vcm falls to 0.26 V and the outputs' common mode to 0.27 V. vcm must therefore come from a low-impedance reference, such as a buffered output, and not from a resistive divider or a high-impedance reference. The tune and lag benches and the model bench's filter deck drive vcm through 50 Ohm, the stability bench through 10 Ohm, and the other decks from an ideal source. None of the benches has been run behind a larger resistance.
+These vcm figures come from operating points of the analog top (hustune_analog) on commit f2a8270, made on 2026-12-25 with ngspice alone. They are not a bench of the project and CI does not run them. Each had the inputs at 0.45 V from ideal sources and vcm from an ideal 0.45 V source, directly or behind the resistance named, with code 13 and sel, tone and ref low. At tt the pin's current moved by less than 0.01 uA with ref high, sel high or tone high. Mismatch was not run.
+
 The bank reaches 10 MHz when the untuned cut-off at code 16 lies between about 7.1 and 12.7 MHz, since the cut-off at code 0 is 1.40 times and at code 31 0.787 times the one at code 16 at every corner.
-Fast passives when cold and slow passives when hot lie outside the bank's span: bcs passives at -20 C and wcs passives at 85 C, with ss or ff transistors, at 1.08 V and at 1.32 V. There the loop saturates at code 31 (11.27 to 11.28 MHz) or code 0 (8.79 to 8.84 MHz) with done low, and row 1 is not met (make crossing-tune and make crossing-supply on 2026-12-25).
+Fast passives when cold and slow passives when hot lie outside the bank's span. Six of the crossings run lie there: bcs passives at -20 C with ss transistors at 1.08 V and with ff at 1.08 and 1.32 V, and wcs passives at 85 C with ff transistors at 1.32 V and with ss at 1.08 and 1.32 V. At these six the loop saturates at code 31 (11.27 to 11.28 MHz) or code 0 (8.79 to 8.84 MHz) with done low, and row 1 fails (make crossing-tune and make crossing-supply on 2026-12-25).
 
 ## Tuning sequence
 
@@ -57,7 +63,7 @@ Min, typ and max are over the three corners. Columns for mismatch and crossings 
 
 | parameter | min | typ (tt) | max | under mismatch and at crossings | unit | source |
 |---|---|---|---|---|---|---|
-| cut-off after tuning (limit 9.6 to 10.4) | 9.85 | 9.96 | 10.12 | 9.82 to 10.11 over the 26 mismatch samples; 9.66 to 10.13 at the supply and temperature crossings that reach 10 MHz; 9.83 at slow with 1.32 V | MHz | whole channel, comparator and detector extracted, tune bench |
+| cut-off after tuning (limit 9.6 to 10.4) | 9.85 | 9.96 | 10.12 | 9.82 to 10.11 over the 26 mismatch samples; 9.66 to 10.13 at the supply and temperature crossings that reach 10 MHz; fails at the six crossings outside the bank's span (Operating conditions); 9.83 at slow with 1.32 V | MHz | whole channel, comparator and detector extracted, tune bench |
 | final code | 10 | 13 | 17 | 9 to 17 | | tune bench |
 | last code change after reset (limit 28) | 4.3 | 8.3 | 14.3 | at most 24.3 | tone cycles | tune bench |
 | D, filter leading and lagging, judged at the controller's capture flop (limit 0.65 to 1.20 at slow) | 0.86 (tt, lagging) | 0.89 / 0.86 | 0.93 (fast, leading) | 0.71 to 1.02 at slow over 80 samples at -20 C and 85 C | ns | detector and comparators extracted, deadzone and model benches |
