@@ -22,7 +22,7 @@ A dead-zone phase detector compares the squared filter output with the divider's
 Results
 -------
 
-The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 24, the clean-clone run of .ci/run on 2026-12-25 at commit 35e3c9f, unless a cell names another run.
+The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 25, the clean-clone run of .ci/run on 2026-12-26 at commit bc02cc2, unless a cell names another run.
 Every bench simulates the comparator and the detector from their drawn layouts: the detector as signoff extracts it, with capacitance, and the comparator from that extraction with each coupling capacitor under 0.2 fF moved to ground on both its nodes and identical parallel fingers merged (`make lumped`; 22 fF of 607 fF moved, 102 fingers in 7 instances).
 The filter, mux, bias and banks are not drawn and are simulated from their schematics.
 The last column gives CI run 1 (commit 7ac4a12), in which the comparator was still simulated from its schematic and the OTAs ran about 36 % above their stated currents, for comparison.
@@ -80,15 +80,15 @@ The corners tune to codes 13, 10 and 17 at tt, slow and fast. The OTAs' bias fol
 
 | cell | configuration | size | DRC | LVS | own rows |
 |---|---|---|---|---|---|
-| detector | signoff/hustune_pd.toml | 84.6 x 9.0 um, 87 MOS | 0 errors | match | D judged at the capture flop, extracted, lagging / leading side: 0.85 / 0.88 ns at tt, 0.85 / 0.88 ns at slow, 0.89 / 0.92 ns at fast, 0.80 / 0.83 ns at slow and 85 C (0.65 to 1.20; CI run 22) |
-| comparator | signoff/hustune_comp.toml | 298.8 x 24.4 um, 136 MOS (two of them dummies), 72 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 0.76 / 0.77 / 0.69 ns at tt / slow / fast against 0.5 ns, so the row fails at every corner (out of reach after four attempts); supply current at tt 168 uA with the inputs equal and 182 uA 100 mV apart, against 0.3 mA (CI run 22) |
+| detector | signoff/hustune_pd.toml | 84.6 x 9.0 um, 87 MOS | 0 errors | match | D judged at the capture flop, extracted, lagging / leading side: 0.85 / 0.88 ns at tt, 0.85 / 0.88 ns at slow, 0.89 / 0.92 ns at fast, 0.80 / 0.83 ns at slow and 85 C (0.65 to 1.20; CI run 25) |
+| comparator | signoff/hustune_comp.toml | 298.8 x 24.4 um, 136 MOS (two of them dummies), 72 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 0.76 / 0.77 / 0.69 ns at tt / slow / fast against 0.5 ns, so the row fails at every corner (out of reach after four attempts); supply current at tt 168 uA with the inputs equal and 182 uA 100 mV apart, against 0.3 mA (CI run 25) |
 
 The detector's clock paths are current-starved: each charges its delay node from a 10 uA copy of ibias (the bias block's fourth output) into a 6 fF PMOS capacitor, and the reset path's delay is a minimum-length inverter loaded by two NMOS gates, which tracks the gate stages left in the clock path (design review finding L2; Design failures, Comparator and detector). The detector's configuration ends SIGNOFF PASS with its two planted faults caught; the comparator's ends SIGNOFF OPEN on its skew row, whose four attempts are recorded in doc/attempts/.
 
 ### Comparator
 
 Every gain stage of the comparator takes its current from ibias (design review finding L3): stage 1 is a PMOS pair of 128u/0.25u on an 80 uA tail into 6 kOhm rsil loads, whose midpoint gates degenerated NMOS sinks; stage 2 an NMOS pair on a mirrored 38 uA tail into PMOS diode and half-strength cross-coupled loads; stage 3 copies of stage 2's loads folded into an NMOS mirror, then the logic inverters, the polarity gate and the output buffer.
-The figures come from the comparator's configuration in CI run 15, the comparator alone and extracted, driven with the tune bench's amplitude (380 mV peak differential at 1.2 V, scaled with the supply), except where a cell names another run.
+The figures come from the comparator's configuration in CI run 25, the comparator alone and extracted, driven with the tune bench's amplitude (380 mV peak differential at 1.2 V, scaled with the supply), except where a cell names another run.
 
 | figure | tt | slow | fast | before (supply-biased stages, 197 mV drive) |
 |---|---|---|---|---|
@@ -206,48 +206,7 @@ Most of the misses of the 3 % band are starts that stop near the upper edge of t
 
 ### CI cost
 
-| run | commit | wall time (8 cores) | user CPU time | notes |
-|---|---|---|---|---|
-| CI run 1 | 7ac4a12 | 2037 s | 175 min | comparator as schematic; one dead-zone sample failed to run |
-| CI run 2 | 4d7d202 | 2575 s | 237 min | both cells extracted; the dead-zone rows alone took 122 CPU-minutes; two crossing tune runs and some scratch decks shared the machine for its first quarter hour |
-| CI run 3 | db4bb42 | 1924 s | 173 min | dead-zone bench shortened by a third (85 CPU-minutes for its 80 runs); a few short scratch decks of the detector alone ran beside it |
-| CI run 4 | 0e9c37e | 1707 s | 155 min | the same circuits and benches as run 3, with only the README and doc/ changed; the machine to itself |
-| CI run 5 | ab38d53 | 1894 s | 168 min | the same circuits and benches as runs 3 and 4, with doc/ and signoff/pending changed; the machine to itself |
-| CI run 6 | a64e8f6 | 2249 s | 219 min | the same circuits; the model bench at three corners, the closed-loop logic bench, the controller's flow and the fault fault_logic added; the machine to itself |
-| CI run 7 | 3fc7d31 | 2421 s | 226 min | the same circuits and benches as run 6, with documents, the plot script and signoff/pending's text changed; the machine to itself |
-| CI run 8 | ec229b8 | 3429 s | 218 min | the OTAs at their stated currents, the level shift, the flow's power run and the shorter dead-zone search; make mismatch and make crossings (up to nine more ngspice processes) shared the 8 cores for its first 45 minutes, which inflates both figures |
-| CI run 9 | c273339 | 1885 s | 166 min | the OTA loads, feedback diodes, feedback tail and level shift resized, and the comparator's stages 2 and 3 at L = 0.26 um, for lag_offset; the machine to itself |
-| CI run 10 | 403cd3b | 2070 s | 191 min | the same circuits and benches as run 9, with only documents and three PNGs changed, and the same figures in every row; the machine to itself |
-| CI run 11 | b5eb00c | 1525 s | 157 min | the same circuits; source stepping for the stability and model filter decks' operating points, linearity over two periods after one, lag over two cycles a polarity, the retarget tune runs ending with the multitone window; every row's figure as in run 9 within 1 ps and 0.01 %; the machine to itself |
-| CI run 12 | c86e7de | 1271 s | 130 min | the same circuits and benches as run 11, with only documents changed, and the same figures in every row; the machine to itself |
-| CI run 13 | d2eaea6 | 1236 s | 126 min | the same circuits and benches as run 12; the tune post script checks its schedule before measuring, with the same checks; the same figures in every row; the machine to itself |
-| CI run 14 | a0085a1 | 2333 s | 240 min | the comparator biased from ibias and redrawn, comp_delay with supply currents, the comparator's tails in the headroom bench; green, but the drawn comparator's 104 fingers each a model instance made the dead-zone rows take 72 CPU-minutes and the tune runs 79; the machine to itself |
-| CI run 15 | 259b73c | 1454 s | 144 min | as run 14, with identical parallel fingers merged in the simulated comparator netlist; the machine to itself |
-| CI run 16 | 9bbeb39 | 1833 s | 192 min | the detector current-starved and redrawn, the dead zone judged at the capture flop; red: the model bench's nested include of the capture load found no ROOT in ngspice's environment, and the dead-zone search took 10 to 11 tests on many lead sides; the machine to itself |
-| CI run 17 | a2dd36d | 1709 s | 170 min | the model bench passes ROOT, the search closes in from both sides, the probe flop and level buffer as their input capacitance; green, but at the 170-minute aim; the machine to itself |
-| CI run 18 | 7a13f50 | 1552 s | 155 min | the dead-zone bench's sine crossing at 8 ns rather than 15 ns; green; the machine to itself |
-| CI run 19 | ab085e5 | 1491 s | 147 min | the same circuits and benches as run 18, with documents, plots and one comment changed; the same verdicts; the machine to itself |
-| CI run 20 | e094bef | 1355 s | 133 min | the controller's kept-code rule on a re-tune; the same verdicts, every analog row's figure as in run 18, the controller's flow figures as in the controller rows above; the machine to itself |
-| CI run 21 | 627b180 | 2287 s | 234 min | the common-mode divider in each OTA and the stability bench's broken common-mode loops; red: the model bench at tt lost a figure line to an ngspice note written into the middle of it; the machine to itself |
-| CI run 22 | 5a47382 | 2629 s | 280 min | the model bench's ngspice notes in a file of their own; green; the machine to itself, but slower than in runs 18 to 20 (below) |
-| CI run 23 | d0cefe9 | 2527 s | 202 min | the filter's bias following 1 / R of rsil, the larger level shift and the row tuned_slow_high_supply; red: model_cutoff 1.99 % at slow, the model one code beyond the transistors |
-| CI run 24 | 35e3c9f | 2090 s | 164 min | the filter's resistors at 712.6 um and the stability bench on the filter's bias subcircuit; green; two tune runs of mine shared the machine for its first quarter hour |
-
-The CPU time is the user time of .ci/run's shell and everything it waited for, from the `times` line that it prints.
-On 2 cores, CI run 3's 173 CPU-minutes would take about 90 minutes of wall time by that count, inside the 120-minute limit. CI runs 4 and 5 ended with the same verdicts as run 3; at 168 CPU-minutes, run 5 would take about 85 to 90 minutes on 2 cores by the same count.
-CI run 6 ended SIGNOFF OPEN for hustune (tail_margin alone failing, the stretch row model_yield printed as missed), OPEN for hustune_comp and PASS for hustune_pd, with both of hustune's planted faults caught. Its 219 CPU-minutes would take about 110 minutes on 2 cores by the same count, inside the 120-minute limit with little to spare. CI run 7 ended with the same verdicts, and its 226 CPU-minutes would take about 113 minutes on 2 cores, so the next bench added must come with a saving; the dead-zone rows' 80 runs were the largest share in CI run 3 (85 CPU-minutes). The model bench took about 7.5 minutes of wall time at each corner, its tune deck running beside its block decks.
-CI run 8 ended SIGNOFF OPEN for hustune (lag_offset alone failing, the stretch row model_yield printed as missed), OPEN for hustune_comp and PASS for hustune_pd, with both of hustune's planted faults caught. Its 218 user CPU-minutes were measured with other simulations of mine sharing the machine, where a run's user time grows as its processes wait on shared cores, so it does not show whether the benches now fit the aim of 170 CPU-minutes; its dead-zone runs took 1 minute each by their folders' times under that load, against 23 s with three other benches beside them and 64 s for the bisection in CI run 3. A run with the machine to itself is still to be made.
-CI run 9 ended SIGNOFF PASS for hustune (all 32 rows met, the stretch row model_yield printed as missed, both planted faults caught), OPEN for hustune_comp on comp_sine_skew and PASS for hustune_pd, with the machine to itself: 1885 s and 166 user CPU-minutes (0.7 minutes of system time), within the aim of 170, which would take about 85 minutes on 2 cores by the same count. A signoff run of hustune.toml alone on the same circuits took 165 CPU-minutes, of which the five tune runs took 61, the dead-zone rows 32, the model bench 26 and the lag bench 15 by the run folders' times; later work has about 4 CPU-minutes of room under 170.
-CI run 10 repeated run 9's work with the same figures in every row, with no other simulation on the machine, and took 2070 s and 191 user CPU-minutes (0.9 of system time). The same work thus varied by 15 % between two runs a quarter of an hour apart on this virtual machine, so run 9's 166 does not show that CI stays within 170; 191 CPU-minutes would take about 96 minutes on 2 cores by the same count, inside the 120-minute limit. A saving of some 25 CPU-minutes is still wanted to hold 170 with that spread.
-CI run 11 carried the bench-cost changes under Bench cost in doc/failures.rst and ended with the same verdicts and figures (hustune SIGNOFF PASS with 32 of 32 rows, both faults caught; hustune_comp OPEN on comp_sine_skew; hustune_pd PASS) in 1525 s and 157 user CPU-minutes (0.8 of system time), about 79 minutes on 2 cores by the same count. By the run folders' times the stability bench fell from 9.1 to 2.2 minutes and the fault miller_half's copy of it from 8.4 to 2.1, the linearity bench from 9.0 to 5.6 and the lag bench from 16.4 to 13.3; the tune runs at the three corners took 8 to 12 % longer than in run 9 by the same count, with no change to them, which is the spread seen between runs 9 and 10.
-CI run 12 repeated run 11's work with only documents changed and gave the same verdicts and the same figure in every row in 1271 s and 130 user CPU-minutes (0.7 of system time), about 65 minutes on 2 cores by the same count. Runs 11 and 12 thus lie 13 and 40 CPU-minutes under 170, the first with about the spread of runs 9 and 10 above the second; later work has about 13 CPU-minutes of room under 170 by the higher of the two.
-CI run 13, with only the order of the tune post script's schedule checks changed, gave the same verdicts and figures in 1236 s and 126 user CPU-minutes (0.6 of system time).
-CI run 14 carried the comparator biased from ibias (Comparator, above) and ended with the same verdicts (hustune SIGNOFF PASS with 32 of 32 rows, both faults caught; hustune_comp OPEN on comp_sine_skew alone; hustune_pd PASS), but took 2333 s and 240 user CPU-minutes, over the aim of 170: by the run folders' times the dead-zone rows took 72 minutes and the tune runs 79, since each of the drawn comparator's 8 um fingers was a model instance of its own (Design failures, Bench cost).
-CI run 15, with identical parallel fingers merged into one instance with m in the simulated netlist, ended with the same verdicts and the figures of the tables above in 1454 s and 144 user CPU-minutes (0.7 of system time), about 72 minutes on 2 cores by the same count; its tune figures at the three corners equal those of signoff sim runs of the tune bench on the unmerged netlist to the printed digit.
-CI run 18 carried the current-starved detector and ended SIGNOFF PASS for hustune (all rows met; the stretch row model_yield printed, 89 % at fast), OPEN for hustune_comp on comp_sine_skew alone and PASS for hustune_pd with both of its faults caught, in 1552 s and 155 user CPU-minutes (0.8 of system time), about 78 minutes on 2 cores by the same count. Its dead-zone rows took about 35 minutes by the sum of their run folders' times, against 43 in CI run 17 and 74 in CI run 16; its five tune runs took 53 and the model bench 24.
-CI run 22 ended SIGNOFF PASS for hustune (35 of 35 rows met, both planted faults caught), OPEN for hustune_comp on comp_sine_skew alone and PASS for hustune_pd, in 2629 s and 280 user CPU-minutes (1.4 of system time), over the aim of 170. The machine was slower than in the runs before it: the dead-zone rows, whose decks this work did not change, took 72 CPU-minutes by their run folders against 35 in CI run 18, and one of their decks took 30 s of user time alone on the same machine against 54 s inside the run. Scaled by the dead-zone rows' ratio, the run comes to about 136 CPU-minutes on the machine of CI run 18, which has not been measured. Most of the rest is the stability bench's broken common-mode loops: its deck at tt took 71 s of user time against 33 s before, alone and one after the other (57 operating points and ac sweeps against 30), and the fault miller_half repeats it at each corner.
-
-CI run 24 ended SIGNOFF PASS for hustune (36 of 36 rows met, both planted faults caught), OPEN for hustune_comp on comp_sine_skew alone and PASS for hustune_pd, in 2090 s and 164 user CPU-minutes (0.7 of system time), within the aim of 170, though two tune runs of mine (about 20 CPU-minutes each, not counted in its times line) shared the 8 cores for its first quarter hour.
+CI run 25 (clean clone of commit bc02cc2, empty HOME, 2026-12-26, the machine to itself) took 2355 s of wall time on 8 cores and 195.5 user CPU-minutes by the `times` line of .ci/run, over the aim of 170 (the same benches and circuits took 164 in CI run 24), which would be about 98 minutes on 2 cores, inside the 120-minute limit.
 
 Open items are listed in signoff/pending, which CI prints: the comparator's sine-to-edge skew misses its 0.5 ns after four attempts, and six crossings lie outside the bank's span, which the specification fixes: the two of transistors against passives, and ss with wcs passives when hot and ff with bcs passives when cold, each at both supply ends.
 
@@ -278,7 +237,7 @@ Using it
 --------
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides the kit, ngspice 45 with OSDI, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its ihp-sg13g2 platform (in $FLOW_HOME), Python 3 with numpy and scipy, and make. The datasheet's plots also need matplotlib.
-Only a run whose last line reads SIGNOFF PASS is signed off. In CI run 24 signoff/hustune.toml and signoff/hustune_pd.toml end with SIGNOFF PASS, and signoff/hustune_comp.toml ends with SIGNOFF OPEN until its skew row in signoff/pending is closed. The whole channel is not signed off while signoff/pending lists items: the lock of every make mismatch run and the crossings, six of which lie outside the bank's span, are judged by make mismatch and make crossings, which signoff run does not run.
+Only a run whose last line reads SIGNOFF PASS is signed off. In CI run 25 signoff/hustune.toml and signoff/hustune_pd.toml end with SIGNOFF PASS, and signoff/hustune_comp.toml ends with SIGNOFF OPEN until its skew row in signoff/pending is closed. The whole channel is not signed off while signoff/pending lists items: the lock of every make mismatch run and the crossings, six of which lie outside the bank's span, are judged by make mismatch and make crossings, which signoff run does not run.
 
 The whole channel tuning itself at the typical corner, printing the final code (code_final), the cut-off (fc_mhz) and the settle time (settle_cycles) among the tune bench's figures:
 
@@ -289,7 +248,7 @@ The project's tests (controller testbench and reset test in Icarus, the controll
     make test
 
 CI runs `bash .ci/run`, which installs what it uses, builds the controller's cosimulation library from source, runs `make test`, draws the detector and the comparator and writes the comparator's simulated netlist (`make lumped`, into build/), and then `signoff run` on every configuration in signoff/.
-The wall and CPU times of the CI runs are in the CI cost table under Results. In CI run 3 the five tune runs (three corners and two retarget clocks) took about 9.7 CPU-minutes each and the 80 dead-zone runs about 1.1 CPU-minutes each (from the run folders' times).
+The wall and CPU time of the latest CI run are under CI cost in Results.
 
 Runs kept outside CI:
 
@@ -327,7 +286,7 @@ The comparator's simulated netlist is signoff's Magic extraction (`signoff extra
 Signoff checks that this netlist matches the schematic and holds at least half of the capacitance that Magic finds.
 Its many small couplings made the full extraction three times slower: one lag-bench run at tt took 331 CPU-seconds with it and 108 s with the lumped netlist, and the lag and offset shift moved by 9 ps and 0 ps.
 
-Every filter bench loads the outputs with the column ADC (0.5 pF a side) and an instance of the squaring comparator. The filter benches run at reltol 1e-3 and reach their operating point without ngspice's transient fallback.
+Every filter bench loads the outputs with the column ADC (0.5 pF a side) and an instance of the squaring comparator. The filter benches run at reltol 1e-3. At tt and fast they reach every operating point by gmin or source stepping. At slow, since the filter's bias follows 1 / R of rsil, some operating points need ngspice's transient fallback: all 57 of the stability bench's and 2 of the 12 analyses in each of the linearity, noise and headroom benches (CI run 25). signoff notes each such bench as one in which a node may float or be unsettled. Why gmin and source stepping fail there has not been looked into. The analog top alone, from ideal sources at the same corner, reaches its operating point by gmin stepping.
 
 The tune bench measures the cut-off with four equal tones at 0.1, 0.9, 1.0 and 1.1 times the reference frequency, whole periods in ten reference cycles.
 The -3 dB crossing of the gain relative to the lowest tone is interpolated between the two tones around it as a Butterworth response, in which log(10^(-G/10) - 1) is a straight line in log f.
