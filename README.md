@@ -286,7 +286,7 @@ The comparator's simulated netlist is signoff's Magic extraction (`signoff extra
 Signoff checks that this netlist matches the schematic and holds at least half of the capacitance that Magic finds.
 Its many small couplings made the full extraction three times slower: one lag-bench run at tt took 331 CPU-seconds with it and 108 s with the lumped netlist, and the lag and offset shift moved by 9 ps and 0 ps.
 
-Every filter bench loads the outputs with the column ADC (0.5 pF a side) and an instance of the squaring comparator. The filter benches run at reltol 1e-3. At tt and fast they reach every operating point by gmin or source stepping. At slow, since the filter's bias follows 1 / R of rsil, some operating points need ngspice's transient fallback: all 57 of the stability bench's and 2 of the 12 analyses in each of the linearity, noise and headroom benches (CI run 25). signoff notes each such bench as one in which a node may float or be unsettled. Why gmin and source stepping fail there has not been looked into. The analog top alone, from ideal sources at the same corner, reaches its operating point by gmin stepping.
+Every filter bench loads the outputs with the column ADC (0.5 pF a side) and an instance of the squaring comparator. The filter benches run at reltol 1e-3. At tt and fast they reach every operating point by gmin or source stepping. At slow some operating points need ngspice's transient fallback: all 57 of the stability bench's and 2 of the 12 analyses in each of the linearity, noise and headroom benches (CI run 25). signoff notes each such bench as one in which a node may float or be unsettled. In scratch runs of the stability deck at slow, source stepping fails only with both of its comparator instances present, and with either one removed it converges in about 1 CPU-second; nodesets on the bias and the comparators' outputs, a 0.5 mV input offset and higher iteration limits did not help, and the cause is not known. The fallback makes the stability bench at slow take 11.6 minutes and the fault miller_half's copy of it 9.0, against about 1 minute at tt (CI run 25's folders).
 
 The tune bench measures the cut-off with four equal tones at 0.1, 0.9, 1.0 and 1.1 times the reference frequency, whole periods in ten reference cycles.
 The -3 dB crossing of the gain relative to the lowest tone is interpolated between the two tones around it as a Butterworth response, in which log(10^(-G/10) - 1) is a straight line in log f.
