@@ -39,7 +39,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (f
 
 vcm is not a gate-only pin. Each OTA's common-mode feedback lowers its reference gate by a level-shift sink (xmlr in hustune_ota_cmfb) whose current flows from vcm through the reference resistors: 15.4 uA into each of the three OTAs at tt. The mux's reference dividers also end at vcm. They balance at 1.2 V and take or return a few uA at the supply's ends. The current above is the pin's total, min and max over ss with wcs passives, tt with typical and ff with bcs passives, each at 1.08, 1.2 and 1.32 V and at -20, 27 and 85 C.
 A resistance in series with vcm lowers vcm, and with it the outputs' common mode, by about 4.6 mV per 100 Ohm at tt: 2.3 mV behind 50 Ohm and 41 mV behind 1 kOhm. Behind 10 kOhm vcm falls to 0.26 V and the outputs' common mode to 0.27 V. vcm must therefore come from a low-impedance reference, such as a buffered output, and not from a resistive divider or a high-impedance reference. The tune and lag benches and the model bench's filter deck drive vcm through 50 Ohm, the stability bench through 10 Ohm, and the other decks from an ideal source. None of the benches has been run behind a larger resistance.
-These vcm figures come from operating points of the analog top (hustune_analog) on commit f2a8270, made on 2026-12-25 with ngspice alone. They are not a bench of the project and CI does not run them. Each had the inputs at 0.45 V from ideal sources and vcm from an ideal 0.45 V source, directly or behind the resistance named, with code 13 and sel, tone and ref low. At tt the pin's current moved by less than 0.01 uA with ref high, sel high or tone high. Mismatch was not run.
+These vcm figures come from operating points of the analog top (hustune_analog) on commit f2a8270, made on 2026-12-25 and 2026-12-26 with ngspice alone. They are not a bench of the project and CI does not run them. Each had the inputs at 0.45 V from ideal sources and vcm from an ideal 0.45 V source, directly or behind the resistance named, with code 13 and sel, tone and ref low. At tt the pin's current moved by less than 0.01 uA with ref high, sel high or tone high. Mismatch was not run.
 
 The bank reaches 10 MHz when the untuned cut-off at code 16 lies between about 7.1 and 12.7 MHz, since the cut-off at code 0 is 1.40 times and at code 31 0.787 times the one at code 16 at every corner.
 Fast passives when cold and slow passives when hot lie outside the bank's span. Six of the crossings run lie there: bcs passives at -20 C with ss transistors at 1.08 V and with ff at 1.08 and 1.32 V, and wcs passives at 85 C with ff transistors at 1.32 V and with ss at 1.08 and 1.32 V. At these six the loop saturates at code 31 (11.27 to 11.28 MHz) or code 0 (8.79 to 8.84 MHz) with done low, and row 1 fails (make crossing-tune and make crossing-supply on 2026-12-25).
