@@ -3,6 +3,7 @@ VLNGGEN   := /usr/local/share/ngspice/scripts/vlnggen
 PDK_ROOT  ?= /opt/pdk
 CTRL_RTL  := rtl/hustune_ctrl_cosim.sv rtl/hustune_ctrl.sv
 COSIM_LIB := $(BUILD)/ctrl/hustune_ctrl.so
+LUMPED    := $(BUILD)/lumped/hustune_comp.spice
 
 # Each name is one file under tests/cases, run by the rule for its kind.
 SV_TESTS    := ctrl_tb ctrl_reset_tb
@@ -71,7 +72,7 @@ flow:
 
 # MAIN JOB
 # the whole channel tuning itself at the typical corner
-tune: cosim
+tune: cosim $(LUMPED)
 	signoff sim signoff/hustune.toml tune --corner tt
 
 # RUNS OUTSIDE CI
@@ -88,30 +89,30 @@ FIGURES  := ^(code_final|fc_mhz|lag_ns|locked|settle_cycles|retune_counts|d_lead
 mismatch: mismatch-tt mismatch-ends
 	grep -E "$(FIGURES)" $(BUILD)/sweeps/mismatch_*/spec/tune/*/run.log
 
-mismatch-tt: cosim
+mismatch-tt: cosim $(LUMPED)
 	signoff sim $(SWEEPS) tune --corner tt --samples 10 -j $(JOBS) --out $(BUILD)/sweeps/mismatch_tt
 
-mismatch-ends: cosim
+mismatch-ends: cosim $(LUMPED)
 	signoff sim $(SWEEPS) tune --corner slow,fast --samples 5 -j $(JOBS) --out $(BUILD)/sweeps/mismatch_ends
 
 # a second draw of samples at fast, with a seed of its own
 SEED ?= 7
 
-mismatch-draw: cosim
+mismatch-draw: cosim $(LUMPED)
 	signoff sim $(SWEEPS) tune --corner fast --samples 6 --seed $(SEED) -j $(JOBS) --out $(BUILD)/sweeps/mismatch_fast_seed$(SEED)
 
 crossings: crossing-blocks crossing-tune crossing-supply
 	grep -E "$(FIGURES)" $(BUILD)/sweeps/crossing_*/spec/*/*/run.log
 
-crossing-blocks:
+crossing-blocks: $(LUMPED)
 	signoff sim $(SWEEPS) headroom stability startup offset deadzone lag --corner $(CROSSING) --samples 0 -j $(JOBS) --out $(BUILD)/sweeps/crossing_blocks
 
-crossing-tune: cosim
+crossing-tune: cosim $(LUMPED)
 	signoff sim $(SWEEPS) tune --corner slow_fast_passives,fast_slow_passives -j $(JOBS) --out $(BUILD)/sweeps/crossing_tune
 
 # the tune bench at both supply ends and both temperature ends of tt, ss and ff, each with its
 # corner's passives; the nominal runs of make mismatch at slow and fast are the other two
-crossing-supply: cosim
+crossing-supply: cosim $(LUMPED)
 	signoff sim $(SWEEPS) tune --corner $(SUPPLY) -j $(JOBS) --out $(BUILD)/sweeps/crossing_supply
 
 # MODEL SWEEPS
@@ -122,7 +123,7 @@ STARTS     ?= 601
 
 .PHONY: model-runs model-sweep datasheet-plots
 
-model-runs: cosim
+model-runs: cosim $(LUMPED)
 	signoff sim signoff/hustune.toml model --corner tt,slow,fast -j 3 --out $(BUILD)/sweeps/model
 
 model-sweep:
@@ -160,7 +161,12 @@ layout:
 lumped: layout
 	signoff extract signoff/hustune_comp.toml hustune_comp
 	mkdir -p $(BUILD)/lumped
-	python3 scripts/lump_caps.py $(BUILD)/extracted/hustune_comp.spice $(BUILD)/lumped/hustune_comp.spice
+	python3 scripts/lump_caps.py $(BUILD)/extracted/hustune_comp.spice $(LUMPED)
+
+# Targets that simulate the channel need the netlist, so a fresh tree draws and extracts the
+# comparator once, and again when its drawing, schematic or the lumping script changes.
+$(LUMPED): layout/hustune_comp.tcl layout/wires.tcl cells/hustune_comp.spice scripts/lump_caps.py
+	$(MAKE) lumped
 
 # PICTURES
 # the layout pictures committed in doc/, from the GDS that make layout writes
