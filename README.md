@@ -22,7 +22,7 @@ A dead-zone phase detector compares the squared filter output with the divider's
 Results
 -------
 
-The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 25, the clean-clone run of .ci/run on 2026-12-26 at commit bc02cc2, unless a cell names another run.
+The figures in the first two tables come from `signoff run signoff/hustune.toml` in CI run 26, the clean-clone run of .ci/run on 2026-12-26 at commit 62ed5c9, unless a cell names another run.
 Every bench simulates the comparator and the detector from their drawn layouts: the detector as signoff extracts it, with capacitance, and the comparator from that extraction with each coupling capacitor under 0.2 fF moved to ground on both its nodes and identical parallel fingers merged (`make lumped`; 22 fF of 607 fF moved, 102 fingers in 7 instances).
 The filter, mux, bias and banks are not drawn and are simulated from their schematics.
 The last column gives CI run 1 (commit 7ac4a12), in which the comparator was still simulated from its schematic and the OTAs ran about 36 % above their stated currents, for comparison.
@@ -80,15 +80,15 @@ The corners tune to codes 13, 10 and 17 at tt, slow and fast. The OTAs' bias fol
 
 | cell | configuration | size | DRC | LVS | own rows |
 |---|---|---|---|---|---|
-| detector | signoff/hustune_pd.toml | 84.6 x 9.0 um, 87 MOS | 0 errors | match | D judged at the capture flop, extracted, lagging / leading side: 0.85 / 0.88 ns at tt, 0.85 / 0.88 ns at slow, 0.89 / 0.92 ns at fast, 0.80 / 0.83 ns at slow and 85 C (0.65 to 1.20; CI run 25) |
-| comparator | signoff/hustune_comp.toml | 298.8 x 24.4 um, 136 MOS (two of them dummies), 72 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 0.76 / 0.77 / 0.69 ns at tt / slow / fast against 0.5 ns, so the row fails at every corner (out of reach after four attempts); supply current at tt 168 uA with the inputs equal and 182 uA 100 mV apart, against 0.3 mA (CI run 25) |
+| detector | signoff/hustune_pd.toml | 84.6 x 9.0 um, 87 MOS | 0 errors | match | D judged at the capture flop, extracted, lagging / leading side: 0.85 / 0.88 ns at tt, 0.85 / 0.88 ns at slow, 0.89 / 0.92 ns at fast, 0.80 / 0.83 ns at slow and 85 C (0.65 to 1.20; CI run 26) |
+| comparator | signoff/hustune_comp.toml | 298.8 x 24.4 um, 136 MOS (two of them dummies), 72 rsil segments | 0 errors | match | sine minus sharp-edge delay, extracted: 0.76 / 0.77 / 0.69 ns at tt / slow / fast against 0.5 ns, so the row fails at every corner (out of reach after four attempts); supply current at tt 168 uA with the inputs equal and 182 uA 100 mV apart, against 0.3 mA (CI run 26) |
 
 The detector's clock paths are current-starved: each charges its delay node from a 10 uA copy of ibias (the bias block's fourth output) into a 6 fF PMOS capacitor, and the reset path's delay is a minimum-length inverter loaded by two NMOS gates, which tracks the gate stages left in the clock path (design review finding L2; Design failures, Comparator and detector). The detector's configuration ends SIGNOFF PASS with its two planted faults caught; the comparator's ends SIGNOFF OPEN on its skew row, whose four attempts are recorded in doc/attempts/.
 
 ### Comparator
 
 Every gain stage of the comparator takes its current from ibias (design review finding L3): stage 1 is a PMOS pair of 128u/0.25u on an 80 uA tail into 6 kOhm rsil loads, whose midpoint gates degenerated NMOS sinks; stage 2 an NMOS pair on a mirrored 38 uA tail into PMOS diode and half-strength cross-coupled loads; stage 3 copies of stage 2's loads folded into an NMOS mirror, then the logic inverters, the polarity gate and the output buffer.
-The figures come from the comparator's configuration in CI run 25, the comparator alone and extracted, driven with the tune bench's amplitude (380 mV peak differential at 1.2 V, scaled with the supply), except where a cell names another run.
+The figures come from the comparator's configuration in CI run 26, the comparator alone and extracted, driven with the tune bench's amplitude (380 mV peak differential at 1.2 V, scaled with the supply), except where a cell names another run.
 
 | figure | tt | slow | fast | before (supply-biased stages, 197 mV drive) |
 |---|---|---|---|---|
@@ -206,7 +206,7 @@ Most of the misses of the 3 % band are starts that stop near the upper edge of t
 
 ### CI cost
 
-CI run 25 (clean clone of commit bc02cc2, empty HOME, 2026-12-26, the machine to itself) took 2355 s of wall time on 8 cores and 195.5 user CPU-minutes by the `times` line of .ci/run, over the aim of 170 (the same benches and circuits took 164 in CI run 24), which would be about 98 minutes on 2 cores, inside the 120-minute limit.
+CI run 26 (clean clone of commit 62ed5c9, empty HOME, 2026-12-26, the machine to itself) took 2289 s of wall time on 8 cores and 186.8 user CPU-minutes by the `times` line of .ci/run, over the aim of 170 (the same benches and circuits took 195.5 in CI run 25 and 164 in CI run 24), which would be about 94 minutes on 2 cores, inside the 120-minute limit.
 
 Open items are listed in signoff/pending, which CI prints: the comparator's sine-to-edge skew misses its 0.5 ns after four attempts, and six crossings lie outside the bank's span, which the specification fixes: the two of transistors against passives, and ss with wcs passives when hot and ff with bcs passives when cold, each at both supply ends.
 
@@ -237,7 +237,7 @@ Using it
 --------
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides the kit, ngspice 45 with OSDI, Verilator, Icarus Verilog, OpenROAD-flow-scripts with its ihp-sg13g2 platform (in $FLOW_HOME), Python 3 with numpy and scipy, and make. The datasheet's plots also need matplotlib.
-Only a run whose last line reads SIGNOFF PASS is signed off. In CI run 25 signoff/hustune.toml and signoff/hustune_pd.toml end with SIGNOFF PASS, and signoff/hustune_comp.toml ends with SIGNOFF OPEN until its skew row in signoff/pending is closed. The whole channel is not signed off while signoff/pending lists items: the lock of every make mismatch run and the crossings, six of which lie outside the bank's span, are judged by make mismatch and make crossings, which signoff run does not run.
+Only a run whose last line reads SIGNOFF PASS is signed off. In CI run 26 signoff/hustune.toml and signoff/hustune_pd.toml end with SIGNOFF PASS, and signoff/hustune_comp.toml ends with SIGNOFF OPEN until its skew row in signoff/pending is closed. The whole channel is not signed off while signoff/pending lists items: the lock of every make mismatch run and the crossings, six of which lie outside the bank's span, are judged by make mismatch and make crossings, which signoff run does not run.
 
 The whole channel tuning itself at the typical corner, printing the final code (code_final), the cut-off (fc_mhz) and the settle time (settle_cycles) among the tune bench's figures:
 
@@ -286,7 +286,7 @@ The comparator's simulated netlist is signoff's Magic extraction (`signoff extra
 Signoff checks that this netlist matches the schematic and holds at least half of the capacitance that Magic finds.
 Its many small couplings made the full extraction three times slower: one lag-bench run at tt took 331 CPU-seconds with it and 108 s with the lumped netlist, and the lag and offset shift moved by 9 ps and 0 ps.
 
-Every filter bench loads the outputs with the column ADC (0.5 pF a side) and an instance of the squaring comparator. The filter benches run at reltol 1e-3. At tt and fast they reach every operating point by gmin or source stepping. At slow some operating points need ngspice's transient fallback: all 57 of the stability bench's and 2 of the 12 analyses in each of the linearity, noise and headroom benches (CI run 25). signoff notes each such bench as one in which a node may float or be unsettled. In scratch runs of the stability deck at slow, source stepping fails only with both of its comparator instances present, and with either one removed it converges in about 1 CPU-second; nodesets on the bias and the comparators' outputs, a 0.5 mV input offset and higher iteration limits did not help, and the cause is not known. The fallback makes the stability bench at slow take 11.6 minutes and the fault miller_half's copy of it 9.0, against about 1 minute at tt (CI run 25's folders).
+Every filter bench loads the outputs with the column ADC (0.5 pF a side) and an instance of the squaring comparator. The filter benches run at reltol 1e-3. At tt and fast they reach every operating point by gmin or source stepping. At slow some operating points need ngspice's transient fallback: all 57 of the stability bench's and 2 of the 12 analyses in each of the linearity, noise and headroom benches (CI run 26). signoff notes each such bench as one in which a node may float or be unsettled. In scratch runs of the stability deck at slow, source stepping fails only with both of its comparator instances present, and with either one removed it converges in about 1 CPU-second; nodesets on the bias and the comparators' outputs, a 0.5 mV input offset and higher iteration limits did not help, and the cause is not known. The fallback makes the stability bench at slow take 10.4 minutes and the fault miller_half's copy of it 9.3, against 1.0 minute at tt (CI run 26's folders).
 
 The tune bench measures the cut-off with four equal tones at 0.1, 0.9, 1.0 and 1.1 times the reference frequency, whole periods in ten reference cycles.
 The -3 dB crossing of the gain relative to the lowest tone is interpolated between the two tones around it as a Butterworth response, in which log(10^(-G/10) - 1) is a straight line in log f.

@@ -5,7 +5,7 @@ It is the anti-alias filter of a time-of-flight sensor's receive channel and sit
 The filter tunes its own capacitors. At power-up and between frames it is taken off-line and fed a 10 MHz square wave, and a controller steps a 5-bit capacitor code until the filter's output crosses 135 degrees behind the tone, within the dead zone D of a phase detector.
 The filter is an active-RC real pole followed by a Tow-Thomas biquad, built from three two-stage Miller OTAs with rsil resistors and binary cap_cmim banks that span 0.7 to 1.3 of the nominal capacitance.
 
-The figures below come from CI run 25 (`signoff run` on every configuration, clean clone of commit bc02cc2, 2026-12-26) unless a row names another run, and the long model sweep from CI run 18's model figures (`make model-sweep`), which has not been rerun since. The mismatch runs (make mismatch and a second draw at fast with seed 7) and the crossings (make crossings, make crossing-tune and make crossing-supply) were made on 2026-12-25 on commits 8cdb17f and 3bf3544, before the filter's resistors went from 714 to 712.6 um, which raises every code's cut-off by about 0.2 %.
+The figures below come from CI run 26 (`signoff run` on every configuration, clean clone of commit 62ed5c9, 2026-12-26) unless a row names another run, and the long model sweep from CI run 18's model figures (`make model-sweep`), which has not been rerun since. The mismatch runs (make mismatch and a second draw at fast with seed 7) and the crossings (make crossings, make crossing-tune and make crossing-supply) were made on 2026-12-25 on commits 8cdb17f and 3bf3544, before the filter's resistors went from 714 to 712.6 um, which raises every code's cut-off by about 0.2 %.
 The comparator and the detector are simulated from their drawn layouts, extracted with capacitance. The filter, mux, bias and banks are simulated from their schematics with estimated wire loads.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
